@@ -1,0 +1,95 @@
+* BEGAL THD at 400 mVppd output, 100 MHz, mid-range gain, in hold
+* ============================================================================
+* thd.sp : THD at 400 mVppd out, 100 MHz, mid-range gain
+* ============================================================================
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=3.3 vddl=1.2
+.include begal_params.sp
+.include ../ip/begal.spice
+.include harness.inc
+.include hold.inc
+
+* 100 ohm differential source at 1.4 V CM; the sine's amplitude is set below
+vsp    srcp  0  dc 1.4 ac 0.5  sin(1.4 0.01 100e6)
+vsn    srcn  0  dc 1.4 ac -0.5 sin(1.4 -0.01 100e6)
+rsp    srcp  inp  50
+rsn    srcn  inn  50
+
+* window ends, read back in the control section
+vwmin  wmin  0  {vc_min}
+vwmax  wmax  0  {vc_max}
+rwmin  wmin  0  1meg
+rwmax  wmax  0  1meg
+
+.control
+set specwindow = none
+
+* gains at the window's ends, at 100 MHz
+op
+let vlow = v(wmin)
+let vhigh = v(wmax)
+set lo = $&vlow
+set hi = $&vhigh
+alter vvc dc = $lo
+ac lin 1 100e6 100e6
+let g = real(db(v(loadp) - v(loadn)))
+set glow = $&g
+alter vvc dc = $hi
+ac lin 1 100e6 100e6
+let g = real(db(v(loadp) - v(loadn)))
+set ghigh = $&g
+let g = ($glow + $ghigh)/2
+set gmid = $&g
+
+* mid-range VC by bisection: halfway in dB between the ends
+repeat 18
+  let x = ($lo + $hi)/2
+  set vmid = $&x
+  alter vvc dc = $vmid
+  ac lin 1 100e6 100e6
+  let g = real(db(v(loadp) - v(loadn)))
+  if g > $gmid
+    set hi = $vmid
+  else
+    set lo = $vmid
+  end
+end
+let x = ($lo + $hi)/2
+set vmid = $&x
+alter vvc dc = $vmid
+
+* amplitude for 400 mVppd: small-signal first, then twice from the
+* fundamental the transient gives, since the stages are not linear
+let x = 0.1/10^($gmid/20)
+set amp = $&x
+repeat 3
+  let y = -$amp
+  set namp = $&y
+  alter @vsp[sin] = [ 1.4 $amp 100e6 ]
+  alter @vsn[sin] = [ 1.4 $namp 100e6 ]
+  tran 10p 70n 20n
+  let vout = v(loadp) - v(loadn)
+  linearize vout
+  fft vout
+  let spec = mag(vout)
+  let h1 = spec[5]
+  let x = $amp * 0.2/h1
+  set amp = $&x
+end
+
+* THD of the last run: harmonics 2 to 9 against the fundamental
+let h = spec[10]^2 + spec[15]^2 + spec[20]^2 + spec[25]^2 + spec[30]^2 + spec[35]^2 + spec[40]^2 + spec[45]^2
+let thd = 20*log10(sqrt(h)/spec[5])
+let hd3 = 20*log10(spec[15]/spec[5])
+let vout_mvppd = 400*spec[5]/0.2
+let gmid_db = $gmid
+let vc_mid_v = $vmid
+print thd hd3 vout_mvppd gmid_db vc_mid_v
+echo "thd_dbc = $&thd"
+.endc
+.end

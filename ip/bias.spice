@@ -1,0 +1,35 @@
+* ============================================================================
+* bias.spice : mirror lines from IREF, reference, power-down switches
+* ============================================================================
+* vbn: hv NMOS, L = 1u, 5 uA per um of W.  vbp: hv PMOS, L = 1u, 2 uA per um.
+* vref: VDDA/2 for the offset loop.
+
+.subckt bias iref vbn vbp vref pd pdb vdda vss
+
+* NMOS line: IREF (100 uA) into a 20u x 1u diode; ~1 k into the line's
+* ~5 pF of mirror gates filters the diode's noise at ~30 MHz
+xmdn  iref  iref vss   vss   sg13_hv_nmos w=20u l=1u  ng=2
+xrln  iref  vbn  vss         rppd w=1u l=4u
+
+* PMOS line: 100 uA mirrored into a 50u x 1u diode
+xmn1  vbp   vbn  vss   vss   sg13_hv_nmos w=20u l=1u  ng=2
+xmdp  vbp   vbp  vdda  vdda  sg13_hv_pmos w=50u l=1u  ng=5
+
+* reference: 2 x ~80 k divider, switched off in power-down
+xmsw  vtop  pd   vdda  vdda  sg13_hv_pmos w=4u  l=0.6u ng=1
+xrrt  vtop  vref vss         rppd w=0.5u l=150u
+xrrb  vref  vss  vss         rppd w=0.5u l=150u
+xcref vref  vss  cap_cmim w=20u l=20u
+
+* power-down: NMOS line and IREF to VSS, PMOS line to VDDA; L = 0.6u
+* because pd and pdb swing the full supply
+xmpdn iref  pd   vss   vss   sg13_hv_nmos w=4u  l=0.6u ng=1
+xmpdv vbn   pd   vss   vss   sg13_hv_nmos w=4u  l=0.6u ng=1
+xmpdp vbp   pdb  vdda  vdda  sg13_hv_pmos w=4u  l=0.6u ng=1
+
+* wire estimates: the lines run to every block
+cw_vbn   vbn   vss  50f
+cw_vbp   vbp   vss  30f
+cw_vref  vref  vss  20f
+
+.ends bias

@@ -1,0 +1,37 @@
+* ============================================================================
+* gain_stage.spice : triode-input telescopic cascode gain stage
+* ============================================================================
+* The pair works in triode under a cascode whose gate is the control voltage,
+* so the pair's Vds, and with it gm and the gain, follows VC near-exponentially.
+* Non-inverting from inp to outp.
+
+.subckt gain_stage inp inn outp outn vc vbn vdda vss
+
+* tail: 130 x the 5 uA/um mirror unit = 650 uA; L = 1u keeps the tail's
+* output resistance, which widens the dB-linear range at low VC
+xmt   tail  vbn  vss   vss  sg13_hv_nmos w=130u l=1u    ng=13
+
+* triode pair: 200/0.45 puts the window's top near 10 dB a stage; wider
+* buys little range and costs input capacitance (R_IN and source: 150 ohm)
+xm1p  srcp  inp  tail  vss  sg13_hv_nmos w=200u l=0.45u ng=20
+xm1n  srcn  inn  tail  vss  sg13_hv_nmos w=200u l=0.45u ng=20
+
+* cascodes, gate = VC: 40u is the narrowest that keeps ~20 dB of range;
+* its drain junction sets much of the output pole
+xm3p  outn  vc   srcp  vss  sg13_hv_nmos w=40u  l=0.45u ng=4
+xm3n  outp  vc   srcn  vss  sg13_hv_nmos w=40u  l=0.45u ng=4
+
+* loads: ~1.15 k rppd (2u x 8.9u), 0.37 V drop a side; at slow_cold this
+* leaves the servo's sinks ~55 mV of spare drop, and the top gain at
+* fast_hot clears 16 dB with ~1 dB to spare
+xrlp  vdda  outn vss   rppd w=2u l=8.9u
+xrln  vdda  outp vss   rppd w=2u l=8.9u
+
+* wire estimates
+cw_outp  outp  vss  15f
+cw_outn  outn  vss  15f
+cw_srcp  srcp  vss  5f
+cw_srcn  srcn  vss  5f
+cw_tail  tail  vss  10f
+
+.ends gain_stage

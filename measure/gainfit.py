@@ -1,0 +1,103 @@
+# ============================================================================
+# gainfit.py : dB-linear window of gain against VC
+# ============================================================================
+"""Usage: python3 measure/gainfit.py FILE   (wrdata: vc [V], gain [dB])
+
+A window is a contiguous run of points in VC order, at least 3 long.  Its
+span is max - min gain; its error the largest |gain - least-squares line|.
+Of windows spanning >= 36 dB with error <= 1.0 dB, the highest top gives
+gain_error_db and max_gain_db (ties: lower error, then wider span); with
+none, the least-error window spanning >= 36 dB gives them; with no window
+spanning 36 dB neither is printed.  range_db: the widest span at error
+<= 1.0 dB.  slope_db_per_v, vc_low_v, vc_high_v: the chosen window's.
+"""
+import argparse
+import sys
+
+import numpy as np
+
+import sweepfile
+
+SPAN_DB = 36.0
+ERROR_DB = 1.0
+SHORTEST = 3        # a line through two points is exact
+FEWEST = 5
+
+
+def windows(vc, gain):
+    """Every window: arrays start, end (inclusive), top, span, error, slope."""
+    found = {key: [] for key in ("start", "end", "top", "span", "error", "slope")}
+    size = len(vc)
+    for start in range(size - SHORTEST + 1):
+        x = vc[start:] - vc[start]
+        y = gain[start:]
+        count = np.arange(1, x.size + 1)
+        sx, sy = np.cumsum(x), np.cumsum(y)
+        sxx, sxy = np.cumsum(x * x), np.cumsum(x * y)
+        last = slice(SHORTEST - 1, None)
+        slope = (count * sxy - sx * sy)[last] / (count * sxx - sx * sx)[last]
+        intercept = (sy[last] - slope * sx[last]) / count[last]
+        # residual[row, column]: point `row` against the line of the window ending at column + SHORTEST - 1
+        residual = np.abs(y[:, None] - intercept[None, :] - x[:, None] * slope[None, :])
+        error = np.triu(residual, k=-(SHORTEST - 1)).max(axis=0)
+        top = np.maximum.accumulate(y)[last]
+        found["start"].append(np.full(error.size, start))
+        found["end"].append(start + np.arange(SHORTEST - 1, x.size))
+        found["top"].append(top)
+        found["span"].append(top - np.minimum.accumulate(y)[last])
+        found["error"].append(error)
+        found["slope"].append(slope)
+    return {key: np.concatenate(parts) for key, parts in found.items()}
+
+
+def fit(vc, gain):
+    """Figures of a VC sweep (either order) as a dict."""
+    vc, gain = np.asarray(vc, dtype=float), np.asarray(gain, dtype=float)
+    if vc.size != gain.size:
+        raise ValueError(f"{vc.size} VC points but {gain.size} gains")
+    if vc.size < FEWEST:
+        raise ValueError(f"{vc.size} points, at least {FEWEST} needed")
+    if not (np.isfinite(vc).all() and np.isfinite(gain).all()):
+        raise ValueError("NaN or inf in the sweep")
+    order = np.argsort(vc, kind="stable")
+    vc, gain = vc[order], gain[order]
+    sweepfile.check_rising(vc, "VC")
+    every = windows(vc, gain)
+    valid = every["error"] <= ERROR_DB
+    wide = every["span"] >= SPAN_DB
+    # Errors equal to 1e-6 dB count as ties, so exact data picks by span, not by rounding noise.
+    error = np.round(every["error"], 6)
+    figures = {}
+    if (wide & valid).any():
+        pick = np.flatnonzero(wide & valid)
+        best = pick[np.lexsort((-every["span"][pick], error[pick], -every["top"][pick]))[0]]
+    elif wide.any():
+        pick = np.flatnonzero(wide)
+        best = pick[np.lexsort((-every["span"][pick], -every["top"][pick], error[pick]))[0]]
+    else:
+        best = None
+    if best is not None:
+        figures = {"gain_error_db": float(every["error"][best]), "max_gain_db": float(every["top"][best]),
+                   "slope_db_per_v": float(every["slope"][best]),
+                   "vc_low_v": float(vc[every["start"][best]]), "vc_high_v": float(vc[every["end"][best]])}
+    figures["range_db"] = float(every["span"][valid].max()) if valid.any() else 0.0
+    return figures
+
+
+def measure(path):
+    vc, (gain,) = sweepfile.read(path, 1, order="either")
+    try:
+        return fit(vc, gain)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="dB-linear window of a gain sweep against VC")
+    parser.add_argument("file", help="wrdata file: vc [V], gain [dB]")
+    args = parser.parse_args(argv)
+    return sweepfile.run(lambda: measure(args.file))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
