@@ -1,16 +1,39 @@
 # ============================================================================
-# Makefile : sequencer build for ngspice d_cosim (Icarus, ivlng)
+# Makefile : BEGAL build, tests and sign-off
 # ============================================================================
 
-COSIM := build/cosim
+COSIM  := build/cosim
+PYTHON ?= python3
 
-.PHONY: cosim clean
+.PHONY: all cosim install test signoff check demo clean
 
+all: cosim
+
+# sequencer for ngspice's d_cosim (Icarus)
 cosim: $(COSIM)/begal_seq.vvp
 
 $(COSIM)/begal_seq.vvp: rtl/begal_seq.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -Wall -s begal_seq -o $@ $<
 
+# Python packages the measures and their tests import
+install:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy pytest
+
+test: install
+	$(PYTHON) -m pytest -q
+
+signoff: cosim
+	signoff run signoff/begal.toml
+
+# what CI runs
+check: install cosim test
+	status=0; signoff run signoff/begal.toml || status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# the whole IP waking and passing a burst at the typical corner
+demo: install cosim
+	signoff sim signoff/begal.toml wakeup burst --corner typical
+
 clean:
-	rm -rf $(COSIM)
+	rm -rf build

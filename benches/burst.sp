@@ -33,7 +33,7 @@ rsn    srcn  inn  50
 .control
 shell rm -f burst.txt
 save v(loadp) v(loadn) v(srcp) v(srcn)
-tran 10p 1.3u
+tran 20p 1.3u 0 40p
 let vin = v(srcp) - v(srcn)
 let vout = v(loadp) - v(loadn)
 wrdata burst.txt vin vout

@@ -27,8 +27,6 @@ rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
 
 .control
-set specwindow = none
-
 * gains at the window's ends, at 100 MHz
 op
 let vlow = v(wmin)
@@ -67,7 +65,7 @@ alter vvc dc = $vmid
 * fundamental the transient gives, since the stages are not linear
 let x = 0.1/10^($gmid/20)
 set amp = $&x
-repeat 3
+repeat 4
   let y = -$amp
   set namp = $&y
   alter @vsp[sin] = [ 1.4 $amp 100e6 ]
@@ -75,21 +73,35 @@ repeat 3
   tran 10p 70n 20n
   let vout = v(loadp) - v(loadn)
   linearize vout
-  fft vout
-  let spec = mag(vout)
-  let h1 = spec[5]
+  let w = 2*pi*100e6*time
+  let c1 = 2*mean(vout*cos(w))
+  let s1 = 2*mean(vout*sin(w))
+  let h1 = sqrt(c1^2 + s1^2)
   let x = $amp * 0.2/h1
   set amp = $&x
 end
 
-* THD of the last run: harmonics 2 to 9 against the fundamental
-let h = spec[10]^2 + spec[15]^2 + spec[20]^2 + spec[25]^2 + spec[30]^2 + spec[35]^2 + spec[40]^2 + spec[45]^2
-let thd = 20*log10(sqrt(h)/spec[5])
-let hd3 = 20*log10(spec[15]/spec[5])
-let vout_mvppd = 400*spec[5]/0.2
+* THD of the last run: harmonics 2 to 9 against the fundamental, over the
+* five whole periods from 20 ns to 70 ns
+let h = 0
+let n = 2
+repeat 8
+  let cn = 2*mean(vout*cos(n*w))
+  let sn = 2*mean(vout*sin(n*w))
+  let h = h + cn^2 + sn^2
+  let n = n + 1
+end
+let c3 = 2*mean(vout*cos(3*w))
+let s3 = 2*mean(vout*sin(3*w))
+let hd3_dbc = 20*log10(sqrt(c3^2 + s3^2)/h1)
+let thd = 20*log10(sqrt(h)/h1)
+let vout_mvppd = 2000*h1
 let gmid_db = $gmid
 let vc_mid_v = $vmid
-print thd hd3 vout_mvppd gmid_db vc_mid_v
+echo "hd3_dbc = $&hd3_dbc"
+echo "vout_mvppd = $&vout_mvppd"
+echo "gmid_db = $&gmid_db"
+echo "vc_mid_v = $&vc_mid_v"
 echo "thd_dbc = $&thd"
 .endc
 .end

@@ -38,8 +38,11 @@ rwmin  wmin  0  1meg
 
 .control
 shell rm -f wake_max.txt wake_min.txt
-save v(loadp) v(loadn) v(outp) v(outn) v(en) v(xdut.ctl) v(xdut.vref) v(wmin)
-tran 10p 2.2u
+op
+let vlow = v(wmin)
+set vcmin = $&vlow
+save v(loadp) v(loadn) v(outp) v(outn) v(en) v(xdut.ctl) v(xdut.vref)
+tran 20p 2.2u 0 40p
 let vload = v(loadp) - v(loadn)
 let vpins = v(outp) - v(outn)
 let ven = v(en)
@@ -47,10 +50,8 @@ wrdata wake_max.txt vload vpins ven
 let excursion = v(xdut.ctl) - v(xdut.vref)
 meas tran ctl_max_max max excursion from=200n to=2.2u
 meas tran ctl_min_max min excursion from=200n to=2.2u
-let vlow = v(wmin)
-set vcmin = $&vlow[0]
 alter vvc dc = $vcmin
-tran 10p 2.2u
+tran 20p 2.2u 0 40p
 let vload = v(loadp) - v(loadn)
 let vpins = v(outp) - v(outn)
 let ven = v(en)

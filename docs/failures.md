@@ -17,3 +17,48 @@
   0.5u/1.0u to 0.3u/0.6u (same strength, less gate charge) and pull-downs from 12u to 8u:
   undershoot 0.33 V to 0.24 V at the crossing; the rest is inherent and stated (settled
   |VGS| = VDDA).
+
+## Signal path
+
+- **Bandwidth 612 MHz at typical, first cut.** The level shifter at 0.4 mA a side drove stage 2's
+  300u triode pair through ~125 ohm, the chain's lowest pole (~0.9 GHz). Fix: 0.8 mA a side with
+  120u followers; 695 MHz at typical, 663 MHz at slow_cold on the chain without the offset cell.
+- **Maximum gain of the dB-linear window 15.8 dB at fast_hot.** Beta falls to x0.74 at 85 C and the
+  top of each stage's window fell with it. A 100u output buffer bought 0.5 dB but cost 50 MHz at
+  stage 2's output, so it was not kept. Fix: stage 1's load from 1.0 k to 1.15 k, which the
+  slow_cold headroom line still allows (sinks keep ~55 mV of spare drop); 17.2 dB at fast_hot.
+- **Level-shifter CM 6.3 mV below the gate CM.** The servo's first error amplifier was an NMOS
+  pair with a PMOS mirror; its output sat 1.3 V from the mirror diode, and the Vds mismatch gave a
+  systematic offset. Fix: PMOS pair with an NMOS mirror whose diode sits near the sinks' gate
+  voltage; error 0.7 to 1.2 mV.
+
+## Offset loop
+
+- **Gm cell returns starved at slow_cold.** The first cascodes on the current returns
+  (6u/0.6u, gate on ref) needed 1.4 V of Vsg at 75 uA, which left the returns 0.13 V of Vsd at
+  3.0 V, ss, -20 C; they fell to 58 uA and the gate CM moved 2 mV. Fix: 30u/0.6u cascodes
+  (Vsg about 1.1 V), CM error 0.03 to 0.55 mV over the corners, 17 fF a side on the gates.
+- **OTA phase margin 54 deg in hold at fast_hot.** With the light hold load the first OTA
+  (0.75 pF, second stage 10u/2u at 0.29 mS) crossed at 37 MHz too near its output pole. The
+  first ota_loop had hidden it: it took VDDA for acqb from an AC plot, so "hold" ran with the
+  PMOS acquisition switches on. Fix: second stage 20u/1u (0.55 mS) with the mirror at 12u/2.4u
+  to keep the systematic offset under 0.1 mV; 79 deg or more in acquisition, hold and reset,
+  and the bench now sets each mode by parameter and prints it.
+- **Acquisition tail from vref.** At the start of acquisition C_p took 8 pF times (pins CM -
+  vref) through vref; with the bias block's 38 k divider vref jumped by up to 0.23 V
+  (fast_hot) and recovered over 0.3 us, and the OTA's tracking error while out followed it
+  kept the pins 1 mV off for 280 to 345 ns at slow_cold and fast_hot. A faster second stage
+  (acquisition crossover 14 to 24 MHz) brought it to 148 to 230 ns; the next entry removed the
+  cause.
+- **Offset loop unstable in the chain.** In the whole IP the loop had 17 deg of margin in
+  acquisition at typical and oscillated at slow_cold. Returned to vref, C_p made vref follow the
+  pins' n side from about 300 kHz up, the OTA could not make out follow it, and the loop gain
+  near crossover rose fourfold; the chain's DC gain to the pins at VC_MAX is also 16 to 35, not
+  the 10 assumed, so hold crossed at 134 to 361 kHz. Fix: C_p returned to the rails (5 pF
+  each, plate switches so that reset still draws no charge from vref) and RC set for the
+  chain's gain (44 ns and 4.3 us, 10 pF): 3.6 to 8 MHz at 74 to 80 deg in acquisition, 49 to
+  99 kHz at 89 deg in hold, in the whole IP.
+- **Plate switches threw vp at release.** The logic shifter's rst and rstb are 0.7 ns apart;
+  with one plate switched by each, one plate reached its rail first and kicked vp (and vref,
+  through the reset switch still half on) by up to 1.4 V, and ctl dipped 0.66 V below vref.
+  Fix: both plates key off rst, the lower one through a local inverter; the dip is now 0.17 V.
