@@ -27,10 +27,13 @@ xbrst  int_rst   int_rst_s vddl 0 sg13g2_buf_1
 xbacq  acq       acq_s     vddl 0 sg13g2_buf_1
 
 .control
-tran 1n 3u
+* the pins float up to VDDA - Vth through the followers in subthreshold,
+* charging the 100 pF coupling capacitors for tens of us; the static
+* current is read once that tail is below ~0.3 uA
+tran 2n 30u 0 50n
 meas tran ia_on avg i(vdda) from=200n to=300n
-meas tran ia avg i(vdda) from=2.5u to=3u
-meas tran il avg i(vddl) from=2.5u to=3u
+meas tran ia avg i(vdda) from=28u to=30u
+meas tran il avg i(vddl) from=28u to=30u
 let i_pd_ua = -1e6*(ia + il)
 let i_on_ma = -1e3*ia_on
 echo "i_on_ma = $&i_on_ma"

@@ -65,7 +65,7 @@ alter vvc dc = $vmid
 * fundamental the transient gives, since the stages are not linear
 let x = 0.1/10^($gmid/20)
 set amp = $&x
-repeat 4
+repeat 6
   let y = -$amp
   set namp = $&y
   alter @vsp[sin] = [ 1.4 $amp 100e6 ]

@@ -15,11 +15,13 @@ xrln  iref  vbn  vss         rppd w=1u l=4u
 xmn1  vbp   vbn  vss   vss   sg13_hv_nmos w=20u l=1u  ng=2
 xmdp  vbp   vbp  vdda  vdda  sg13_hv_pmos w=50u l=1u  ng=5
 
-* reference: 2 x ~80 k divider, switched off in power-down
-xmsw  vtop  pd   vdda  vdda  sg13_hv_pmos w=4u  l=0.6u ng=1
-xrrt  vtop  vref vss         rppd w=0.5u l=150u
-xrrb  vref  vss  vss         rppd w=0.5u l=150u
-xcref vref  vss  cap_cmim w=20u l=20u
+* reference: 2 x 2.4 k divider, 1.2 k seen from vref, switched off in
+* power-down. The offset integrator's 10 pF returns to vref, and it must
+* stay stiff at the loop's MHz crossing: 10 k there left 16 deg of margin.
+xmsw  vtop  pd   vdda  vdda  sg13_hv_pmos w=40u l=0.6u ng=4
+xrrt  vtop  vref vss         rppd w=2u l=18.5u
+xrrb  vref  vss  vss         rppd w=2u l=18.5u
+xcref vref  vss  cap_cmim w=40u l=40u
 
 * power-down: NMOS line and IREF to VSS, PMOS line to VDDA; L = 0.6u
 * because pd and pdb swing the full supply

@@ -3,9 +3,18 @@
 * ============================================================================
 .subckt offset_integrator senp senn vm vp out ref acq acqb rst rstb vdda vss
 
+* sense switches, open while INT_RST is high: in power-down the buffer's
+* followers hold the pins near VDDA - Vth, and the resistors would carry
+* ~8 uA from them into ref and the OTA's output. ~0.5 k on, in series
+* with R_acq in acquisition.
+xssnp   senp  rstb  sp    vss  sg13_hv_nmos w=20u l=0.6u ng=2
+xsspp   senp  rst   sp    vdda sg13_hv_pmos w=40u l=0.6u ng=4
+xssnn   senn  rstb  sn    vss  sg13_hv_nmos w=20u l=0.6u ng=2
+xsspn   senn  rst   sn    vdda sg13_hv_pmos w=40u l=0.6u ng=4
+
 * hold resistors, 426 k a side in eight 53 k sections. Pin end first: in hold
 * the pins see only the resistor's end, in acquisition 4.4 k through the switch.
-xrbp1   senp  bp1   vss  rppd w=0.5u l=103.4u
+xrbp1   sp    bp1   vss  rppd w=0.5u l=103.4u
 xrbp2   bp1   bp2   vss  rppd w=0.5u l=103.4u
 xrbp3   bp2   bp3   vss  rppd w=0.5u l=103.4u
 xrbp4   bp3   bp4   vss  rppd w=0.5u l=103.4u
@@ -13,7 +22,7 @@ xrbp5   bp4   bp5   vss  rppd w=0.5u l=103.4u
 xrbp6   bp5   bp6   vss  rppd w=0.5u l=103.4u
 xrbp7   bp6   bp7   vss  rppd w=0.5u l=103.4u
 xrbp8   bp7   ap    vss  rppd w=0.5u l=103.4u
-xrbn1   senn  bn1   vss  rppd w=0.5u l=103.4u
+xrbn1   sn    bn1   vss  rppd w=0.5u l=103.4u
 xrbn2   bn1   bn2   vss  rppd w=0.5u l=103.4u
 xrbn3   bn2   bn3   vss  rppd w=0.5u l=103.4u
 xrbn4   bn3   bn4   vss  rppd w=0.5u l=103.4u
@@ -30,32 +39,19 @@ xran    an    vp    vss  rppd w=0.5u l=7.8u
 
 * acquisition switches across the hold resistors; L = 0.6u, the gates swing
 * the full supply
-xsanp   senp  acq   ap    vss  sg13_hv_nmos w=10u l=0.6u ng=2
-xsapp   senp  acqb  ap    vdda sg13_hv_pmos w=20u l=0.6u ng=2
-xsann   senn  acq   an    vss  sg13_hv_nmos w=10u l=0.6u ng=2
-xsapn   senn  acqb  an    vdda sg13_hv_pmos w=20u l=0.6u ng=2
+xsanp   sp    acq   ap    vss  sg13_hv_nmos w=10u l=0.6u ng=2
+xsapp   sp    acqb  ap    vdda sg13_hv_pmos w=20u l=0.6u ng=2
+xsann   sn    acq   an    vss  sg13_hv_nmos w=10u l=0.6u ng=2
+xsapn   sn    acqb  an    vdda sg13_hv_pmos w=20u l=0.6u ng=2
 
 * feedback capacitor, 10 pF; bottom plate on out
 xcm1    vm    out   cap_cmim w=57.7u l=57.7u
 xcm2    vm    out   cap_cmim w=57.7u l=57.7u
 
-* vp's capacitor, 10 pF, returned to the rails (5 pF each) and not to ref:
-* vref comes from a 38 k divider, and its swing with the pins at the loop's
-* frequencies, which the OTA could not follow, left 17 deg of margin. Split
-* evenly, vp still tracks VDDA/2 at high frequency as ref does.
-xcpt    vp    pt    cap_cmim w=57.7u l=57.7u
-xcpb    vp    pb    cap_cmim w=57.7u l=57.7u
-
-* plate switches: on the rails in operation, on vp in reset, so that reset
-* takes no charge from ref and release leaves vp where it was. Both plates
-* key off rst (pb through a local inverter): a plate that moved before the
-* other would throw vp by half the supply for the skew between rst and rstb.
-xspt    pt    rst   vdda  vdda sg13_hv_pmos w=40u l=0.6u ng=4
-xsrt    pt    rst   vp    vss  sg13_hv_nmos w=2u l=0.6u ng=1
-xspb    pb    rstl  vss   vss  sg13_hv_nmos w=12u l=0.6u ng=2
-xsrb    pb    rstl  vp    vdda sg13_hv_pmos w=4u l=0.6u ng=1
-xirp    rstl  rst   vdda  vdda sg13_hv_pmos w=8u l=0.6u ng=1
-xirn    rstl  rst   vss   vss  sg13_hv_nmos w=4u l=0.6u ng=1
+* vp's capacitor, 10 pF to ref, matching the feedback capacitor so the
+* pins' common-mode moves reach out equally through both sides
+xcp1    vp    ref   cap_cmim w=57.7u l=57.7u
+xcp2    vp    ref   cap_cmim w=57.7u l=57.7u
 
 * reset: C shorted, vp on ref, so out follows ref
 xsrnm   vm    rst   out   vss  sg13_hv_nmos w=2u l=0.6u ng=1
@@ -65,12 +61,11 @@ xsrpp   vp    rstb  ref   vdda sg13_hv_pmos w=4u l=0.6u ng=1
 
 * bottom-plate and wire estimates
 cw_out  out   vss  60f
-cw_pt   pt    vss  60f
-cw_pb   pb    vss  60f
-cw_rstl rstl  vss  3f
 cw_ref  ref   vss  5f
 cw_vm   vm    vss  5f
 cw_vp   vp    vss  5f
 cw_ap   ap    vss  3f
+cw_sp   sp    vss  5f
+cw_sn   sn    vss  5f
 cw_an   an    vss  3f
 .ends offset_integrator

@@ -1,0 +1,42 @@
+* BEGAL residual output offset at VC_MAX after the wake-up sequence
+* ============================================================================
+* offset.sp : residual differential offset at the pins, zero input
+* ============================================================================
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=3.3 vddl=1.2
+.include begal_params.sp
+.include ../ip/begal.spice
+.include harness.inc
+.include seq_cosim.inc
+
+* 125 MHz clock, 50 ps edges, 50 ohm source; RST_N released at 10 ns
+vclk   clk_s  0  pulse(0 {vddl} 0 50p 50p 3.95n 8n)
+rclk   clk_s  clk  50
+vrstn  rst_n  0  pwl(0 0 10n 0 10.05n {vddl})
+vreacq reacq  0  0
+
+* EN rises at 20.3 ns, off the clock grid
+ven    en     0  pwl(0 0 20.3n 0 20.35n {vddl})
+
+xseq   clk rst_n en reacq pd_n int_rst acq ready vddl 0  seq_cosim
+
+* quiet 100 ohm differential source at 1.4 V CM
+vsp    srcp  0  1.4
+vsn    srcn  0  1.4
+rsp    srcp  inp  50
+rsn    srcn  inn  50
+
+.control
+save v(outp) v(outn)
+tran 1n 1.5u 0 10n
+let vpins = v(outp) - v(outn)
+meas tran pins_mean avg vpins from=1.4u to=1.5u
+let offset_mv = 1000*abs(pins_mean)
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -62,3 +62,40 @@
   with one plate switched by each, one plate reached its rail first and kicked vp (and vref,
   through the reset switch still half on) by up to 1.4 V, and ctl dipped 0.66 V below vref.
   Fix: both plates key off rst, the lower one through a local inverter; the dip is now 0.17 V.
+- **Plate switches still threw vp at the start of acquisition.** In the whole IP with the
+  sequencer, vp rose from 1.67 V to 2.25 V as INT_RST fell: the two plates still moved at
+  different times, and the reset switch, not yet off, passed the kick into vref. The loop
+  then saturated (0.44 V at the pins), the coupling capacitors of the load took a differential
+  charge, and its 100 ns decay through the output followers gave a 5 to 7 mV offset after
+  release that the hold loop removed only over microseconds (offset bench, typical, no
+  mismatch: 5.2 mV at 1.5 us). Fix: no plate switches; C_p returns to vref again, and vref
+  comes from a 2 x 2.4 k divider (1.2 k, with 2.4 pF) that stays stiff at the loop's
+  crossing: 0.003 mV at 1.5 us, and 73 deg of margin in acquisition at typical.
+
+## Power-down
+
+- **8 to 14 uA in power-down at typical.** The output followers' gates rise to VDDA when the
+  stages' tails stop, so they hold the pins near VDDA - Vth; the integrator's resistors then
+  carried current from the pins into vref's divider and into the OTA's output. Fix: sense
+  switches at the integrator's inputs, open while INT_RST is high (power-down and SETTLE).
+- **A slow tail read as power-down current.** With the pins floating up, the followers charge
+  the load's 100 pF coupling capacitors in subthreshold for tens of microseconds: 3 uA at
+  2.5 us. The pdown bench now reads the current from 28 to 30 us, once the tail is under
+  0.3 uA: 0.20 uA at typical.
+
+## Distortion
+
+- **THD -23 dBc at typical against -35 (thd bench, schematic).** At mid-range gain each stage's
+  output swing is a large part of its load drop, and the triode pair's Vds, set through the
+  cascode, moves with the signal; the large-signal gain expands. Three attempts, on the chain
+  without the offset loop at typical, at 400 mVppd and the mid-range gain the bench defines:
+  1. Stage 2 as a 1.5x copy with 1.33 k loads, so that I_tail x R_L is 4.9 times its peak
+     swing (the plan's rule of 2.5): -21.9 to -23.3 dBc. The rule does not hold for a triode
+     pair under a cascode.
+  2. Cascodes twice as wide (80u and 120u): -33.4 dBc at the unchanged control window, but
+     only because the curve moved left and mid-range gain rose to +6.3 dB; with the window
+     moved to match (mid-range gain -0.6 to +0.6 dB), -23.3 to -25.5 dBc. Not kept.
+  3. A fixed-gain stage between stage 2 and the buffer (resistively loaded NMOS pair,
+     +5 to +8 dB), so both VGA stages swing less: -31.2 to -34.6 dBc, but the bandwidth at
+     slow_cold fell to 541 to 587 MHz (limit 600). Not kept.
+  The row stays open with -23.2 dBc (thd bench, whole IP, typical).
