@@ -35,7 +35,9 @@ let pins_cm_v = (v(outp) + v(outn))/2
 let s1_cm_v = (v(xdut.s1p) + v(xdut.s1n))/2
 let sink_p_ua = 1e6*@n.xdut.xcms.xmsp.nsg13_hv_nmos[ids]
 let sink_n_ua = 1e6*@n.xdut.xcms.xmsn.nsg13_hv_nmos[ids]
+let gate_cm_err_mv = 1000*(gate_cm_v - 1.4)
 echo "gate_cm_v = $&gate_cm_v"
+echo "gate_cm_err_mv = $&gate_cm_err_mv"
 echo "ls_cm_err_mv = $&ls_cm_err_mv"
 echo "s1_cm_v = $&s1_cm_v"
 echo "pins_cm_v = $&pins_cm_v"

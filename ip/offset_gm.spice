@@ -17,9 +17,11 @@ xmt     s    vbn   vss  vss  sg13_hv_nmos w=30u l=1u ng=2
 xmpa    gp   ref   s    vss  sg13_hv_nmos w=10u l=0.6u ng=2
 xmpb    gn   ctl   s    vss  sg13_hv_nmos w=10u l=0.6u ng=2
 
-* current returns, 75 uA a side (2 uA/um): with ctl = ref no DC in R_IN
-xmrp    cp   vbp   vdda vdda sg13_hv_pmos w=37.5u l=1u ng=4
-xmrn    cn   vbp   vdda vdda sg13_hv_pmos w=37.5u l=1u ng=4
+* current returns, 68 uA a side by the 2 uA/um line, which lands on the
+* tail's 75 uA: the line's mirror runs at 2.3 V of Vds and the tail at
+* 0.6 V, and 37.5u left the gate CM 1.1 mV high at every corner
+xmrp    cp   vbp   vdda vdda sg13_hv_pmos w=34u l=1u ng=4
+xmrn    cn   vbp   vdda vdda sg13_hv_pmos w=34u l=1u ng=4
 
 * cascodes keep the returns' drain capacitance off the gates (17 fF a side
 * in all). Gate on ref: 30u gives Vsg ~1.1 V, leaving the returns 0.3 V of

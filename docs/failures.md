@@ -99,3 +99,11 @@
      +5 to +8 dB), so both VGA stages swing less: -31.2 to -34.6 dBc, but the bandwidth at
      slow_cold fell to 541 to 587 MHz (limit 600). Not kept.
   The row stays open with -23.2 dBc (thd bench, whole IP, typical).
+
+## Bias and common mode
+
+- **Stage-1 gate CM 1.1 mV high at every corner (ratings bench).** The offset cell's current
+  returns come from the PMOS line, whose NMOS mirror in the bias block runs at 2.3 V of Vds,
+  while the cell's tail runs at 0.6 V; the returns were 10% above half the tail and 7 uA a side
+  flowed through R_IN and the source. Fix: returns 34u in place of 37.5u; 0.03 to 0.12 mV over
+  the corners.
