@@ -1,0 +1,120 @@
+# BEGAL
+
+BEGAL is a burst-mode variable-gain amplifier for the upstream receiver of a passive optical
+network, on IHP SG13G2. It follows the transimpedance amplifier and gives gain that is linear
+in dB over about 40 dB, with more than 600 MHz of bandwidth, and it wakes from power-down in
+under 400 ns so that the receiver can sleep between bursts.
+
+Each gain stage is the inherently dB-linear cascode cell of Kwon and Ryu, "An Inherently
+dB-linear All-CMOS Variable Gain Amplifier" (section II): the input pair works in triode under
+a cascode whose gate is the control voltage VC, so the pair's Vds, and with it the gain,
+follows VC near-exponentially. The signal path is hand-written SPICE on sg13_hv devices from a
+3.3 V supply, with rppd loads and cap_cmim capacitors. A SystemVerilog sequencer, clocked at
+125 MHz, powers the IP up, holds the offset loop in acquisition for a count set at its pins
+and then releases it to hold.
+
+## 1. Block diagram
+
+```
+ INP/INN                                                     cm_servo: LS CM onto the gate CM,
+ (100 ohm, 1.4 V CM)                                         sinks at stage 1's outputs
+   |                                                            |
+   +--R_IN--+--> gain_stage --> level_shifter --> gain_stage2 --> out_buffer --> OUTP/OUTN
+            |    (VC)           (NMOS followers)   (VC, 1.5x)     (NMOS followers)  |
+            |                                                                       |
+            +--- offset_gm <---- offset_ota + offset_integrator <-------------------+
+                                  (R switched: acquisition / hold; C reset)
+
+ bias (IREF 100 uA, NMOS and PMOS lines, vref, power-down) <-- logic_shifter x3 <-- PD_N, INT_RST, ACQ
+ begal_seq (CLK, RST_N, EN, REACQ, ACQ_CYCLES[7:0]) --> PD_N, INT_RST, ACQ, READY
+```
+
+## 2. Results
+
+The table below is the specification table of the whole sign-off run (`signoff run
+signoff/begal.toml`, the run CI makes, 2026-12-23), at the typical, slow_cold and fast_hot
+corners and, for the offset, over 30 fixed-seed mismatch samples at typical. Every figure
+comes from the schematic, with estimated wire loads; no block is drawn yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain error from the best-fit line, window of at least 36 dB | at most 1 dB | 0.99 dB | typical | met |
+| dB-linear range within +-1.0 dB | at least 36 dB | 39.7 dB | slow_cold | met |
+| dB-linear range (stretch) | at least 46 dB | 39.7 dB | slow_cold | missed (stretch) |
+| Maximum gain of the dB-linear window | at least 16 dB | 17.7 dB | fast_hot | met |
+| -3 dB bandwidth at maximum gain | at least 600 MHz | 629 MHz | slow_cold | met |
+| Enable to settled amplitude and offset | at most 600 ns | 394 ns | slow_cold | met |
+| Residual output offset, 30 mismatch samples | at most 15 mV | 4.2 mV | typical | met |
+| THD at 400 mVppd, 100 MHz, mid-range gain | at most -35 dBc | -21.5 dBc | fast_hot | missed |
+| Supply power, enabled | at most 38 mW | 25.3 mW | typical | met |
+| Power-down current, reference excluded | at most 2 uA | 0.26 uA | fast_hot | met |
+| Input-referred noise at 100 MHz (stretch, .noise) | at most 15 nV/rtHz | 5.8 nV/rtHz | fast_hot | met |
+| Burst eye, whole IP and sequencer, typical | at least 150 mV | 759 mV | typical | met |
+| Burst eye, whole IP and sequencer, every corner | at least 150 mV | 484 mV | fast_hot | met |
+| Least phase margin of every feedback loop | at least 60 deg | 67.4 deg | slow_cold | met |
+| Model against the transistors | at most 0.5 dB | | | not built |
+| Sequencer bench, reset test, slack, routing | | | | not built |
+
+THD is the open row: at mid-range gain each stage's output swing is a large part of its load
+drop, and three attempts are recorded in `docs/failures.md`. The list of open items, which CI
+prints at the end of every run, is `signoff/pending`.
+
+The process specification rates the hv devices' gate at 3.3 V with L >= 0.6 um. At fast_hot
+(3.6 V) the switches (power-down, integrator) and the logic shifters see the full 3.6 V on
+their gates when settled (ratings bench at fast_hot), and the latch nodes overshoot to 3.9 V for a nanosecond
+at each edge (shifter_cross bench, hand run); every such device has L >= 0.6 um.
+
+## 3. Use
+
+Two commands, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make demo` | installs what it needs, builds the sequencer for ngspice, and runs the whole IP's wake-up and burst at the typical corner, printing the wake-up time and the eye |
+| `make check` | what CI runs (`.ci/run`): installs, builds, runs the tests and `signoff run signoff/begal.toml`, then prints `signoff/pending` |
+
+`signoff` is a tool the project needs: the sign-off command of this workplace, installed on
+its machines (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; while
+rows stand on the pending list the run ends SIGNOFF OPEN. The other tools are ngspice 45 with
+its d_cosim (Icarus Verilog 13) and Python 3 with numpy and pytest.
+
+| control | meaning |
+|---|---|
+| EN | enable, asynchronous; the IP is usable once READY is high |
+| ACQ_CYCLES[7:0] | acquisition length in clocks (default bench value 30, 240 ns) |
+| REACQ | a rising edge in HOLD returns to acquisition without power-down, READY low meanwhile; pulse it after raising VC, because an offset acquired at low gain reappears amplified at high gain |
+| VC | control voltage; the window VC_MIN..VC_MAX (1.30 to 1.70 V) is in `benches/begal_params.sp` |
+
+## 4. Blocks
+
+One hand-written subcircuit a file in `ip/`; `ip/begal.spice` only wires them.
+
+| cell | ports | job |
+|---|---|---|
+| gain_stage | inp inn outp outn vc vbn vdda vss | stage 1: triode pair 200/0.45, cascodes 40/0.45 (gate VC), 650 uA tail, 1.15 k rppd loads |
+| gain_stage2 | inp inn outp outn vc vbn vdda vss | stage 2: the same cell scaled 1.5x, 1.33 k loads (5 dB above stage 1) |
+| level_shifter | inp inn outp outn vbn vdda vss | NMOS followers, 0.8 mA a side, set stage 2's input CM |
+| cm_servo | gp gn lsp lsn s1p s1n vbn pd pdb vdda vss | holds the level shifter's output CM on stage 1's gate CM with sinks at stage 1's outputs |
+| out_buffer | inp inn outp outn vbn vdda vss | NMOS followers, 1.25 mA a side, drive the pins |
+| offset_gm | pinp pinn gp gn ctl ref vbn vbp vdda vss | R_IN (100 ohm a side) and the pair that steers the correction into the gates |
+| offset_integrator | senp senn vm vp out ref acq acqb rst rstb vdda vss | switched-R active-RC network around the OTA, 10 pF, 44 ns acquisition and 4.3 us hold |
+| offset_ota | inp inn out vb vdda vss | two-stage Miller OTA, PMOS input |
+| bias | iref vbn vbp vref pd pdb vdda vss | mirror lines from IREF, VDDA/2 reference, power-down switches |
+| logic_shifter | in out outb vddl vdda vss | 1.2 V to 3.3 V, lv inverter and hv latch |
+
+These ports differ from the plan's in three places. The bias block gives one NMOS line and one
+PMOS line to all blocks in place of a line for each, and adds vref, the offset loop's
+reference. cm_servo takes pdb as well as pd, because its error amplifier's PMOS tail line has
+its own power-down switch. The sequencer has a REACQ input.
+
+## 5. Files
+
+| folder | contents |
+|---|---|
+| `ip/` | the circuits |
+| `rtl/` | `begal_seq.sv`, the wake-up sequencer |
+| `benches/` | plain ngspice decks, one a bench; `seq_cosim.inc` runs the sequencer through d_cosim; `burst_pattern.inc` and `begal_loops.inc` are written by the scripts beside them |
+| `measure/` | the gain fit, bandwidth, wake-up, eye and device-voltage measures, product code with tests in `tests/` |
+| `signoff/` | `begal.toml`, the locked `begal.limits.toml`, and `pending` |
+| `docs/` | `failures.md` (design failures, cause and fix), `review.md` (the review's findings and their runs) |
+| `doc/` | `design_review.rst`, the review table |
