@@ -18,7 +18,7 @@ $(COSIM)/begal_seq.vvp: rtl/begal_seq.sv
 
 # Python packages the measures and their tests import
 install:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
 
 test: install
 	$(PYTHON) -m pytest -q

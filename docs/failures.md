@@ -107,3 +107,16 @@
   while the cell's tail runs at 0.6 V; the returns were 10% above half the tail and 7 uA a side
   flowed through R_IN and the source. Fix: returns 34u in place of 37.5u; 0.03 to 0.12 mV over
   the corners.
+
+## Benches
+
+- **Operating point lost in power-down (burst at slow_cold, one offset sample).** The wake-up,
+  burst and offset benches start with the IP powered down, where the OTA's nodes, the
+  integrator and its resistor chain hang on subthreshold leakage; gmin and source stepping
+  failed and the transient fallback stopped on a too-small timestep. Fix: the sign-off's
+  ngspice options add rshunt = 1e12 (1 Tohm from every node to ground, ~1 nA in all at 3.6 V);
+  the operating point now converges by gmin stepping.
+- **Wake-up bench ran the co-simulated sequencer twice.** A d_cosim instance cannot run a
+  second analysis in one session ("This VVP simulation has already run"), so the second
+  transient (VC_MIN) ran with no sequencer. Fix: one transient with two copies of the IP, at
+  VC_MAX and VC_MIN, woken by the same sequencer.
