@@ -90,5 +90,6 @@ that cover them, and what they show now, are kept in ``docs/review.md``.
      - High
      - REACQ input: in HOLD a rising REACQ returns to ACQ for ACQ_CYCLES clocks with READY
        low, without power-down; the user pulses it after raising VC
-     - seq_smoke bench (REACQ timing); the bench of a wake-up at VC_MIN followed by a step
-       to VC_MAX and a REACQ pulse is not built yet (listed)
+     - seq_smoke bench (REACQ timing); reacquire bench and row reacquired_offset: woken at
+       VC_MIN with a 10 mV input offset, VC raised to VC_MAX, the pins show 225 mV until REACQ
+       and 4.5 mV after it (typical)

@@ -33,27 +33,34 @@ and then releases it to hold.
 
 The table below is the specification table of the whole sign-off run (`signoff run
 signoff/begal.toml`, the run CI makes, 2026-12-23), at the typical, slow_cold and fast_hot
-corners and, for the offset, over 30 fixed-seed mismatch samples at typical. Every figure
+corners and, for the offset, over 30 fixed-seed mismatch samples at typical (6 minutes on 8
+cores). Every figure
 comes from the schematic, with estimated wire loads; no block is drawn yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error from the best-fit line, window of at least 36 dB | at most 1 dB | 0.99 dB | typical | met |
-| dB-linear range within +-1.0 dB | at least 36 dB | 39.7 dB | slow_cold | met |
-| dB-linear range (stretch) | at least 46 dB | 39.7 dB | slow_cold | missed (stretch) |
-| Maximum gain of the dB-linear window | at least 16 dB | 17.7 dB | fast_hot | met |
+| Gain error from the best-fit line, window of at least 36 dB | at most 1 dB | 0.99 dB | fast_hot | met |
+| dB-linear range within +-1.0 dB | at least 36 dB | 39.4 dB | slow_cold | met |
+| dB-linear range (stretch) | at least 46 dB | 39.4 dB | slow_cold | missed (stretch) |
+| Maximum gain of the dB-linear window | at least 16 dB | 17.8 dB | fast_hot | met |
 | -3 dB bandwidth at maximum gain | at least 600 MHz | 629 MHz | slow_cold | met |
 | Enable to settled amplitude and offset | at most 600 ns | 394 ns | slow_cold | met |
-| Residual output offset, 30 mismatch samples | at most 15 mV | 4.2 mV | typical | met |
-| THD at 400 mVppd, 100 MHz, mid-range gain | at most -35 dBc | -21.5 dBc | fast_hot | missed |
+| Residual output offset, 30 mismatch samples | at most 15 mV | 4.2 mV | typical, sample 27 | met |
+| THD at 400 mVppd, 100 MHz, mid-range gain | at most -35 dBc | -21.6 dBc | fast_hot | missed |
 | Supply power, enabled | at most 38 mW | 25.3 mW | typical | met |
 | Power-down current, reference excluded | at most 2 uA | 0.26 uA | fast_hot | met |
 | Input-referred noise at 100 MHz (stretch, .noise) | at most 15 nV/rtHz | 5.8 nV/rtHz | fast_hot | met |
-| Burst eye, whole IP and sequencer, typical | at least 150 mV | 759 mV | typical | met |
-| Burst eye, whole IP and sequencer, every corner | at least 150 mV | 484 mV | fast_hot | met |
+| Burst eye, whole IP and sequencer, typical | at least 150 mV | 761 mV | typical | met |
+| Burst eye, whole IP and sequencer, every corner | at least 150 mV | 486 mV | fast_hot | met |
 | Least phase margin of every feedback loop | at least 60 deg | 67.4 deg | slow_cold | met |
+| Logic shifter delay, VDDL 1.08 V, VDDA 3.6 V, ss, -20 C (own row) | at most 8 ns | 2.75 ns | slow_cold, VDDA 3.6 V | met |
+| Offset after VC_MIN to VC_MAX and REACQ (own row) | at most 15 mV | 4.5 mV | typical (signoff sim) | met |
 | Model against the transistors | at most 0.5 dB | | | not built |
 | Sequencer bench, reset test, slack, routing | | | | not built |
+
+The last two own rows were added for the plan's second review; the reacquisition row's figure
+is from `signoff sim signoff/begal.toml reacquire --corner typical`, the others from the whole
+run. Before REACQ that run shows 225 mV at the pins, the offset acquired at VC_MIN amplified.
 
 THD is the open row: at mid-range gain each stage's output swing is a large part of its load
 drop, and three attempts are recorded in `docs/failures.md`. The list of open items, which CI
