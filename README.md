@@ -54,13 +54,13 @@ comes from the schematic, with estimated wire loads; no block is drawn yet.
 | Burst eye, whole IP and sequencer, every corner | at least 150 mV | 486 mV | fast_hot | met |
 | Least phase margin of every feedback loop | at least 60 deg | 67.4 deg | slow_cold | met |
 | Logic shifter delay, VDDL 1.08 V, VDDA 3.6 V, ss, -20 C (own row) | at most 8 ns | 2.75 ns | slow_cold, VDDA 3.6 V | met |
-| Offset after VC_MIN to VC_MAX and REACQ (own row) | at most 15 mV | 4.5 mV | typical (signoff sim) | met |
+| Offset after VC_MIN to VC_MAX and REACQ (own row) | at most 15 mV | 5.3 mV | slow_cold | met |
 | Model against the transistors | at most 0.5 dB | | | not built |
 | Sequencer bench, reset test, slack, routing | | | | not built |
 
-The last two own rows were added for the plan's second review; the reacquisition row's figure
-is from `signoff sim signoff/begal.toml reacquire --corner typical`, the others from the whole
-run. Before REACQ that run shows 225 mV at the pins, the offset acquired at VC_MIN amplified.
+The last two own rows were added for the plan's second review. Before REACQ the reacquisition
+bench shows 225 mV at the pins at typical (`signoff sim signoff/begal.toml reacquire --corner
+typical`), the offset acquired at VC_MIN amplified.
 
 THD is the open row: at mid-range gain each stage's output swing is a large part of its load
 drop, and three attempts are recorded in `docs/failures.md`. The list of open items, which CI
