@@ -54,11 +54,7 @@ def bandwidth(frequency, gain):
 
 
 def measure(path):
-    frequency, (gain,) = sweepfile.read(path, 1)
-    try:
-        return bandwidth(frequency, gain)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
+    return sweepfile.measured(path, 1, bandwidth)
 
 
 def main(argv=None):

@@ -113,11 +113,7 @@ def eye(time, source, output, rate=1.244e9, start=600e-9, prbs=None):
 
 
 def measure(path, rate=1.244e9, start=600e-9, prbs=None):
-    time, (source, output) = sweepfile.read(path, 2)
-    try:
-        return eye(time, source, output, rate, start, prbs)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
+    return sweepfile.measured(path, 2, lambda time, source, output: eye(time, source, output, rate, start, prbs))
 
 
 def main(argv=None):

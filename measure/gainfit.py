@@ -85,11 +85,7 @@ def fit(vc, gain):
 
 
 def measure(path):
-    vc, (gain,) = sweepfile.read(path, 1, order="either")
-    try:
-        return fit(vc, gain)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
+    return sweepfile.measured(path, 1, fit, order="either")
 
 
 def main(argv=None):

@@ -73,6 +73,15 @@ def read(path, count, order="rising"):
     return table[:, 0], [table[:, column] for column in range(1, 2 * count, 2)]
 
 
+def measured(path, count, function, order="rising"):
+    """function(scale, *vectors) on the file's sweep; its faults name the file."""
+    scale, vectors = read(path, count, order)
+    try:
+        return function(scale, *vectors)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
 def check_rising(scale, name):
     """Fail on a repeated or backward point of a scale given as an array."""
     step = np.diff(scale)

@@ -100,13 +100,7 @@ def wake(time, load, pins, enable, rate=1.244e9):
 
 def measure(paths, rate=1.244e9):
     """Figures over several runs: each file's t_wake_ns_<i>, then the worst file's."""
-    results = []
-    for path in paths:
-        time, traces = sweepfile.read(path, 3)
-        try:
-            results.append(wake(time, *traces, rate=rate))
-        except ValueError as error:
-            raise ValueError(f"{path}: {error}") from None
+    results = [sweepfile.measured(path, 3, lambda time, *traces: wake(time, *traces, rate=rate)) for path in paths]
     figures = {f"t_wake_ns_{number}": result["t_wake_ns"] for number, result in enumerate(results, 1)}
     worst = max(results, key=lambda result: result["t_wake_ns"])
     return figures | {name: float(value) for name, value in worst.items()}
