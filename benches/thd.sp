@@ -61,7 +61,7 @@ let x = ($lo + $hi)/2
 set vmid = $&x
 alter vvc dc = $vmid
 
-* amplitude for 400 mVppd: small-signal first, then twice from the
+* amplitude for 400 mVppd: small-signal first, then five more times from the
 * fundamental the transient gives, since the stages are not linear
 let x = 0.1/10^($gmid/20)
 set amp = $&x
