@@ -8,7 +8,7 @@ BEGAL design review
 The plan was reviewed twice by reading it against the specification. The first review's
 findings (R1 to R11) were fixed in the plan before any circuit was drawn; the second review's
 cases (S1, S2) came after the first circuits. Each case below held for the plan. The runs
-that cover them, and what they show now, are kept in ``docs/review.md``.
+that cover them, and what they show now, are kept in ``doc/review_runs.md``.
 
 .. list-table::
    :header-rows: 1

@@ -2,9 +2,9 @@
 # ============================================================================
 # make_plots.py : datasheet plots from a sign-off run's bench outputs
 # ============================================================================
-"""Writes docs/plots/*.png from the files the benches leave in a sign-off run
+"""Writes doc/plots/*.png from the files the benches leave in a sign-off run
 (default build/signoff/begal/spec).  Run from the project root after
-`signoff run signoff/begal.toml`: python3 docs/plots/make_plots.py"""
+`signoff run signoff/begal.toml`: python3 doc/plots/make_plots.py"""
 
 import sys
 from pathlib import Path
@@ -18,7 +18,7 @@ sys.path.insert(0, "measure")
 import sweepfile  # noqa: E402
 
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/begal/spec")
-OUT = Path("docs/plots")
+OUT = Path("doc/plots")
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
 

@@ -63,7 +63,7 @@ bench shows 225 mV at the pins at typical (`signoff sim signoff/begal.toml reacq
 typical`), the offset acquired at VC_MIN amplified.
 
 THD is the open row: at mid-range gain each stage's output swing is a large part of its load
-drop, and three attempts are recorded in `docs/failures.md`. The list of open items, which CI
+drop, and three attempts are recorded in `doc/failures.md`. The list of open items, which CI
 prints at the end of every run, is `signoff/pending`.
 
 The process specification rates the hv devices' gate at 3.3 V with L >= 0.6 um. At fast_hot
@@ -123,5 +123,4 @@ its own power-down switch. The sequencer has a REACQ input.
 | `benches/` | plain ngspice decks, one a bench; `seq_cosim.inc` runs the sequencer through d_cosim; `burst_pattern.inc` and `begal_loops.inc` are written by the scripts beside them |
 | `measure/` | the gain fit, bandwidth, wake-up, eye and device-voltage measures, product code with tests in `tests/` |
 | `signoff/` | `begal.toml`, the locked `begal.limits.toml`, and `pending` |
-| `docs/` | `failures.md` (design failures, cause and fix), `review.md` (the review's findings and their runs) |
-| `doc/` | `design_review.rst`, the review table |
+| `doc/` | `failures.md` (design failures, cause and fix), `design_review.rst` (the review table), `review_runs.md` (the runs that cover it), `plots/` |

@@ -8,7 +8,7 @@ the row says so.
 | finding | run or test | what it shows now |
 |---|---|---|
 | R1 stage gain from gm/Id, beta at 85 C | `gain` bench at typical and fast_hot; burst at fast_hot | max_gain_db 17.8 at fast_hot, 23.7 at slow_cold; burst eye 486 mV at fast_hot (`signoff run`) |
-| R2 THD at 400 mVppd | `thd` bench | -23.8 to -21.6 dBc over the corners, missed; three attempts in `docs/failures.md`; the amplitude step (200, 400, 600 mVppd) is not run yet |
+| R2 THD at 400 mVppd | `thd` bench | -23.8 to -21.6 dBc over the corners, missed; three attempts in `doc/failures.md`; the amplitude step (200, 400, 600 mVppd) is not run yet |
 | R3 no header, servo sinks at stage 1 | `ratings` bench (operating point: LS CM minus gate CM, sink currents); `gain` at slow_cold | LS CM - gate CM = -1.4 mV (slow_cold), +0.75 mV (typical), +2.4 mV (fast_hot); sinks 406 uA a side at typical; range 39.4 dB at slow_cold; the 3.0 V, 85 C crossing is not run yet |
 | R4 bandwidth from the product of poles | `bandwidth` bench at slow_cold | 629 MHz at slow_cold, 668 MHz at best (`signoff run`) |
 | R5 model with cascode degeneration | model bench | not built yet (listed in `signoff/pending`) |
