@@ -4,12 +4,18 @@
 """Usage: python3 measure/gainfit.py FILE   (wrdata: vc [V], gain [dB])
 
 A window is a contiguous run of points in VC order, at least 3 long.  Its
-span is max - min gain; its error the largest |gain - least-squares line|.
-Of windows spanning >= 36 dB with error <= 1.0 dB, the highest top gives
-gain_error_db and max_gain_db (ties: lower error, then wider span); with
-none, the least-error window spanning >= 36 dB gives them; with no window
-spanning 36 dB neither is printed.  range_db: the widest span at error
-<= 1.0 dB.  slope_db_per_v, vc_low_v, vc_high_v: the chosen window's.
+span is max - min gain, its top the max, its error the largest
+|gain - least-squares line|.  Of the windows spanning >= 36 dB:
+  gain_error_db  the least error of those topping >= 16 dB; with none
+                 topping 16 dB, the least error of them all;
+  max_gain_db    the highest top of those at error <= 1.0 dB; with none
+                 that straight, the top of the least-error one;
+  slope_db_per_v, vc_low_v, vc_high_v
+                 the line and ends of the window that gives gain_error_db
+                 (errors within 1e-6 dB tie: higher top, then wider span).
+So both rows (error <= 1.0, top >= 16) pass exactly when one window meets
+both.  With no window spanning 36 dB none of these is printed.
+range_db: the widest span at error <= 1.0 dB (0 with none).
 """
 import argparse
 import sys
@@ -20,6 +26,7 @@ import sweepfile
 
 SPAN_DB = 36.0
 ERROR_DB = 1.0
+TOP_DB = 16.0
 SHORTEST = 3        # a line through two points is exact
 FEWEST = 5
 
@@ -63,23 +70,28 @@ def fit(vc, gain):
     vc, gain = vc[order], gain[order]
     sweepfile.check_rising(vc, "VC")
     every = windows(vc, gain)
-    valid = every["error"] <= ERROR_DB
     wide = every["span"] >= SPAN_DB
-    # Errors equal to 1e-6 dB count as ties, so exact data picks by span, not by rounding noise.
-    error = np.round(every["error"], 6)
+    straight = wide & (every["error"] <= ERROR_DB)
+    high = wide & (every["top"] >= TOP_DB)
+    # Errors equal to 1e-6 dB tie, so exact data picks by top and span, not by rounding noise.
+    tied = np.round(every["error"], 6)
+
+    def least_error(mask):
+        pick = np.flatnonzero(mask)
+        return pick[np.lexsort((-every["span"][pick], -every["top"][pick], tied[pick]))[0]]
+
     figures = {}
-    if (wide & valid).any():
-        pick = np.flatnonzero(wide & valid)
-        best = pick[np.lexsort((-every["span"][pick], error[pick], -every["top"][pick]))[0]]
-    elif wide.any():
-        pick = np.flatnonzero(wide)
-        best = pick[np.lexsort((-every["span"][pick], -every["top"][pick], error[pick]))[0]]
-    else:
-        best = None
-    if best is not None:
-        figures = {"gain_error_db": float(every["error"][best]), "max_gain_db": float(every["top"][best]),
+    if wide.any():
+        among = high if high.any() else wide
+        best = least_error(among)
+        if straight.any():
+            top = every["top"][straight].max()
+        else:
+            top = every["top"][least_error(wide)]
+        figures = {"gain_error_db": float(every["error"][among].min()), "max_gain_db": float(top),
                    "slope_db_per_v": float(every["slope"][best]),
                    "vc_low_v": float(vc[every["start"][best]]), "vc_high_v": float(vc[every["end"][best]])}
+    valid = every["error"] <= ERROR_DB
     figures["range_db"] = float(every["span"][valid].max()) if valid.any() else 0.0
     return figures
 
