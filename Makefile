@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim install test signoff check demo clean
+.PHONY: all cosim install test signoff check demo loops clean
 
 all: cosim
 
@@ -34,6 +34,10 @@ check: install cosim test
 # the whole IP waking and passing a burst at the typical corner
 demo: install cosim
 	signoff sim signoff/begal.toml wakeup burst --corner typical
+
+# the stability bench's top with its loops broken, from ip/begal.spice
+loops:
+	$(PYTHON) benches/make_loops.py
 
 clean:
 	rm -rf build

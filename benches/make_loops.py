@@ -2,41 +2,188 @@
 # ============================================================================
 # make_loops.py : writes begal_loops.inc, the top with its loops broken
 # ============================================================================
-"""Copies the subcircuit begal of ip/begal.spice as begal_loops, with the
-offset loop broken at the OTA's output and the CM servo's loop broken at its
-level-shifter inputs, the break nodes brought out as ports for a loop-gain
-probe.  Run from the project root: python3 benches/make_loops.py"""
+"""Usage: python3 benches/make_loops.py [--check]   (from the project root)
 
+Copies subcircuit begal of ip/begal.spice as begal_loops with three breaks,
+each found by the instance's type and the port's name in that type's own
+.subckt line, never by line or position, so other instances may come and go:
+
+  offset_gm   ctl       offset loop, outside the integrator's capacitor
+  offset_ota  out       the OTA with its integrating capacitor
+  cm_servo    lsp lsn   the CM servo at its level-shifter senses
+
+The broken pin gets a net of its own; both ends are ports.  begal_loops'
+ports are begal's, then
+
+  CTL  loop_gm_ctl  loop_ota_out  LSP  LSN  loop_servo_lsp  loop_servo_lsn
+
+where CTL is the net of the OTA's output and the gm cell's ctl (one net),
+LSP and LSN the nets at the servo's senses.  A probe goes from a pin's own
+net (load) to the net it left (driver): the gm cell's loop_gm_ctl to CTL,
+CTL to the OTA's loop_ota_out, loop_servo_lsp/n to LSP/LSN.
+
+--check: exit 1 if benches/begal_loops.inc is not what this would write.
+"""
+import os
 import re
 import sys
 
 SOURCE = "ip/begal.spice"
 TARGET = "benches/begal_loops.inc"
+TOP = "begal"
+
+# type: {port: own net}
+BREAKS = {
+    "offset_gm": {"ctl": "loop_gm_ctl"},
+    "offset_ota": {"out": "loop_ota_out"},
+    "cm_servo": {"lsp": "loop_servo_lsp", "lsn": "loop_servo_lsn"},
+}
 
 
-def main():
-    text = open(SOURCE).read()
-    body = re.search(r"(?ms)^\.subckt begal (.*?)$(.*?)^\.ends begal", text)
-    if not body:
-        sys.exit(f"{SOURCE}: no subcircuit begal")
-    ports, lines = body[1].split(), body[2].split("\n")
-    out, hits = [], {"ota": 0, "servo": 0}
-    for line in lines:
-        words = line.split()
-        if words and words[-1] == "offset_ota":
-            words[3] = "ctl_drv"
-            hits["ota"] += 1
-        elif words and words[-1] == "cm_servo":
-            words[3], words[4] = "lsx_p", "lsx_n"
-            hits["servo"] += 1
-        out.append(" ".join(words) if words and words != line.split() else line)
-    if hits != {"ota": 1, "servo": 1}:
-        sys.exit(f"{SOURCE}: expected one offset_ota and one cm_servo instance, found {hits}")
-    lines = ["* begal_loops.inc : written by benches/make_loops.py from ip/begal.spice, do not edit",
-             f".subckt begal_loops {' '.join(ports)} ctl ctl_drv lsp lsn lsx_p lsx_n"]
-    lines += out + [".ends begal_loops", ""]
-    open(TARGET, "w").write("\n".join(lines))
+class Fault(Exception):
+    pass
+
+
+def logical(text):
+    """Lines of a netlist as (physical lines, joined code, comment)."""
+    out = []
+    for line in text.split("\n"):
+        code, comment = line, ""
+        cut = re.search(r"\s[$;]|^\s*\*", line)
+        if cut:
+            code, comment = line[:cut.start()], line[cut.start():]
+        if code.lstrip().startswith("+") and out:
+            lines, joined, before = out[-1]
+            out[-1] = (lines + [line], joined + " " + code.lstrip()[1:], before + comment)
+        else:
+            out.append(([line], code, comment))
+    return out
+
+
+def subckt_ports(path, seen=None):
+    """Port names of every .subckt in path and the files it includes."""
+    seen = set() if seen is None else seen
+    path = os.path.normpath(path)
+    if path in seen:
+        return {}
+    seen.add(path)
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise Fault(f"{path}: cannot read: {error.strerror}")
+    ports = {}
+    for _, code, _ in logical(text):
+        words = code.split()
+        if not words:
+            continue
+        if words[0].lower() == ".include":
+            ports.update(subckt_ports(os.path.join(os.path.dirname(path), words[1].strip("'\"")), seen))
+        elif words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [w.lower() for w in words[2:] if "=" not in w]
+    return ports
+
+
+def instance(code):
+    """name, ports, type of an x line (parameters after the type)."""
+    words = code.split()
+    plain = [i for i, w in enumerate(words) if "=" not in w]
+    kind = plain[-1]
+    return words[0], words[1:kind], words[kind].lower()
+
+
+def loops(source=SOURCE):
+    ports_of = subckt_ports(source)
+    text = open(source).read()
+    body = logical(text)
+    starts = [i for i, (_, code, _) in enumerate(body)
+              if code.split()[:2] and code.split()[0].lower() == ".subckt" and code.split()[1].lower() == TOP]
+    ends = [i for i, (_, code, _) in enumerate(body)
+            if code.split()[:1] and code.split()[0].lower() == ".ends"]
+    if len(starts) != 1:
+        raise Fault(f"{source}: {len(starts)} subcircuits {TOP}, expected 1")
+    start = starts[0]
+    end = min((i for i in ends if i > start), default=None)
+    if end is None:
+        raise Fault(f"{source}: subcircuit {TOP} has no .ends")
+    top_ports = body[start][1].split()[2:]
+    if any("=" in w for w in top_ports):
+        raise Fault(f"{source}: subcircuit {TOP} takes parameters; not handled")
+    nets, found, out = set(p.lower() for p in top_ports), {kind: [] for kind in BREAKS}, []
+    for lines, code, comment in body[start + 1:end]:
+        words = code.split()
+        if not words or words[0][0].lower() != "x":
+            nets.update(w.lower() for w in words[1:])
+            out += lines
+            continue
+        name, pins, kind = instance(code)
+        nets.update(p.lower() for p in pins)
+        if kind not in BREAKS:
+            out += lines
+            continue
+        if kind not in ports_of:
+            raise Fault(f"{source}: {name}: no .subckt {kind} in its includes")
+        names = ports_of[kind]
+        if len(names) != len(pins):
+            raise Fault(f"{source}: {name}: {len(pins)} pins, {kind} has {len(names)} ports")
+        driver = {}
+        for port, own in BREAKS[kind].items():
+            if port not in names:
+                raise Fault(f"{source}: {kind} has no port {port}")
+            index = names.index(port)
+            driver[port] = pins[index]
+            pins[index] = own
+        found[kind].append(driver)
+        out.append(" ".join([name] + pins + code.split()[len(pins) + 1:]) + comment)
+    for kind, hits in found.items():
+        if len(hits) != 1:
+            raise Fault(f"{source}: {len(hits)} {kind} instances in {TOP}, expected 1")
+    own = {net for ports in BREAKS.values() for net in ports.values()}
+    taken = own & nets
+    if taken:
+        raise Fault(f"{source}: nets {sorted(taken)} already used in {TOP}")
+    ctl = found["offset_gm"][0]["ctl"]
+    if ctl.lower() != found["offset_ota"][0]["out"].lower():
+        raise Fault(f"{source}: the gm cell's ctl ({ctl}) is not the OTA's output "
+                    f"({found['offset_ota'][0]['out']}); the bench's ports assume one net")
+    lsp, lsn = found["cm_servo"][0]["lsp"], found["cm_servo"][0]["lsn"]
+    if lsp.lower() == lsn.lower():
+        raise Fault(f"{source}: the servo's senses share net {lsp}")
+    extra = [ctl, "loop_gm_ctl", "loop_ota_out", lsp, lsn, "loop_servo_lsp", "loop_servo_lsn"]
+    every = [p.lower() for p in top_ports + extra]
+    if len(set(every)) != len(every):
+        raise Fault(f"{source}: a broken net is already a port of {TOP}")
+    rule = "* " + "=" * 76
+    head = [rule,
+            "* begal_loops.inc : BEGAL top with its loops broken for the probe",
+            rule,
+            f"* Generated by benches/make_loops.py from {source} (make loops); do not edit.",
+            "* Breaks, by instance type: offset_gm's ctl (offset loop), offset_ota's out",
+            "* (OTA with its capacitor), cm_servo's lsp and lsn (CM servo).",
+            f".subckt begal_loops {' '.join(top_ports)}",
+            f"+ {' '.join(extra)}"]
+    return "\n".join(head + out + [".ends begal_loops", ""])
+
+
+def main(argv):
+    check = argv[1:] == ["--check"]
+    if argv[1:] and not check:
+        print(__doc__.split("\n")[0], file=sys.stderr)
+        return 2
+    try:
+        text = loops()
+    except Fault as fault:
+        print(f"make_loops.py: failed: {fault}", file=sys.stderr)
+        return 1
+    if check:
+        old = open(TARGET).read() if os.path.exists(TARGET) else None
+        if old != text:
+            print(f"make_loops.py: {TARGET} is not what {SOURCE} gives: run make loops", file=sys.stderr)
+            return 1
+        return 0
+    with open(TARGET, "w") as file:
+        file.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))

@@ -1,11 +1,22 @@
 * BEGAL loop stability: Tian's loop-gain probe in two copies of the top
 * ============================================================================
-* stability.sp : phase margins of the offset loop and the CM servo
+* stability.sp : phase margins of the offset loop, OTA and CM servo
 * ============================================================================
 * Copy a takes the probe's voltage injection and copy b its current
 * injection, so one AC run gives both halves of Tian's formula. A loop is
-* broken at the node x between its driver and its load, with the probe
-* written vprobe x drv and the current injected into x.
+* broken at a pin x, its load, cut from the net drv that drives it
+* (begal_loops.inc, written by make_loops.py): the probe is vprobe x drv,
+* the current injected into x. Probes not in use stay in at 0 V and 0 A.
+*   offset loop  the gm cell's ctl gate, outside the integrator's C
+*   OTA loop     the OTA's output: the OTA with its integrating C; the
+*                offset loop's path adds here too, so in acquisition at
+*                VC_MAX this reads less margin than the C's plate alone
+*   CM servo     its level-shifter senses, common mode (equal both sides);
+*                the servo closes no differential loop (an inverted n-side
+*                injection reads -66 to -94 dB, hand run at typical)
+* Each loop's last 0 dB crossing and margin are printed; each measure is
+* cleared before it runs, and a loop without a crossing ends the run with
+* an error and no pm_min_deg.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -49,11 +60,13 @@ rln_a   loadn_a 0 1k
 clp_a   loadp_a 0 100f
 cln_a   loadn_a 0 100f
 xa  inp_a inn_a outp_a outn_a vc_a iref_a pd_n int_rst acq vdda vddl 0
-+    ctl_a ctl_drv_a lsp_a lsn_a lsx_p_a lsx_n_a  begal_loops
-vol_a   ctl_a   ctl_drv_a dc 0 ac 0
-iol_a   0 ctl_a   dc 0 ac 0
-vcp_a   lsx_p_a lsp_a dc 0 ac 0
-vcn_a   lsx_n_a lsn_a dc 0 ac 0
++    ctl_a gmx_a otad_a lsp_a lsn_a lsx_p_a lsx_n_a  begal_loops
+vgm_a   gmx_a   ctl_a   dc 0 ac 0
+igm_a   0 gmx_a   dc 0 ac 0
+vota_a  ctl_a   otad_a  dc 0 ac 0
+iota_a  0 ctl_a   dc 0 ac 0
+vcp_a   lsx_p_a lsp_a   dc 0 ac 0
+vcn_a   lsx_n_a lsn_a   dc 0 ac 0
 icp_a   0 lsx_p_a dc 0 ac 0
 icn_a   0 lsx_n_a dc 0 ac 0
 
@@ -72,11 +85,13 @@ rln_b   loadn_b 0 1k
 clp_b   loadp_b 0 100f
 cln_b   loadn_b 0 100f
 xb  inp_b inn_b outp_b outn_b vc_b iref_b pd_n int_rst acq vdda vddl 0
-+    ctl_b ctl_drv_b lsp_b lsn_b lsx_p_b lsx_n_b  begal_loops
-vol_b   ctl_b   ctl_drv_b dc 0 ac 0
-iol_b   0 ctl_b   dc 0 ac 0
-vcp_b   lsx_p_b lsp_b dc 0 ac 0
-vcn_b   lsx_n_b lsn_b dc 0 ac 0
++    ctl_b gmx_b otad_b lsp_b lsn_b lsx_p_b lsx_n_b  begal_loops
+vgm_b   gmx_b   ctl_b   dc 0 ac 0
+igm_b   0 gmx_b   dc 0 ac 0
+vota_b  ctl_b   otad_b  dc 0 ac 0
+iota_b  0 ctl_b   dc 0 ac 0
+vcp_b   lsx_p_b lsp_b   dc 0 ac 0
+vcn_b   lsx_n_b lsn_b   dc 0 ac 0
 icp_b   0 lsx_p_b dc 0 ac 0
 icn_b   0 lsx_n_b dc 0 ac 0
 
@@ -89,102 +104,95 @@ set vcmin = $&vlow
 set vcmax = $&vhigh
 set high = $&vhi
 set worst = 360
+set missing = 0
 
-* offset loop, broken at the OTA's output, at each VC in acquisition and hold
-alter vol_a ac = 1
-alter iol_b ac = 1
-alter vacq dc = $high
-alter vvc dc = $vcmax
-ac dec 20 100 10e9
-let t = -1/(1-1/(2*(i(vol_a)*v(ctl_b) - v(ctl_a)*i(vol_b)) + v(ctl_a) + i(vol_b)))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0 cross=last
-meas ac phase find tph when tdb=0 cross=last
-let margin = 180 + phase
-let margin = margin - 360*floor((margin + 180)/360)
-let ugf_mhz = ugf/1e6
-echo "pm_acq_max = $&margin"
-echo "ugf_mhz_acq_max = $&ugf_mhz"
-if margin < $worst
-  set worst = $&margin
+* loops: 1 offset, 2 OTA, 3 CM servo; ACQ 1 acquisition, 0 hold;
+* VC 1 VC_MAX, 0 VC_MIN; the crossing printed in MHz or kHz
+set names = ( offset_acq_max offset_acq_min offset_hold_max offset_hold_min ota_acq_max ota_acq_min ota_hold_max ota_hold_min servo_max servo_min )
+set loops = ( 1 1 1 1 2 2 2 2 3 3 )
+set acqs  = ( 1 1 0 0 1 1 0 0 0 0 )
+set vcs   = ( 1 0 1 0 1 0 1 0 1 0 )
+set ugfs  = ( ugf_offset_acq_max_mhz ugf_offset_acq_min_mhz ugf_offset_hold_max_khz ugf_offset_hold_min_khz ugf_ota_acq_max_mhz ugf_ota_acq_min_mhz ugf_ota_hold_max_mhz ugf_ota_hold_min_mhz ugf_servo_max_mhz ugf_servo_min_mhz )
+set scales = ( 1e6 1e6 1e3 1e3 1e6 1e6 1e6 1e6 1e6 1e6 )
+foreach k 1 2 3 4 5 6 7 8 9 10
+  set name = $names[$k]
+  set loop = $loops[$k]
+  set acqon = $acqs[$k]
+  set vcon = $vcs[$k]
+  set ugfname = $ugfs[$k]
+  set scale = $scales[$k]
+  alter vacq dc = 0
+  if $acqon = 1
+    alter vacq dc = $high
+  end
+  alter vvc dc = $vcmin
+  if $vcon = 1
+    alter vvc dc = $vcmax
+  end
+
+  * injections on, one AC run, injections off
+  if $loop = 1
+    alter vgm_a ac = 1
+    alter igm_b ac = 1
+  end
+  if $loop = 2
+    alter vota_a ac = 1
+    alter iota_b ac = 1
+  end
+  if $loop = 3
+    alter vcp_a ac = 1
+    alter vcn_a ac = 1
+    alter icp_b ac = 1
+    alter icn_b ac = 1
+  end
+  ac dec 20 1 10e9
+  if $loop = 1
+    let t = -1/(1-1/(2*(i(vgm_a)*v(gmx_b) - v(gmx_a)*i(vgm_b)) + v(gmx_a) + i(vgm_b)))
+    alter vgm_a ac = 0
+    alter igm_b ac = 0
+  end
+  if $loop = 2
+    let t = -1/(1-1/(2*(i(vota_a)*v(ctl_b) - v(ctl_a)*i(vota_b)) + v(ctl_a) + i(vota_b)))
+    alter vota_a ac = 0
+    alter iota_b ac = 0
+  end
+  if $loop = 3
+    let t = -1/(1-1/(2*(i(vcp_a)*v(lsx_p_b) - v(lsx_p_a)*i(vcp_b)) + v(lsx_p_a) + i(vcp_b)))
+    alter vcp_a ac = 0
+    alter vcn_a ac = 0
+    alter icp_b ac = 0
+    alter icn_b ac = 0
+  end
+
+  * last 0 dB crossing; cleared first, a failed meas keeps -1 and 1e9
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let ugf = -1
+  let phase = 1e9
+  meas ac ugf when tdb=0 cross=last
+  meas ac phase find tph when tdb=0 cross=last
+  if phase > 1e8
+    let ugf = -1
+  end
+  if ugf < 0
+    echo "stability: $name has no 0 dB crossing"
+    set missing = 1
+  else
+    let margin = 180 + phase
+    let margin = margin - 360*floor((margin + 180)/360)
+    let crossing = ugf/$scale
+    echo "pm_$name = $&margin"
+    echo "$ugfname = $&crossing"
+    if margin < $worst
+      set worst = $&margin
+    end
+  end
 end
 
-alter vacq dc = $high
-alter vvc dc = $vcmin
-ac dec 20 100 10e9
-let t = -1/(1-1/(2*(i(vol_a)*v(ctl_b) - v(ctl_a)*i(vol_b)) + v(ctl_a) + i(vol_b)))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0 cross=last
-meas ac phase find tph when tdb=0 cross=last
-let margin = 180 + phase
-let margin = margin - 360*floor((margin + 180)/360)
-let ugf_mhz = ugf/1e6
-echo "pm_acq_min = $&margin"
-echo "ugf_mhz_acq_min = $&ugf_mhz"
-if margin < $worst
-  set worst = $&margin
-end
-
-alter vacq dc = 0
-alter vvc dc = $vcmax
-ac dec 20 100 10e9
-let t = -1/(1-1/(2*(i(vol_a)*v(ctl_b) - v(ctl_a)*i(vol_b)) + v(ctl_a) + i(vol_b)))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0 cross=last
-meas ac phase find tph when tdb=0 cross=last
-let margin = 180 + phase
-let margin = margin - 360*floor((margin + 180)/360)
-let ugf_mhz = ugf/1e6
-echo "pm_hold_max = $&margin"
-echo "ugf_mhz_hold_max = $&ugf_mhz"
-if margin < $worst
-  set worst = $&margin
-end
-
-alter vacq dc = 0
-alter vvc dc = $vcmin
-ac dec 20 100 10e9
-let t = -1/(1-1/(2*(i(vol_a)*v(ctl_b) - v(ctl_a)*i(vol_b)) + v(ctl_a) + i(vol_b)))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0 cross=last
-meas ac phase find tph when tdb=0 cross=last
-let margin = 180 + phase
-let margin = margin - 360*floor((margin + 180)/360)
-let ugf_mhz = ugf/1e6
-echo "pm_hold_min = $&margin"
-echo "ugf_mhz_hold_min = $&ugf_mhz"
-if margin < $worst
-  set worst = $&margin
-end
-
-alter vol_a ac = 0
-alter iol_b ac = 0
-
-* CM servo, broken at its level-shifter inputs, injected on both sides
-alter vacq dc = 0
-alter vvc dc = $vcmax
-alter vcp_a ac = 1
-alter vcn_a ac = 1
-alter icp_b ac = 1
-alter icn_b ac = 1
-ac dec 20 100 10e9
-let t = -1/(1-1/(2*(i(vcp_a)*v(lsx_p_b) - v(lsx_p_a)*i(vcp_b)) + v(lsx_p_a) + i(vcp_b)))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0 cross=last
-meas ac phase find tph when tdb=0 cross=last
-meas ac dc_gain_db find tdb at=100
-let margin = 180 + phase
-let margin = margin - 360*floor((margin + 180)/360)
-let ugf_mhz = ugf/1e6
-echo "pm_servo = $&margin"
-echo "ugf_servo_mhz = $&ugf_mhz"
-if margin < $worst
-  set worst = $&margin
+* a loop without a crossing leaves pm_min_deg out and fails the run
+if $missing = 1
+  echo "stability: pm_min_deg not printed"
+  quit 1
 end
 echo "pm_min_deg = $worst"
 .endc

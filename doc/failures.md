@@ -108,7 +108,30 @@
   flowed through R_IN and the source. Fix: returns 34u in place of 37.5u; 0.03 to 0.12 mV over
   the corners.
 
+## Measures
+
+- **Gain error pinned near 1.0 dB (gain bench, every corner).** The fit took gain_error_db
+  and max_gain_db from the highest-topped window spanning 36 dB within 1.0 dB; a higher top
+  spends the error up to the limit, so the figure read 0.94 to 0.99 dB and showed no margin,
+  and a curve topping under 16 dB printed no gain_error_db. Fix: gain_error_db is the least
+  error of the windows spanning 36 dB whose top reaches 16 dB (of all of them when none
+  does), max_gain_db the highest top of a window within 1.0 dB (the least-error window's top
+  when none is), so both rows pass exactly when one window meets both. Gain bench,
+  schematic (`signoff sim signoff/begal.toml gain --corner C`): 0.73 dB and 21.0 dB at
+  typical, 0.77 and 23.7 at slow_cold, 0.74 and 17.8 at fast_hot.
+
 ## Benches
+
+- **Stability bench read the OTA's own loop as the offset loop.** The offset loop was broken
+  at the OTA's output, where the OTA's loop through its integrating capacitor closes too; the
+  figure was that loop's crossing, 29 to 57 MHz in every mode, and a failed measure kept the
+  loop before's value. Fix: the offset loop is broken at the gm cell's ctl gate
+  (`benches/make_loops.py` finds it by instance type), the OTA-output break and the servo are
+  loops of their own, each measure is cleared before it runs, a missing crossing ends the run
+  with an error, and the sweep starts at 1 Hz, since the hold loop at VC_MIN crosses at 95 to
+  131 Hz. Stability bench, schematic (`signoff sim signoff/begal.toml stability --corner C`),
+  offset loop at VC_MAX: 3.6 to 12.7 MHz at 81 to 88 deg in acquisition, 49 to 99 kHz at
+  89.5 deg in hold.
 
 - **Operating point lost in power-down (burst at slow_cold, one offset sample).** The wake-up,
   burst and offset benches start with the IP powered down, where the OTA's nodes, the
