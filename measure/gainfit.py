@@ -13,8 +13,10 @@ span is max - min gain, its top the max, its error the largest
   slope_db_per_v, vc_low_v, vc_high_v
                  the line and ends of the window that gives gain_error_db
                  (errors within 1e-6 dB tie: higher top, then wider span).
-So both rows (error <= 1.0, top >= 16) pass exactly when one window meets
-both.  With no window spanning 36 dB none of these is printed.
+So gain_error_db <= 1.0 and max_gain_db >= 16 hold together exactly when
+one window spans >= 36 dB at error <= 1.0 dB with top >= 16 dB (unrounded;
+figures print to 6 digits).  With no window spanning 36 dB none of these is
+printed.
 range_db: the widest span at error <= 1.0 dB (0 with none).
 """
 import argparse
