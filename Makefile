@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim install test signoff check demo clean
+.PHONY: all cosim layout install test signoff check demo clean
 
 all: cosim
 
@@ -15,6 +15,13 @@ cosim: $(COSIM)/begal_seq.vvp
 $(COSIM)/begal_seq.vvp: rtl/begal_seq.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -Wall -s begal_seq -o $@ $<
+
+# stage 1's layout from its script and the kit's PCells (build/ only)
+# (always remade: a few seconds)
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=build/layout/gain_stage.gds \
+	  klayout -zz -r layout/gain_stage.py
 
 # Python packages the measures and their tests import
 install:

@@ -27,11 +27,4 @@ xm3n  outp  vc   srcn  vss  sg13_hv_nmos w=40u  l=0.45u ng=4
 xrlp  vdda  outn vss   rppd w=2u l=8.9u
 xrln  vdda  outp vss   rppd w=2u l=8.9u
 
-* wire estimates
-cw_outp  outp  vss  15f
-cw_outn  outn  vss  15f
-cw_srcp  srcp  vss  5f
-cw_srcn  srcn  vss  5f
-cw_tail  tail  vss  10f
-
 .ends gain_stage

@@ -1,0 +1,45 @@
+* BEGAL stage 1 alone at VC_MAX, into the level shifter
+* ============================================================================
+* stage1_alone.sp : stage-1 gain at 20 MHz, VC_MAX, 100 ohm differential source
+* ============================================================================
+* The stage as the chain sees it without the servo: 100 ohm differential
+* source at 1.4 V CM, loaded by the level shifter, both biased from the bias
+* block at IREF = 100 uA. stage_gain_db = v(outp,outn) / source emf, in dB.
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=3.3
+.include begal_params.sp
+.include ../ip/bias.spice
+.include ../ip/gain_stage.spice
+.include ../ip/level_shifter.spice
+
+vdda   vdda  0  {vdd}
+
+* reference current from its own source; bias enabled (pd low)
+iref   0     iref  100u
+rref   iref  0     1meg
+vpd    pd    0     0
+vpdb   pdb   0     {vdd}
+xbias  iref vbn vbp vref pd pdb vdda 0  bias
+
+* control voltage through 1 k
+vvc    vcs   0     {vc_max}
+rvc    vcs   vc    1k
+
+* 100 ohm differential source at 1.4 V CM, 1 V differential for AC
+vsp    srcp  0  dc 1.4 ac 0.5
+vsn    srcn  0  dc 1.4 ac -0.5
+rsp    srcp  inp  50
+rsn    srcn  inn  50
+
+xdut   inp inn outp outn vc vbn vdda 0  gain_stage
+xls    outp outn lsp lsn vbn vdda 0     level_shifter
+
+.control
+ac lin 1 20e6 20e6
+let stage_gain_db = db(v(outp) - v(outn))
+print stage_gain_db
+.endc
+.end
