@@ -1,8 +1,9 @@
 # ============================================================================
 # gain_stage.py : layout of stage 1 (ip/gain_stage.spice) with the kit's PCells
 # ============================================================================
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gain_stage.py
-# writes build/layout/gain_stage.gds (or $GDS).
+# `make layout`, i.e. KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# layout/gain_stage.py, or $PYTHON_EXE layout/gain_stage.py; writes build/layout/gain_stage.gds
+# (or $GDS).
 #
 # Placement, bottom to top, symmetric about x = 0:
 #   ptap guard ring around everything (vss)
@@ -15,14 +16,21 @@
 # Metal1: device stripes and gate bars; Metal2: straps along each row and
 # gate lines; Metal3: vertical trunks (inp, inn, srcp, srcn, tail).
 import os
+import sys
+
 import pya as db
+
+if "SG13_dev" not in db.Library.library_names():    # the klayout module alone, not KLayout
+    KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+    sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401, E402
 
 # ---- sizes (um): change here, the placement follows ----------------------
 TAIL_W, TAIL_L, TAIL_NG = 130, 1.0, 13       # xmt
 PAIR_W, PAIR_L, PAIR_NG = 200, 0.45, 20      # xm1p, xm1n each
 CASC_W, CASC_L, CASC_NG = 40, 0.45, 4        # xm3p, xm3n each
 LOAD_W, LOAD_L = 2.0, 8.9                    # xrlp, xrln (rppd)
-PAIR_UNITS = 4                               # units a side, PAIR_NG/PAIR_UNITS fingers each
+PAIR_UNITS = 4                               # units a side (a multiple of 4), PAIR_NG/PAIR_UNITS fingers each
 
 # ---- spacings (um) --------------------------------------------------------
 GAP = 0.8        # between pair units; the M3 trunks run in these gaps
@@ -31,7 +39,8 @@ CLEAR = 1.5      # devices to guard ring
 RING = 1.0       # guard ring width
 
 ly = db.Layout()
-ly.technology_name = "sg13g2"
+if db.Technology.has_technology("sg13g2"):
+    ly.technology_name = "sg13g2"
 top = ly.create_cell("gain_stage")
 L = {n: ly.layer(a, b) for n, (a, b) in dict(
     activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), tgo=(44, 0), m1=(8, 0), v1=(19, 0),
@@ -146,17 +155,18 @@ dummy = pcell("nmosHV", w=f"{PAIR_W / PAIR_NG}u", l=f"{PAIR_L}u", ng=1)
 tail = pcell("nmosHV", w=f"{TAIL_W}u", l=f"{TAIL_L}u", ng=TAIL_NG)
 casc = pcell("nmosHV", w=f"{CASC_W}u", l=f"{CASC_L}u", ng=CASC_NG)
 load = pcell("rppd", w=f"{LOAD_W}u", l=f"{LOAD_L}u")
-assert PAIR_NG % PAIR_UNITS == 0 and PAIR_UNITS % 2 == 0
+assert PAIR_NG % PAIR_UNITS == 0 and PAIR_UNITS % 4 == 0
 
 hp, ht, hc = PAIR_W / PAIR_NG, TAIL_W / TAIL_NG, CASC_W / CASC_NG    # finger widths
 wu, wd = body(unit).width(), body(dummy).width()                      # unit, dummy widths
 pitch = wu + GAP
 xs = [(k - (PAIR_UNITS - 1) / 2) * pitch - wu / 2 for k in range(PAIR_UNITS)]  # unit left edges
 half = PAIR_UNITS * pitch / 2                                          # row half width, gaps incl.
-xd = half + GAP / 2 + wd                                                   # dummy outer edge
+xd = half + GAP / 2 + wd                                               # dummy outer edge
 x_in = xd + GAP + 0.5                                                  # inp/inn trunk centre
-x_cas = pitch * PAIR_UNITS / 4                                         # cascode, load centre
-ring_in = x_in + 0.5 + CLEAR                                           # guard ring inner half width
+x_cas = pitch * PAIR_UNITS / 4                                         # cascode, load centre (a gap)
+ring_in = max(x_in + 0.5, body(tail).width() / 2) + CLEAR              # guard ring inner half width
+abba = "AB" * (PAIR_UNITS // 4) + "BA" * (PAIR_UNITS // 4)            # row 1; row 2 swaps A and B
 
 # y stack, from the ring's inner edge up
 y_tail = CLEAR + 0.6
@@ -168,7 +178,7 @@ y_top = y_load + LOAD_L + 1.0 + CLEAR
 
 xmt = place(tail, -body(tail).width() / 2, y_tail)
 rows = {}
-for r, y, order in (("r1", y_r1, "ABBA"), ("r2", y_r2, "BAAB")):
+for r, y, order in (("r1", y_r1, abba), ("r2", y_r2, abba.translate(str.maketrans("AB", "BA")))):
     rows[r] = [(place(unit, x, y, flip=x > 0), "tail", "srcp" if a == "A" else "srcn", a)
                for x, a in zip(xs, order)]
     rows[r + "d"] = [place(dummy, -xd, y), place(dummy, xd - wd, y, flip=True)]
@@ -243,7 +253,7 @@ label("m3", "inn", trunk(x_in, 1.0, r2["in_inn"].bottom, r1["in_inn"].top, r2["i
 x0, x1, y0, y1 = -ring_in - RING, ring_in + RING, -RING, y_top + RING
 for (a, b, c, d) in ((x0 + RING, y0, x1 - RING, y0 + RING), (x0 + RING, y1 - RING, x1 - RING, y1),
                      (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING)):
-    place(pcell("ptap1", w=f"{c - a:.2f}u", l=f"{d - b:.2f}u"), a, b)
+    place(pcell("ptap1", w=f"{c - a:.3f}u", l=f"{d - b:.3f}u"), a, b)
 for cx, cy in ((x0, y0), (x1 - RING, y0), (x0, y1 - RING), (x1 - RING, y1 - RING)):
     box("activ", cx, cy, cx + RING, cy + RING)
     box("psd", cx - 0.03, cy - 0.03, cx + RING + 0.03, cy + RING + 0.03)

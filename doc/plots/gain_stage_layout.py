@@ -20,8 +20,9 @@ LAYERS = [((1, 0), 0x00C000, 0), ((14, 0), 0xC0A000, 0), ((128, 0), 0x804000, 1)
           ((30, 0), 0x008080, 5), ((19, 0), 0x000000, 0), ((29, 0), 0x000000, 0)]
 
 view = lay.LayoutView()
-view.load_layout(GDS, False)
+view.load_layout(GDS, True)
 view.max_hier()
+view.clear_layers()
 for (number, datatype), colour, pattern in LAYERS:
     props = lay.LayerPropertiesNode()
     props.source = f"{number}/{datatype}@1"
@@ -29,13 +30,15 @@ for (number, datatype), colour, pattern in LAYERS:
     props.dither_pattern = pattern
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
-text = lay.LayerPropertiesNode()
-text.source = "*/25@1"
-text.frame_color = 0x000000
-view.insert_layer(view.end_layers(), text)
+for number in (8, 10, 30):                          # port labels on the metals
+    text = lay.LayerPropertiesNode()
+    text.source = f"{number}/25@1"
+    text.frame_color = text.fill_color = 0x000000
+    view.insert_layer(view.end_layers(), text)
 view.set_config("background-color", "#ffffff")
-view.set_config("text-font", "1")
-view.set_config("default-text-size", "1.2")
+view.set_config("text-font", "0")
+view.set_config("default-text-size", "2")
+view.set_config("apply-text-trans", "true")
 view.set_config("text-visible", "true")
 view.set_config("grid-visible", "false")
 view.zoom_fit()

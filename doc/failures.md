@@ -120,3 +120,27 @@
   second analysis in one session ("This VVP simulation has already run"), so the second
   transient (VC_MIN) ran with no sequencer. Fix: one transient with two copies of the IP, at
   VC_MAX and VC_MIN, woken by the same sequencer.
+
+## Layout
+
+Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
+
+- **LVS refused the schematic (lvs).** ip/gain_stage.spice held the wire estimates cw_outp,
+  cw_outn, cw_srcp, cw_srcn and cw_tail, ideal capacitors that no layout can hold. Fix: removed;
+  the extraction now gives the wiring (183 fF in all, C only).
+- **Cnt.g, Gat.a, Gat.b on the mirrored pair units (drc, 8 + 20 + 20).** The script took a
+  PCell's fingers in the PCell's own order, which the x mirror reverses, so the gate bar of each
+  mirrored unit ran from its rightmost finger's left edge to its leftmost finger's right edge:
+  narrow poly corners at the fingers, and contacts 0.07 um beyond the bar's ends. Fix: fingers
+  sorted by x after placement.
+- **V1.c1 on every source and drain via (drc, 600).** The nmosHV PCell draws its stripes'
+  Metal1 only as wide as the contacts (0.16 um, M1.c = 0), too narrow for a 0.19 um Via1 with
+  0.01 um each side. Fix: Metal1 widened to 0.27 um under each via column.
+- **Pair asymmetric in its wiring (extraction).** Row 2 first had its straps in the mirror order
+  of row 1 without swapping the nets, so srcn lay next to the gate lines in both rows: inn-srcn
+  7.1 fF against inp-srcp 4.9 fF, srcp-tail 21.3 against srcn-tail 17.5 fF. Fix: row 2's
+  straps mirror row 1's with srcp and srcn exchanged (now 5.00 / 4.98 fF and 19.44 / 19.33 fF).
+- **Stage-1 gain at fast_hot (stage1_gain row, open).** 11.64 dB against the architecture's
+  12 dB at VC_MAX, and 11.645 dB on the schematic too (typical 13.55, slow_cold 15.01): the
+  circuit's sizes set it, not the drawing. Left to the size revision in the other branch; the
+  script takes new sizes from its constants.
