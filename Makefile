@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim install test signoff check demo loops clean
+.PHONY: all cosim layout install test signoff check demo loops clean
 
 all: cosim
 
@@ -16,6 +16,13 @@ $(COSIM)/begal_seq.vvp: rtl/begal_seq.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -Wall -s begal_seq -o $@ $<
 
+# stage 1's layout from its script and the kit's PCells (build/ only)
+# (always remade: a few seconds)
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=build/layout/gain_stage.gds \
+	  klayout -zz -r layout/gain_stage.py
+
 # Python packages the measures and their tests import
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
@@ -23,16 +30,19 @@ install:
 test: install
 	$(PYTHON) -m pytest -q
 
-signoff: cosim
+signoff: cosim layout
+	signoff run signoff/gain_stage.toml
 	signoff run signoff/begal.toml
 
-# what CI runs
-check: install cosim test
-	status=0; signoff run signoff/begal.toml || status=$$?; \
+# what CI runs: every configuration in signoff/, then the open items
+check: install cosim layout test
+	status=0; \
+	signoff run signoff/gain_stage.toml || status=$$?; \
+	signoff run signoff/begal.toml || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # the whole IP waking and passing a burst at the typical corner
-demo: install cosim
+demo: install cosim layout
 	signoff sim signoff/begal.toml wakeup burst --corner typical
 
 # the stability bench's top with its loops broken, from ip/begal.spice
