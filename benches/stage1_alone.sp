@@ -1,10 +1,11 @@
 * BEGAL stage 1 alone at VC_MAX, into the level shifter
 * ============================================================================
-* stage1_alone.sp : stage-1 gain at 20 MHz, VC_MAX, 100 ohm differential source
+* stage1_alone.sp : stage-1 gain and -3 dB bandwidth at VC_MAX
 * ============================================================================
 * The stage as the chain sees it without the servo: 100 ohm differential
 * source at 1.4 V CM, loaded by the level shifter, both biased from the bias
-* block at IREF = 100 uA. stage_gain_db = v(outp,outn) / source emf, in dB.
+* block at IREF = 100 uA. stage_gain_db = v(outp,outn) / source emf at 20 MHz,
+* in dB; stage_bw_mhz is the first -3 dB crossing above it.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -38,8 +39,15 @@ xdut   inp inn outp outn vc vbn vdda 0  gain_stage
 xls    outp outn lsp lsn vbn vdda 0     level_shifter
 
 .control
-ac lin 1 20e6 20e6
-let stage_gain_db = db(v(outp) - v(outn))
+ac dec 50 1e6 20e9
+let gdb = db(v(outp) - v(outn))
+let stage_gain_db = -1
+let stage_bw = -1
+meas ac stage_gain_db find gdb at=20e6
+let edge = stage_gain_db - 3
+meas ac stage_bw when gdb=edge fall=1
+let stage_bw_mhz = stage_bw/1e6
 print stage_gain_db
+print stage_bw_mhz
 .endc
 .end

@@ -26,11 +26,23 @@ vwmax  wmax  0  {vc_max}
 rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
 
+* the map and the amplitude step set these; at 0 and 0.4 the bench is the
+* specification's: mid-range VC, 400 mVppd
+.param thd_vc = 0 thd_vppd = 0.4
+vfix   fixvc 0  {thd_vc}
+vppd   tvppd 0  {thd_vppd}
+rfix   fixvc 0  1meg
+rppd   tvppd 0  1meg
+
 .control
 * gains at the window's ends, at 100 MHz
 op
 let vlow = v(wmin)
 let vhigh = v(wmax)
+let fix = v(fixvc)
+let half = v(tvppd)/2
+set fixed = $&fix
+set target = $&half
 set lo = $&vlow
 set hi = $&vhigh
 alter vvc dc = $lo
@@ -59,11 +71,20 @@ repeat 18
 end
 let x = ($lo + $hi)/2
 set vmid = $&x
+
+* a fixed VC for the map, with its own small-signal gain
+if $fixed > 0
+  set vmid = $fixed
+  alter vvc dc = $vmid
+  ac lin 1 100e6 100e6
+  let g = real(db(v(loadp) - v(loadn)))
+  set gmid = $&g
+end
 alter vvc dc = $vmid
 
-* amplitude for 400 mVppd: small-signal first, then five more times from the
-* fundamental the transient gives, since the stages are not linear
-let x = 0.1/10^($gmid/20)
+* amplitude for the output swing: small-signal first, then five more times
+* from the fundamental the transient gives, since the stages are not linear
+let x = $target/2/10^($gmid/20)
 set amp = $&x
 repeat 6
   let y = -$amp
@@ -72,12 +93,17 @@ repeat 6
   alter @vsn[sin] = [ 1.4 $namp 100e6 ]
   tran 10p 70n 20n
   let vout = v(loadp) - v(loadn)
-  linearize vout
+  let v_s1 = v(xdut.s1p) - v(xdut.s1n)
+  let v_ls = v(xdut.lsp) - v(xdut.lsn)
+  let v_s2 = v(xdut.s2p) - v(xdut.s2n)
+  let v_pa = v(xdut.pap) - v(xdut.pan)
+  let v_pins = v(outp) - v(outn)
+  linearize vout v_s1 v_ls v_s2 v_pa v_pins
   let w = 2*pi*100e6*time
   let c1 = 2*mean(vout*cos(w))
   let s1 = 2*mean(vout*sin(w))
   let h1 = sqrt(c1^2 + s1^2)
-  let x = $amp * 0.2/h1
+  let x = $amp * $target/h1
   set amp = $&x
 end
 
@@ -94,6 +120,17 @@ end
 let c3 = 2*mean(vout*cos(3*w))
 let s3 = 2*mean(vout*sin(3*w))
 let hd3_dbc = 20*log10(sqrt(c3^2 + s3^2)/h1)
+
+* HD3 at each stage's output, to name the stage that limits
+let v_load = vout
+foreach node s1 ls s2 pa pins
+  let a1 = sqrt((2*mean(v_$node*cos(w)))^2 + (2*mean(v_$node*sin(w)))^2)
+  let a3 = sqrt((2*mean(v_$node*cos(3*w)))^2 + (2*mean(v_$node*sin(3*w)))^2)
+  let hd3 = 20*log10(a3/a1)
+  let mvppd = 2000*a1
+  echo "hd3_dbc_$node = $&hd3"
+  echo "mvppd_$node = $&mvppd"
+end
 let thd = 20*log10(sqrt(h)/h1)
 let vout_mvppd = 2000*h1
 let gmid_db = $gmid

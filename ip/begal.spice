@@ -9,6 +9,7 @@
 .include cm_servo.spice
 .include level_shifter.spice
 .include gain_stage2.spice
+.include post_amp.spice
 .include out_buffer.spice
 .include offset_integrator.spice
 .include offset_ota.spice
@@ -28,7 +29,8 @@ xs1     gp gn s1p s1n vc vbn vdda vss                    gain_stage
 xcms    gp gn lsp lsn s1p s1n vbn pd pdb vdda vss           cm_servo
 xls     s1p s1n lsp lsn vbn vdda vss                     level_shifter
 xs2     lsp lsn s2p s2n vc vbn vdda vss                  gain_stage2
-xbuf    s2p s2n outp outn vbn vdda vss                   out_buffer
+xpa     s2p s2n pap pan vbn vdda vss                     post_amp
+xbuf    pap pan outp outn vbn vdda vss                   out_buffer
 
 * offset loop
 xint    outp outn vm vp ctl vref acqh acqb rst rstb vdda vss  offset_integrator

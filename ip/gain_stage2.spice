@@ -1,28 +1,29 @@
 * ============================================================================
-* gain_stage2.spice : second gain stage, 1.5x scaled copy of gain_stage
+* gain_stage2.spice : second gain stage, a wider and stronger gain_stage
 * ============================================================================
-* Every width and the tail current are 1.5 x stage 1 at the same current
-* density, so the gain-against-VC curve has stage 1's shape; the load is
-* 1.33 k, so k*R_L = 2 k and the curve sits ~5 dB higher than stage 1's (1.15 k). Loads go to VDDA,
-* clear of stage 1's headroom line, so the 0.65 V drop costs nothing there.
+* Stage 1's cell at 2.2 x its tail current with a wider pair and cascode.
+* Its distortion goes with its output swing over I_tail x R_L, and its loads
+* go to VDDA, clear of stage 1's headroom line: 0.65 V of drop a side on a
+* 0.9 k load keeps I_tail x R_L high and the output pole above 2 GHz.
 * Non-inverting from inp to outp.
 
 .subckt gain_stage2 inp inn outp outn vc vbn vdda vss
 
-* tail: 195 x the mirror unit = 975 uA
-xmt   tail  vbn  vss   vss  sg13_hv_nmos w=195u l=1u    ng=15
+* tail: 290 x the mirror unit = 1.45 mA
+xmt   tail  vbn  vss   vss  sg13_hv_nmos w=290u l=1u    ng=29
 
-* triode pair, 1.5 x 200/0.45
-xm1p  srcp  inp  tail  vss  sg13_hv_nmos w=300u l=0.45u ng=30
-xm1n  srcn  inn  tail  vss  sg13_hv_nmos w=300u l=0.45u ng=30
+* triode pair: 220/0.45 keeps stage 2's curve in step with stage 1's,
+* so the chain's slope stays near 100 dB/V at every corner
+xm1p  srcp  inp  tail  vss  sg13_hv_nmos w=220u l=0.45u ng=22
+xm1n  srcn  inn  tail  vss  sg13_hv_nmos w=220u l=0.45u ng=22
 
-* cascodes, gate = VC, 1.5 x 40u
-xm3p  outn  vc   srcp  vss  sg13_hv_nmos w=60u  l=0.45u ng=6
-xm3n  outp  vc   srcn  vss  sg13_hv_nmos w=60u  l=0.45u ng=6
+* cascodes, gate = VC, at stage 1's current density
+xm3p  outn  vc   srcp  vss  sg13_hv_nmos w=90u  l=0.45u ng=9
+xm3n  outp  vc   srcn  vss  sg13_hv_nmos w=90u  l=0.45u ng=9
 
-* loads: 1.33 k rppd (3u x 15.4u)
-xrlp  vdda  outn vss   rppd w=3u l=15.4u
-xrln  vdda  outp vss   rppd w=3u l=15.4u
+* loads: 0.9 k rppd (3u x 10.4u), 0.65 V drop a side
+xrlp  vdda  outn vss   rppd w=3u l=10.4u
+xrln  vdda  outp vss   rppd w=3u l=10.4u
 
 * wire estimates
 cw_outp  outp  vss  15f

@@ -27,7 +27,7 @@ if "SG13_dev" not in db.Library.library_names():    # the klayout module alone, 
 
 # ---- sizes (um): change here, the placement follows ----------------------
 TAIL_W, TAIL_L, TAIL_NG = 130, 1.0, 13       # xmt
-PAIR_W, PAIR_L, PAIR_NG = 200, 0.45, 20      # xm1p, xm1n each
+PAIR_W, PAIR_L, PAIR_NG = 28, 0.45, 4        # xm1p, xm1n each
 CASC_W, CASC_L, CASC_NG = 40, 0.45, 4        # xm3p, xm3n each
 LOAD_W, LOAD_L = 2.0, 8.9                    # xrlp, xrln (rppd)
 PAIR_UNITS = 4                               # units a side (a multiple of 4), PAIR_NG/PAIR_UNITS fingers each
