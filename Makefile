@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo loops clean
+.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step clean
 
 all: cosim
 
@@ -51,3 +51,10 @@ loops:
 
 clean:
 	rm -rf build
+
+# THD and each stage's HD3 against VC, and the amplitude step (recorded in doc/)
+thd-map: cosim layout
+	$(PYTHON) benches/thd_sweeps.py map --out doc/thd_map.md -j 4
+
+thd-step: cosim layout
+	$(PYTHON) benches/thd_sweeps.py step --corner typical,slow_cold,fast_hot --out doc/thd_step.md -j 4

@@ -5,6 +5,7 @@
 .include logic_shifter.spice
 .include bias.spice
 .include offset_gm.spice
+.include offset_gm2.spice
 .include gain_stage.spice
 .include cm_servo.spice
 .include level_shifter.spice
@@ -29,6 +30,7 @@ xs1     gp gn s1p s1n vc vbn vdda vss                    gain_stage
 xcms    gp gn lsp lsn s1p s1n vbn pd pdb vdda vss           cm_servo
 xls     s1p s1n lsp lsn vbn vdda vss                     level_shifter
 xs2     lsp lsn s2p s2n vc vbn vdda vss                  gain_stage2
+xgm2    s2p s2n ctl vref vbn vdda vss                    offset_gm2
 xpa     s2p s2n pap pan vbn vdda vss                     post_amp
 xbuf    pap pan outp outn vbn vdda vss                   out_buffer
 
