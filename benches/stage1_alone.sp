@@ -23,7 +23,7 @@ iref   0     iref  100u
 rref   iref  0     1meg
 vpd    pd    0     0
 vpdb   pdb   0     {vdd}
-xbias  iref vbn vbp vref pd pdb vdda 0  bias
+xbias  iref vbn vbp vbt vref pd pdb vdda 0  bias
 
 * control voltage through 1 k
 vvc    vcs   0     {vc_max}
@@ -35,7 +35,7 @@ vsn    srcn  0  dc 1.4 ac -0.5
 rsp    srcp  inp  50
 rsn    srcn  inn  50
 
-xdut   inp inn outp outn vc vbn vdda 0  gain_stage
+xdut   inp inn outp outn vc vbt vdda 0  gain_stage
 xls    outp outn lsp lsn vbn vdda 0     level_shifter
 
 .control

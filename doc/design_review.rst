@@ -5,10 +5,14 @@
 BEGAL design review
 ===================
 
-The plan was reviewed twice by reading it against the specification. The first review's
-findings (R1 to R11) were fixed in the plan before any circuit was drawn; the second review's
-cases (S1, S2) came after the first circuits. Each case below held for the plan. The runs
-that cover them, and what they show now, are kept in ``doc/review_runs.md``.
+The plan was reviewed by reading it against the specification. The first review's findings
+(R1 to R11) were fixed in the plan before any circuit was drawn; the cases S1 and S2 came
+after the first circuits. The first circuit's own review and the reading of the plan's
+revision 2 gave R12 to R21. The distortion repair that followed (a narrow stage-1 pair, a
+stronger stage 2, the fixed-gain stage post_amp and a wider control window) had one reading
+review of its own (T1 to T5), and the second offset injection that came out of it
+(offset_gm2) another (U1 onwards). The runs that cover each case, and what they show now,
+are kept in ``doc/review_runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +97,98 @@ that cover them, and what they show now, are kept in ``doc/review_runs.md``.
      - seq_smoke bench (REACQ timing); reacquire bench and row reacquired_offset: woken at
        VC_MIN with a 10 mV input offset, VC raised to VC_MAX, the pins show 225 mV until REACQ
        and 4.5 mV after it (typical)
+   * - R12
+     - THD 13 dB short: -21.6 dBc at fast_hot, the stage-1 pair at 112 mV a side against 0.155 V of overdrive
+     - High
+     - Narrow stage-1 pair (28u), stage 2 at 1.45 mA, degenerated fixed-gain stage post_amp before the buffer
+     - thd bench at every corner with each stage's HD3; ``make thd-map`` (doc/thd_map.md) and ``make thd-step`` (doc/thd_step.md)
+   * - R13
+     - Gain error pinned near 1.0 dB by the highest-topped window
+     - Medium
+     - gain_error_db is the least error of windows topping 16 dB; max_gain_db the highest valid top
+     - tests/test_gainfit.py (curves whose windows differ, both sweep orders, a curve topping under 16 dB)
+   * - R14
+     - Stability figure read the OTA's own loop, and a failed measure kept the last loop's value
+     - Medium
+     - Offset loop broken at the gm cells' ctl, OTA and servo as loops of their own, measures cleared, a missing crossing fails
+     - stability bench, each loop printed
+   * - R15
+     - Bandwidth margin 4.9% before stage 1 was drawn
+     - Medium
+     - Narrow stage-1 pair and the degeneration zero of post_amp: >= 660 MHz on the schematic
+     - bandwidth bench at every corner with stage 1 extracted; stage1_bandwidth row in signoff/gain_stage.toml
+   * - R16
+     - A held (regulated-cascode) drain removes the dB range
+     - High
+     - Not built; the repair works on swing against drop
+     - gain bench guards any repair
+   * - R17
+     - The named boosters could not drive the cascode gate
+     - Medium
+     - Moot with R16
+     - none: not built
+   * - R18
+     - The boosters' common-mode loop is stronger than the differential one
+     - Medium
+     - Moot with R16; a new loop is broken in both modes
+     - stability bench
+   * - R19
+     - The overdrive rule did not fit the headroom: tail near 0.28 V at VC_MIN, slow_cold
+     - Medium
+     - Condition: both pair devices in triode at the input peak with 20 mV spare, tail Vds >= 0.2 V at VC_MIN, slow_cold. The pair condition holds (118 mV spare); the tail does not quite (T3)
+     - ratings bench; hand run of the operating point (T3)
+   * - R20
+     - Stage 1 cannot carry half the gain within its drop
+     - High
+     - Gain moved after the VGA stages (post_amp), stage 1 at a narrow pair
+     - thd bench, each stage's HD3
+   * - R21
+     - The gain measure's figures could vanish for a curve topping under 16 dB
+     - Medium
+     - Fallbacks of revision 2
+     - tests/test_gainfit.py, curve topping at 15.5 dB
+   * - T1
+     - With mismatch the offset loop rails at mid-range: stage 2's offset stays in the path, THD -34.8 dBc on one of six seeds at fast_hot
+     - High
+     - offset_gm2: a second steering pair from ctl into stage 2's outputs, +-72 mV of reach there
+     - row thd_mismatch (30 samples at typical); hand runs at fast_hot (U-series)
+   * - T2
+     - The stability bench's include was stale; regenerated, the OTA loop has 63 deg at slow_cold
+     - Medium
+     - make_loops.py --check as the stability bench's post, so a stale include fails the run
+     - stability bench at every corner
+   * - T3
+     - VC_MIN = 1.17 V leaves stage 1's tail at 0.186 V at slow_cold, 58 mV out of saturation, -10% current
+     - Medium
+     - Tail line vbt at 1.6 uA/um, tails 400u and 900u: Vdsat 0.17 V, so stage 1's tail is in saturation at VC_MIN, slow_cold (6 mV to spare, 583 uA against 629 at VC_MAX). R19's 0.2 V of Vds is still not met (0.175 V); lowering VC_MIN further would trade it against T4
+     - hand run of the operating point at slow_cold, VC 1.13 to 1.17 V
+   * - T4
+     - dB-linear range 37.9 dB at fast_hot, under the design aim of 38 (limit 36)
+     - Medium
+     - Open: 37.5 dB with the tail line (gain bench, fast_hot); a lower VC_MIN widens it but puts stage 1's tail out of saturation at slow_cold (T3)
+     - gain bench at fast_hot
+   * - T5
+     - At VC_MIN about 1.8 mV at post_amp's input rails the loop; the integrator winds up and a later VC step leaves the chain saturated for > 10 us
+     - Medium
+     - offset_gm2 (as T1)
+     - hand runs with an offset at post_amp's input (U-series)
+   * - U1
+     - offset_gm2's path does not fall with VC: in acquisition at VC_MAX, slow_cold, the offset loop had 52 deg at 26 MHz and the OTA loop 52 deg
+     - High
+     - Acquisition resistors 4.1 k to 10.2 k, hold resistors 426 k to 596 k a side
+     - stability bench at every corner
+   * - U2
+     - Hold crossing 132 kHz at VC_MAX, slow_cold, against the plan's high-pass of at most 100 kHz
+     - Medium
+     - Hold resistors to 596 k (as U1)
+     - stability bench, ugf_offset_hold_max_khz
+   * - U3
+     - THD -37.2 dBc on one of six mismatch seeds at fast_hot: offset_gm2 corrects after stage 2's pair, whose own imbalance gives HD2
+     - Medium
+     - Not changed: the row's limit (-35) holds on every seed run; injecting at stage 2's inputs would lose reach at VC_MIN
+     - row thd_mismatch at typical; hand runs at fast_hot
+   * - U4
+     - Acquisition at VC_MIN crosses at 1.5 to 1.8 MHz: 240 ns is under three time constants there
+     - Low
+     - Not changed: at VC_MIN the offsets left at release are small at the pins, and hold goes on removing them; the wake-up row is run at VC_MIN and VC_MAX
+     - wakeup bench (both VC), stability bench (ugf_offset_acq_min_mhz)

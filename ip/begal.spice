@@ -22,14 +22,14 @@ xlspd   pd_n    pdb   pd     vddl vdda vss  logic_shifter
 xlsrst  int_rst rst   rstb   vddl vdda vss  logic_shifter
 xlsacq  acq     acqh  acqb   vddl vdda vss  logic_shifter
 
-xbias   iref vbn vbp vref pd pdb vdda vss  bias
+xbias   iref vbn vbp vbt vref pd pdb vdda vss  bias
 
 * signal path
 xgm     inp inn gp gn ctl vref vbn vbp vdda vss          offset_gm
-xs1     gp gn s1p s1n vc vbn vdda vss                    gain_stage
+xs1     gp gn s1p s1n vc vbt vdda vss                    gain_stage
 xcms    gp gn lsp lsn s1p s1n vbn pd pdb vdda vss           cm_servo
 xls     s1p s1n lsp lsn vbn vdda vss                     level_shifter
-xs2     lsp lsn s2p s2n vc vbn vdda vss                  gain_stage2
+xs2     lsp lsn s2p s2n vc vbt vdda vss                  gain_stage2
 xgm2    s2p s2n ctl vref vbn vdda vss                    offset_gm2
 xpa     s2p s2n pap pan vbn vdda vss                     post_amp
 xbuf    pap pan outp outn vbn vdda vss                   out_buffer

@@ -7,9 +7,9 @@
 
 .subckt gain_stage inp inn outp outn vc vbn vdda vss
 
-* tail: 130 x the 5 uA/um mirror unit = 650 uA; L = 1u keeps the tail's
-* output resistance, which widens the dB-linear range at low VC
-xmt   tail  vbn  vss   vss  sg13_hv_nmos w=130u l=1u    ng=13
+* tail: 400u on the 1.6 uA/um tail line = 640 uA, Vdsat ~0.15 V; L = 1u
+* keeps the tail's output resistance, which widens the dB-linear range
+xmt   tail  vbn  vss   vss  sg13_hv_nmos w=400u l=1u    ng=25
 
 * triode pair: 28/0.45 runs at about twice the overdrive of a 200u pair, so
 * the 0.4 Vppd that reaches the gates at mid-range gain leaves both devices

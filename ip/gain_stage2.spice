@@ -9,8 +9,8 @@
 
 .subckt gain_stage2 inp inn outp outn vc vbn vdda vss
 
-* tail: 290 x the mirror unit = 1.45 mA
-xmt   tail  vbn  vss   vss  sg13_hv_nmos w=290u l=1u    ng=29
+* tail: 900u on the 1.6 uA/um tail line = 1.44 mA
+xmt   tail  vbn  vss   vss  sg13_hv_nmos w=900u l=1u    ng=90
 
 * triode pair: 220/0.45 keeps stage 2's curve in step with stage 1's,
 * so the chain's slope stays near 100 dB/V at every corner

@@ -12,30 +12,32 @@ xsspp   senp  rst   sp    vdda sg13_hv_pmos w=40u l=0.6u ng=4
 xssnn   senn  rstb  sn    vss  sg13_hv_nmos w=20u l=0.6u ng=2
 xsspn   senn  rst   sn    vdda sg13_hv_pmos w=40u l=0.6u ng=4
 
-* hold resistors, 426 k a side in eight 53 k sections. Pin end first: in hold
-* the pins see only the resistor's end, in acquisition 4.4 k through the switch.
-xrbp1   sp    bp1   vss  rppd w=0.5u l=103.4u
-xrbp2   bp1   bp2   vss  rppd w=0.5u l=103.4u
-xrbp3   bp2   bp3   vss  rppd w=0.5u l=103.4u
-xrbp4   bp3   bp4   vss  rppd w=0.5u l=103.4u
-xrbp5   bp4   bp5   vss  rppd w=0.5u l=103.4u
-xrbp6   bp5   bp6   vss  rppd w=0.5u l=103.4u
-xrbp7   bp6   bp7   vss  rppd w=0.5u l=103.4u
-xrbp8   bp7   ap    vss  rppd w=0.5u l=103.4u
-xrbn1   sn    bn1   vss  rppd w=0.5u l=103.4u
-xrbn2   bn1   bn2   vss  rppd w=0.5u l=103.4u
-xrbn3   bn2   bn3   vss  rppd w=0.5u l=103.4u
-xrbn4   bn3   bn4   vss  rppd w=0.5u l=103.4u
-xrbn5   bn4   bn5   vss  rppd w=0.5u l=103.4u
-xrbn6   bn5   bn6   vss  rppd w=0.5u l=103.4u
-xrbn7   bn6   bn7   vss  rppd w=0.5u l=103.4u
-xrbn8   bn7   an    vss  rppd w=0.5u l=103.4u
+* hold resistors, 596 k a side in eight 74.5 k sections. Pin end first: in hold
+* the pins see only the resistor's end, in acquisition 10.5 k through the switch.
+xrbp1   sp    bp1   vss  rppd w=0.5u l=144.8u
+xrbp2   bp1   bp2   vss  rppd w=0.5u l=144.8u
+xrbp3   bp2   bp3   vss  rppd w=0.5u l=144.8u
+xrbp4   bp3   bp4   vss  rppd w=0.5u l=144.8u
+xrbp5   bp4   bp5   vss  rppd w=0.5u l=144.8u
+xrbp6   bp5   bp6   vss  rppd w=0.5u l=144.8u
+xrbp7   bp6   bp7   vss  rppd w=0.5u l=144.8u
+xrbp8   bp7   ap    vss  rppd w=0.5u l=144.8u
+xrbn1   sn    bn1   vss  rppd w=0.5u l=144.8u
+xrbn2   bn1   bn2   vss  rppd w=0.5u l=144.8u
+xrbn3   bn2   bn3   vss  rppd w=0.5u l=144.8u
+xrbn4   bn3   bn4   vss  rppd w=0.5u l=144.8u
+xrbn5   bn4   bn5   vss  rppd w=0.5u l=144.8u
+xrbn6   bn5   bn6   vss  rppd w=0.5u l=144.8u
+xrbn7   bn6   bn7   vss  rppd w=0.5u l=144.8u
+xrbn8   bn7   an    vss  rppd w=0.5u l=144.8u
 
-* acquisition resistors, 4.1 k a side (4.4 k with the switch on). RC is 44 ns
-* in acquisition and 4.3 us in hold: with the gm cell and the chain's DC gain
-* of 16 to 35 at VC_MAX the loop crosses at 3.6 to 8 MHz and 50 to 100 kHz
-xrap    ap    vm    vss  rppd w=0.5u l=7.8u
-xran    an    vp    vss  rppd w=0.5u l=7.8u
+* acquisition resistors, 10.2 k a side (10.5 k with the switch on). RC is
+* 105 ns in acquisition and 6 us in hold: the fixed-gain stage and
+* offset_gm2 raised the loop gain, and at VC_MAX, slow_cold the old 44 ns
+* took the acquisition crossing to 26 MHz and 52 deg, the hold crossing to
+* 132 kHz
+xrap    ap    vm    vss  rppd w=0.5u l=19.5u
+xran    an    vp    vss  rppd w=0.5u l=19.5u
 
 * acquisition switches across the hold resistors; L = 0.6u, the gates swing
 * the full supply

@@ -26,7 +26,7 @@ if "SG13_dev" not in db.Library.library_names():    # the klayout module alone, 
     import sg13g2_pycell_lib  # noqa: F401, E402
 
 # ---- sizes (um): change here, the placement follows ----------------------
-TAIL_W, TAIL_L, TAIL_NG = 130, 1.0, 13       # xmt
+TAIL_W, TAIL_L, TAIL_NG = 400, 1.0, 25       # xmt
 PAIR_W, PAIR_L, PAIR_NG = 28, 0.45, 4        # xm1p, xm1n each
 CASC_W, CASC_L, CASC_NG = 40, 0.45, 4        # xm3p, xm3n each
 LOAD_W, LOAD_L = 2.0, 8.9                    # xrlp, xrln (rppd)

@@ -19,13 +19,14 @@ and then releases it to hold.
  INP/INN                                                     cm_servo: LS CM onto the gate CM,
  (100 ohm, 1.4 V CM)                                         sinks at stage 1's outputs
    |                                                            |
-   +--R_IN--+--> gain_stage --> level_shifter --> gain_stage2 --> out_buffer --> OUTP/OUTN
-            |    (VC)           (NMOS followers)   (VC, 1.5x)     (NMOS followers)  |
-            |                                                                       |
-            +--- offset_gm <---- offset_ota + offset_integrator <-------------------+
+   +--R_IN--+--> gain_stage --> level_shifter --> gain_stage2 -+-> post_amp --> out_buffer --> OUTP/OUTN
+            |    (VC)           (NMOS followers)   (VC)        |   (+11 dB)     (NMOS followers)  |
+            |                                                  +--- offset_gm2 <--+               |
+            +--- offset_gm <-------------------------------------------------------+ ctl           |
+                                 offset_ota + offset_integrator <--------------------------------+
                                   (R switched: acquisition / hold; C reset)
 
- bias (IREF 100 uA, NMOS and PMOS lines, vref, power-down) <-- logic_shifter x3 <-- PD_N, INT_RST, ACQ
+ bias (IREF 100 uA, NMOS, PMOS and tail lines, vref, power-down) <-- logic_shifter x3 <-- PD_N, INT_RST, ACQ
  begal_seq (CLK, RST_N, EN, REACQ, ACQ_CYCLES[7:0]) --> PD_N, INT_RST, ACQ, READY
 ```
 
@@ -98,21 +99,24 @@ One hand-written subcircuit a file in `ip/`; `ip/begal.spice` only wires them.
 
 | cell | ports | job |
 |---|---|---|
-| gain_stage | inp inn outp outn vc vbn vdda vss | stage 1: triode pair 200/0.45, cascodes 40/0.45 (gate VC), 650 uA tail, 1.15 k rppd loads |
-| gain_stage2 | inp inn outp outn vc vbn vdda vss | stage 2: the same cell scaled 1.5x, 1.33 k loads (5 dB above stage 1) |
+| gain_stage | inp inn outp outn vc vbn vdda vss | stage 1 (drawn): triode pair 28/0.45, cascodes 40/0.45 (gate VC), 640 uA tail on the tail line, 1.15 k rppd loads |
+| gain_stage2 | inp inn outp outn vc vbn vdda vss | stage 2: triode pair 220/0.45, cascodes 90/0.45, 1.44 mA tail, 0.9 k loads |
+| post_amp | inp inn outp outn vbn vdda vss | fixed +11 dB: NMOS pair 24/0.45, 0.5 mA a side, 210 ohm degeneration with 1.35 pF across it, 1.85 k loads |
 | level_shifter | inp inn outp outn vbn vdda vss | NMOS followers, 0.8 mA a side, set stage 2's input CM |
 | cm_servo | gp gn lsp lsn s1p s1n vbn pd pdb vdda vss | holds the level shifter's output CM on stage 1's gate CM with sinks at stage 1's outputs |
 | out_buffer | inp inn outp outn vbn vdda vss | NMOS followers, 1.25 mA a side, drive the pins |
 | offset_gm | pinp pinn gp gn ctl ref vbn vbp vdda vss | R_IN (100 ohm a side) and the pair that steers the correction into the gates |
-| offset_integrator | senp senn vm vp out ref acq acqb rst rstb vdda vss | switched-R active-RC network around the OTA, 10 pF, 44 ns acquisition and 4.3 us hold |
+| offset_gm2 | outp outn ctl ref vbn vdda vss | the loop's second injection, 80 uA steered into stage 2's outputs, for offsets behind the VGA stages |
+| offset_integrator | senp senn vm vp out ref acq acqb rst rstb vdda vss | switched-R active-RC network around the OTA, 10 pF, 105 ns acquisition and 6 us hold |
 | offset_ota | inp inn out vb vdda vss | two-stage Miller OTA, PMOS input |
-| bias | iref vbn vbp vref pd pdb vdda vss | mirror lines from IREF, VDDA/2 reference, power-down switches |
+| bias | iref vbn vbp vbt vref pd pdb vdda vss | mirror lines from IREF (vbt at a third of vbn's density, for the stages' tails), VDDA/2 reference, power-down switches |
 | logic_shifter | in out outb vddl vdda vss | 1.2 V to 3.3 V, lv inverter and hv latch |
 
-These ports differ from the plan's in three places. The bias block gives one NMOS line and one
-PMOS line to all blocks in place of a line for each, and adds vref, the offset loop's
-reference. cm_servo takes pdb as well as pd, because its error amplifier's PMOS tail line has
-its own power-down switch. The sequencer has a REACQ input.
+These ports differ from the plan's in three places. The bias block gives one NMOS line, one
+PMOS line and one tail line (vbt, to both gain stages' vbn port) in place of a line for each
+block, and adds vref, the offset loop's reference. cm_servo takes pdb as well as pd, because its error amplifier's PMOS tail line has
+its own power-down switch. The sequencer has a REACQ input. Two cells came after the first
+circuit, with the distortion repair: post_amp and offset_gm2.
 
 ## 5. Files
 

@@ -121,8 +121,26 @@
   slow_cold from 690 to 740 MHz at the same 20 MHz gain, with no peaking.
 - **Tail headroom sets VC_MIN.** The narrower pairs need a wider VC window; at VC = 1.04 V the
   stage tails sat at 0.11 V (slow_cold) and lost a third of their current. The window's low
-  end is 1.17 V, where stage 1's tail keeps about 0.2 V at slow_cold; the fast_hot range then
-  reads 37.9 dB (gain bench), above the limit of 36 and under the design aim of 38.
+  end is 1.17 V; the fast_hot range then reads 37.9 dB (gain bench), above the limit of 36
+  and under the design aim of 38. At 1.17 V, slow_cold, stage 1's tail still sat at 0.186 V
+  against a Vdsat of 0.244 V on the 5 uA/um line (-10% current, hand run of the operating
+  point). Fix: a tail line at 1.6 uA/um (vbt, in the bias block) with tails three times as
+  wide (400u and 900u at L = 1u), so that Vdsat is about 0.15 V and both tails stay in
+  saturation at VC_MIN, slow_cold.
+- **Offset loop out of reach behind the VGA stages (mismatch).** With the gain moved behind
+  the VGA stages, the loop's +-22 mV at stage 1's gates reached only +-14 mV at stage 2's
+  output at mid-range gain. In hand runs with the kit's mismatch library the loop railed in
+  11 of 30 samples at mid-range gain and 29 of 30 at VC_MIN (pins up to 123 mV), and THD at
+  fast_hot fell to -34.8 dBc on one of six seeds, the HD2 of stage 2's own imbalance. Fix: a
+  second steering pair from the same ctl into stage 2's outputs (ip/offset_gm2.spice,
+  +-72 mV there); in 20 samples each at typical and fast_hot the loop no longer railed
+  (pins within 3.3 mV), and the worst seed at fast_hot gave -37.2 dBc. The row thd_mismatch
+  (30 samples, typical) now holds it.
+- **Offset loop margin 52 deg with the second injection.** offset_gm2's path does not fall with
+  VC, so at VC_MAX it added about 60% to the loop gain: in acquisition at slow_cold the offset
+  loop crossed at 26 MHz with 52 deg, the OTA loop had 52 deg, and the hold crossing rose to
+  132 kHz (hand runs of the stability bench). Fix: acquisition resistors from 4.1 k to 10.2 k
+  and hold resistors from 426 k to 596 k a side (105 ns and 6 us).
 - **Result (signoff sim gain bandwidth thd, three corners, stage 1 extracted, the rest
   schematic):** THD -43.9 / -46.2 / -40.5 dBc (typical / slow_cold / fast_hot), bandwidth 828 /
   796 / 825 MHz, range 40.0 / 41.9 / 37.9 dB, max gain 24.7 / 28.1 / 20.3 dB.
@@ -195,3 +213,7 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   pair and the fixed-gain stage that budget no longer applies (stage 1 now gives 4.8 to 8 dB at
   VC_MAX and the chain's max_gain row holds the gain), so the stage's own row is its -3 dB
   bandwidth alone, the figure that the drawing can move (1476 MHz at slow_cold, extracted).
+- **LU.b and M1.b with the wider tail (drc).** The tail at 400u in 10u fingers made the stage
+  60 um wide, and the pair's middle lay more than 20 um from any substrate tie (LU.b, 6
+  places); 20 fingers of 20u gave a Metal1 notch at the ring's corners (M1.b). Fix: 25
+  fingers of 16u, 39.9 x 65.0 um.
