@@ -33,44 +33,42 @@ and then releases it to hold.
 ## 2. Results
 
 The table below is the specification table of the whole sign-off run (`signoff run
-signoff/begal.toml`, the run CI makes, 2026-12-23), at the typical, slow_cold and fast_hot
-corners and, for the offset, over 30 fixed-seed mismatch samples at typical (6 minutes on 8
-cores). Every figure
-comes from the schematic, with estimated wire loads; no block is drawn yet.
+signoff/begal.toml`, 2026-12-23, 33 minutes on 8 cores), at the typical, slow_cold and fast_hot
+corners and, for the offset and the mismatch THD, over 30 fixed-seed mismatch samples at
+typical. The chain rows simulate stage 1 extracted from its layout (capacitance only) and every
+other block as a schematic with estimated wire loads; signoff prints them as "on the schematic"
+because not every block is drawn. Stage 1's own configuration (`signoff run
+signoff/gain_stage.toml`) passes DRC and LVS, 2589 um2, and its -3 dB bandwidth alone is
+1476 MHz at slow_cold (extracted; row at least 1400 MHz).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error from the best-fit line, window of at least 36 dB | at most 1 dB | 0.99 dB | fast_hot | met |
-| dB-linear range within +-1.0 dB | at least 36 dB | 39.4 dB | slow_cold | met |
-| dB-linear range (stretch) | at least 46 dB | 39.4 dB | slow_cold | missed (stretch) |
-| Maximum gain of the dB-linear window | at least 16 dB | 17.8 dB | fast_hot | met |
-| -3 dB bandwidth at maximum gain | at least 600 MHz | 629 MHz | slow_cold | met |
-| Enable to settled amplitude and offset | at most 600 ns | 394 ns | slow_cold | met |
-| Residual output offset, 30 mismatch samples | at most 15 mV | 4.2 mV | typical, sample 27 | met |
-| THD at 400 mVppd, 100 MHz, mid-range gain | at most -35 dBc | -21.6 dBc | fast_hot | missed |
-| Supply power, enabled | at most 38 mW | 25.3 mW | typical | met |
-| Power-down current, reference excluded | at most 2 uA | 0.26 uA | fast_hot | met |
-| Input-referred noise at 100 MHz (stretch, .noise) | at most 15 nV/rtHz | 5.8 nV/rtHz | fast_hot | met |
-| Burst eye, whole IP and sequencer, typical | at least 150 mV | 761 mV | typical | met |
-| Burst eye, whole IP and sequencer, every corner | at least 150 mV | 486 mV | fast_hot | met |
-| Least phase margin of every feedback loop | at least 60 deg | 67.4 deg | slow_cold | met |
+| Gain error from the best-fit line, window of at least 36 dB | at most 1 dB | 0.81 dB | fast_hot | met |
+| dB-linear range within +-1.0 dB | at least 36 dB | 37.5 dB | fast_hot | met |
+| dB-linear range (stretch) | at least 46 dB | 37.5 dB | fast_hot | missed (stretch) |
+| Maximum gain of the dB-linear window | at least 16 dB | 21.5 dB | fast_hot | met |
+| -3 dB bandwidth at maximum gain | at least 600 MHz | 796 MHz | slow_cold | met |
+| Enable to settled amplitude and offset | at most 600 ns | 400 ns | fast_hot | met |
+| Residual output offset, 30 mismatch samples | at most 15 mV | 4.6 mV | typical, sample 29 | met |
+| THD at 400 mVppd, 100 MHz, mid-range gain | at most -35 dBc | -42.9 dBc | fast_hot | met |
+| THD as above, 30 mismatch samples (own row) | at most -35 dBc | -40.3 dBc | typical, sample 30 | met |
+| Supply power, enabled | at most 38 mW | 30.8 mW | typical | met |
+| Power-down current, reference excluded | at most 2 uA | 0.27 uA | fast_hot | met |
+| Input-referred noise at 100 MHz (stretch, .noise) | at most 15 nV/rtHz | 10.2 nV/rtHz | fast_hot | met |
+| Burst eye, whole IP and sequencer, typical | at least 150 mV | 496 mV (typical and every corner) | fast_hot | met |
+| Least phase margin of every feedback loop | at least 60 deg | 72.3 deg | fast_hot | met |
 | Logic shifter delay, VDDL 1.08 V, VDDA 3.6 V, ss, -20 C (own row) | at most 8 ns | 2.75 ns | slow_cold, VDDA 3.6 V | met |
-| Offset after VC_MIN to VC_MAX and REACQ (own row) | at most 15 mV | 5.3 mV | slow_cold | met |
+| Offset after VC_MIN to VC_MAX and REACQ (own row) | at most 15 mV | 9.0 mV | slow_cold | met |
 | Model against the transistors | at most 0.5 dB | | | not built |
 | Sequencer bench, reset test, slack, routing | | | | not built |
 
-The last two own rows were added for the plan's second review. Before REACQ the reacquisition
-bench shows 225 mV at the pins at typical (`signoff sim signoff/begal.toml reacquire --corner
-typical`), the offset acquired at VC_MIN amplified.
-
-THD is the open row: at mid-range gain each stage's output swing is a large part of its load
-drop, and three attempts are recorded in `doc/failures.md`. The list of open items, which CI
-prints at the end of every run, is `signoff/pending`.
-
-The process specification rates the hv devices' gate at 3.3 V with L >= 0.6 um. At fast_hot
-(3.6 V) the switches (power-down, integrator) and the logic shifters see the full 3.6 V on
-their gates when settled (ratings bench at fast_hot), and the latch nodes overshoot to 3.9 V for a nanosecond
-at each edge (shifter_cross bench, hand run); every such device has L >= 0.6 um.
+THD was repaired after the first circuit (-21.6 dBc then): a narrow stage-1 pair, a stronger
+stage 2, a degenerated fixed-gain stage before the buffer and a second injection of the offset
+loop at stage 2's outputs; `doc/failures.md` gives the steps, `doc/thd_map.md` and
+`doc/thd_step.md` the map against VC and the amplitude step (`make thd-map`, `make thd-step`,
+run before the tail line and offset_gm2 were added). The control window is 1.17 to 1.62 V. The
+runs at the corner crossings and the review runs have not been made on this circuit yet; the
+list of open items, which CI prints at the end of every run, is `signoff/pending`.
 
 ## 3. Use
 
@@ -91,7 +89,7 @@ its d_cosim (Icarus Verilog 13) and Python 3 with numpy and pytest.
 | EN | enable, asynchronous; the IP is usable once READY is high |
 | ACQ_CYCLES[7:0] | acquisition length in clocks (default bench value 30, 240 ns) |
 | REACQ | a rising edge in HOLD returns to acquisition without power-down, READY low meanwhile; pulse it after raising VC, because an offset acquired at low gain reappears amplified at high gain |
-| VC | control voltage; the window VC_MIN..VC_MAX (1.30 to 1.70 V) is in `benches/begal_params.sp` |
+| VC | control voltage; the window VC_MIN..VC_MAX (1.17 to 1.62 V) is in `benches/begal_params.sp` |
 
 ## 4. Blocks
 
