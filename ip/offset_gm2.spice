@@ -14,7 +14,7 @@
 * there at VC_MIN
 xmt     s    vbn   vss  vss  sg13_hv_nmos w=16u l=1u ng=2
 
-* steering pair, full steering near ctl - ref = +-0.3 V, like offset_gm;
+* steering pair, 81% of the reach at ctl - ref = -0.33 V in a hand run;
 * L = 0.6u because ctl can reach VDDA. The tail's 40 uA a side adds 36 mV
 * to stage 2's drop, equally on both sides.
 xmpa    outp ref   s    vss  sg13_hv_nmos w=4u  l=0.6u ng=1
