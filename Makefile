@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim install test signoff check demo clean
+.PHONY: all cosim install test signoff check demo clean crossings review-runs block-benches
 
 all: cosim
 
@@ -34,6 +34,16 @@ check: install cosim test
 # the whole IP waking and passing a burst at the typical corner
 demo: install cosim
 	signoff sim signoff/begal.toml wakeup burst --corner typical
+
+# runs outside CI, two simulations at a time, each recorded in doc/
+crossings: install cosim
+	$(PYTHON) crossings/runs.py crossings
+
+review-runs: install cosim
+	$(PYTHON) crossings/runs.py review
+
+block-benches: install cosim
+	$(PYTHON) crossings/runs.py blocks
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * BEGAL wake-up: EN to settled amplitude and offset, at VC_MAX and VC_MIN
 * ============================================================================
-* wakeup.sp : wake-up time with the sequencer, 1010 preamble, 10 mV offset
+* wakeup.sp : wake-up time with the sequencer, 1010 preamble, input offset
 * ============================================================================
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -29,10 +29,11 @@ ven    en     0  pwl(0 0 20.3n 0 20.35n {vddl})
 xseq   clk rst_n en reacq pd_n int_rst acq ready vddl 0  seq_cosim
 
 * 1.244 Gb/s 1010 preamble, 14 mVppd differential (~300 mVppd out at VC_MAX),
-* with a 10 mV differential input offset, 50 ps edges
+* with a differential input offset vos_in, 50 ps edges
 .param tbit = {1/1.244e9}
-vsp    srcp  0  pulse({1.4 + 0.005 - 0.0035} {1.4 + 0.005 + 0.0035} 0 50p 50p {tbit - 50p} {2*tbit})
-vsn    srcn  0  pulse({1.4 - 0.005 + 0.0035} {1.4 - 0.005 - 0.0035} 0 50p 50p {tbit - 50p} {2*tbit})
+.param vos_in = 10m
+vsp    srcp  0  pulse({1.4 + vos_in/2 - 0.0035} {1.4 + vos_in/2 + 0.0035} 0 50p 50p {tbit - 50p} {2*tbit})
+vsn    srcn  0  pulse({1.4 - vos_in/2 + 0.0035} {1.4 - vos_in/2 - 0.0035} 0 50p 50p {tbit - 50p} {2*tbit})
 
 * two copies, one at each end of the window, woken by one sequencer: the
 * co-simulated sequencer runs once in a session, so both share one transient

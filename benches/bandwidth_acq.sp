@@ -1,0 +1,36 @@
+* BEGAL bandwidth at VC_MAX in acquisition
+* ============================================================================
+* bandwidth_acq.sp : frequency response at VC_MAX with ACQ high
+* ============================================================================
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=3.3 vddl=1.2
+.include begal_params.sp
+.include ../ip/begal.spice
+.include harness.inc
+
+* the one change from bandwidth.sp: the offset loop in acquisition, so that
+* its wide crossing puts a high-pass of a few MHz under the 20 MHz reference
+vpdn   pd_n_s    0  {vddl}
+vrst   int_rst_s 0  0
+vacq   acq_s     0  {vddl}
+xbpd   pd_n      pd_n_s    vddl 0 sg13g2_buf_1
+xbrst  int_rst   int_rst_s vddl 0 sg13g2_buf_1
+xbacq  acq       acq_s     vddl 0 sg13g2_buf_1
+
+* 100 ohm differential source at 1.4 V CM, 1 V differential for AC
+vsp    srcp  0  dc 1.4 ac 0.5
+vsn    srcn  0  dc 1.4 ac -0.5
+rsp    srcp  inp  50
+rsn    srcn  inn  50
+
+.control
+ac dec 50 1e6 5e9
+let gdb = db(v(loadp) - v(loadn))
+wrdata bandwidth.txt gdb
+.endc
+.end
