@@ -32,5 +32,10 @@ rsn    srcn  inn  50
 ac dec 50 1e6 5e9
 let gdb = db(v(loadp) - v(loadn))
 wrdata bandwidth.txt gdb
+* the response's peak and where it is, against the 20 MHz reference
+meas ac peak_db max gdb
+meas ac f_peak max_at gdb
+let f_peak_mhz = f_peak/1e6
+echo "f_peak_mhz = $&f_peak_mhz"
 .endc
 .end

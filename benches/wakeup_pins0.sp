@@ -90,5 +90,9 @@ meas tran ctl_high_max max excursion_max from=200n to=2.2u
 meas tran ctl_low_max min excursion_max from=200n to=2.2u
 meas tran ctl_high_min max excursion_min from=200n to=2.2u
 meas tran ctl_low_min min excursion_min from=200n to=2.2u
+* the pins' common mode at t = 0 and at EN, to show how long the start at 0 V lasts
+let pins_cm = (v(outp_max) + v(outn_max))/2
+meas tran pins_cm_start_v find pins_cm at=0
+meas tran pins_cm_en_v find pins_cm at=20.3n
 .endc
 .end

@@ -116,7 +116,7 @@ class Run:
 FIGURES = {
     "gain": ["gain_error_db", "range_db", "max_gain_db", "slope_db_per_v", "vc_low_v", "vc_high_v"],
     "bandwidth": ["bw_mhz", "gain_ref_db"],
-    "bandwidth_acq": ["bw_mhz", "gain_ref_db"],
+    "bandwidth_acq": ["bw_mhz", "gain_ref_db", "peak_db", "f_peak_mhz"],
     "ratings": ["gate_cm_err_mv", "ls_cm_err_mv", "s1_cm_v", "pins_cm_v", "sink_p_ua", "sink_n_ua",
                 "vgs_max_v", "vds_max_v"],
     "stability": ["pm_min_deg", "pm_acq_max", "pm_acq_min", "pm_hold_max", "pm_hold_min", "pm_servo",
@@ -132,7 +132,8 @@ FIGURES = {
     "ota_loop": ["pm_deg", "pm_acq_deg", "pm_hold_deg", "pm_rst_deg", "ugf_acq_mhz", "ugf_hold_mhz",
                  "ugf_rst_mhz"],
 }
-FIGURES["wakeup_pins0"] = FIGURES["wakeup_second_en"] = FIGURES["wakeup"]
+FIGURES["wakeup_second_en"] = FIGURES["wakeup"]
+FIGURES["wakeup_pins0"] = FIGURES["wakeup"] + ["pins_cm_start_v", "pins_cm_en_v"]
 
 NOTES = {
     "gain_error_db": "gain error from the best-fit line",
@@ -140,6 +141,10 @@ NOTES = {
     "max_gain_db": "top of the window",
     "bw_mhz": "-3 dB bandwidth at VC_MAX",
     "gain_ref_db": "gain at the 20 MHz reference",
+    "peak_db": "highest gain of the sweep",
+    "f_peak_mhz": "where it is",
+    "pins_cm_start_v": "pins' CM at t = 0",
+    "pins_cm_en_v": "pins' CM at EN",
     "gate_cm_err_mv": "stage-1 gate CM - 1.4 V",
     "ls_cm_err_mv": "level-shifter CM - gate CM",
     "sink_p_ua": "servo sink, p side",
@@ -222,9 +227,10 @@ def review_plan(corners):
         "with one change, at the three locked corners. The limits are the specification's; the "
         "bandwidth in acquisition is shown beside the same bench in hold, and has no limit of its own.",
         [Section("R7: bandwidth with ACQ high",
-                 "benches/bandwidth_acq.sp is benches/bandwidth.sp with the offset loop in acquisition. "
-                 "The high-pass of the loop's acquisition crossing must leave the 20 MHz reference "
-                 "gain and the -3 dB bandwidth where they are in hold.",
+                 "benches/bandwidth_acq.sp is benches/bandwidth.sp with the offset loop in acquisition, "
+                 "beside the same bench in hold. The question is whether the high-pass of the loop's "
+                 "acquisition crossing moves the 20 MHz reference gain and the -3 dB bandwidth; peak_db "
+                 "is the highest gain of the sweep in acquisition, to set against the hold reference.",
                  [run for corner in LOCKED_CORNERS for run in
                   (Run("bandwidth", corner), Run("bandwidth_acq", corner))]),
          Section("R8: wake-up with a 20 mV input offset",
@@ -232,7 +238,8 @@ def review_plan(corners):
                  at_locked("wakeup", (("vos_in", 0.02),))),
          Section("R9: wake-up with the pins at 0 V at start",
                  "benches/wakeup_pins0.sp is benches/wakeup.sp with the pins and loads held at 0 V in "
-                 "the operating point and let go at t = 0.",
+                 "the operating point and let go at t = 0. It prints the pins' common mode at t = 0 and "
+                 "at EN (20.3 ns), which shows how long the start at 0 V lasts.",
                  at_locked("wakeup_pins0")),
          Section("R9: wake-up from a second EN after 200 ns asleep",
                  "benches/wakeup_second_en.sp is benches/wakeup.sp with EN low from 600 ns to 800 ns; "

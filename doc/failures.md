@@ -27,6 +27,13 @@
   top of each stage's window fell with it. A 100u output buffer bought 0.5 dB but cost 50 MHz at
   stage 2's output, so it was not kept. Fix: stage 1's load from 1.0 k to 1.15 k, which the
   slow_cold headroom line still allows (sinks keep ~55 mV of spare drop); 17.2 dB at fast_hot.
+- **Bandwidth 599.9 MHz at the slow, hot crossing (bandwidth bench, ss, wcs, 3.0 V, 85 C).** The
+  locked slow corner is cold, where beta is highest; at 85 C beta falls to x0.74, the followers'
+  1/gm and each stage's output pole move down, and the same process and supply that give 629 MHz
+  at -20 C (`signoff run`, slow_cold) give 599.9 MHz at 85 C (`make crossings`). Fix: not made yet, as the signal path is being
+  revised; the case is listed in `signoff/pending`, and a row for it (slow_cold at 85 C) goes in
+  with the revision. The margin asked before drawing (660 MHz on the schematic) must hold at this
+  crossing, not at slow_cold alone.
 - **Level-shifter CM 6.3 mV below the gate CM.** The servo's first error amplifier was an NMOS
   pair with a PMOS mirror; its output sat 1.3 V from the mirror diode, and the Vds mismatch gave a
   systematic offset. Fix: PMOS pair with an NMOS mirror whose diode sits near the sinks' gate
@@ -120,3 +127,7 @@
   second analysis in one session ("This VVP simulation has already run"), so the second
   transient (VC_MIN) ran with no sequencer. Fix: one transient with two copies of the IP, at
   VC_MAX and VC_MIN, woken by the same sequencer.
+- **Figures missing from signoff sim's summary.** The summary line of `signoff sim` lists at most
+  30 figures with five digits, so seq_smoke's `missing_edges` and `level_errors` did not appear in
+  it. Fix: `crossings/runs.py` takes figures from each run's `run.log` and `post.log`, and uses the
+  summary only to tell a finished run from a failed one.
