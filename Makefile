@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step clean
+.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches clean
 
 all: cosim
 
@@ -48,6 +48,16 @@ demo: install cosim layout
 # the stability bench's top with its loops broken, from ip/begal.spice
 loops:
 	$(PYTHON) benches/make_loops.py
+
+# runs outside CI, four simulations at a time, each recorded in doc/
+crossings: install cosim layout
+	$(PYTHON) crossings/runs.py crossings
+
+review-runs: install cosim layout
+	$(PYTHON) crossings/runs.py review
+
+block-benches: install cosim layout
+	$(PYTHON) crossings/runs.py blocks
 
 clean:
 	rm -rf build
