@@ -22,52 +22,55 @@ module begal_rnm #(
 );
 
     // ------------------------------------------------------------------------
-    // Parameter set (typical corner, model bench run of the committed circuit)
+    // Parameter set: typical corner, `signoff sim signoff/begal.toml model`
     // ------------------------------------------------------------------------
-    // gain stage i: Kwon and Ryu's eq. (6) for the pair's Vds, gm1 = beta Vds
-    // limited at beta Vov, cascode divider gm3/(gm3 + gds1) with
-    // gds1 = beta (A - VC), tail current (and B) falling as VC falls
-    real s1_k    = 51.0;     // beta1 R_L, 1/V, with the input network
-    real s1_a    = 1.665;    // A = VG1 + Vdsat3 - VTH1 + VTH3
-    real s1_b    = 0.0040;   // B = 2 I / beta1 at VC_MAX, V^2
-    real s1_g3   = 0.060;    // gm3 / beta1, V
-    real s1_ve   = 2.0;      // tail's I / (dI/dVC), V
-    real s1_vov  = 0.20;     // pair's overdrive in saturation, V
-    real s2_k    = 52.0;
-    real s2_a    = 1.655;
-    real s2_b    = 0.0040;
-    real s2_g3   = 0.060;
-    real s2_ve   = 2.0;
-    real s2_vov  = 0.20;
+    // gain stage i, fitted by measure/modelfit.py to the stage's VC sweep:
+    //   B    = b (1 + lam (VC - VC_MAX))           tail current falls with VC
+    //   Vds  = (VC - a) + sqrt((VC - a)^2 + B)     Kwon and Ryu, eq. (6)
+    //   gm1  = beta Vds / sqrt(1 + (Vds/vov)^2)    triode, up to beta Vov
+    //   gain = k (gm1/beta) / (1 + d (a - VC))     cascode divider gm3/(gm3 + gds1)
+    real s1_k      = 8.093;      // beta1 R_L with the input network, 1/V
+    real s1_a      = 1.463;      // A = VG1 + Vdsat3 - VTH1 + VTH3, V
+    real s1_b      = 0.04849;    // B = 2 I / beta1 at VC_MAX, V^2
+    real s1_lam    = 0.9463;     // (dI/dVC) / I of the tail, 1/V
+    real s1_vov    = 0.3189;     // pair's overdrive in saturation, V
+    real s1_d      = 0.0;        // beta1 / gm3, 1/V
+    real s2_k      = 23.03;
+    real s2_a      = 1.497;
+    real s2_b      = 0.01744;
+    real s2_lam    = 1.207;
+    real s2_vov    = 0.4351;
+    real s2_d      = 0.0;
 
-    // fixed gains at 20 MHz
-    real ls_gain  = 0.890;   // level shifter into stage 2
-    real pa_gain  = 3.40;    // post_amp into the buffer
-    real buf_gain = 0.760;   // buffer into the load, band centre
+    // fixed gains at 20 MHz, each into its next block
+    real ls_gain   = 0.8488;     // level shifter
+    real pa_gain   = 3.237;      // post_amp
+    real buf_gain  = 0.7404;     // buffer, band centre
 
-    // poles, Hz; the load's coupling high-pass
-    real s1_pole  = 2.0e9;   // source, R_IN and stage 1 into the level shifter
-    real ls_pole  = 5.0e9;
-    real s2_pole  = 2.0e9;
-    real pa_pole  = 1.5e9;
-    real buf_pole = 5.0e9;
-    real load_hp  = 1.45e6;  // 100 pF into 1 k plus the followers' 1/gm
+    // poles; the load's coupling high-pass
+    real s1_pole   = 1.264e9;    // Hz, source, R_IN and stage 1
+    real ls_pole   = 1.788e9;
+    real s2_pole   = 1.263e9;
+    real pa_pole   = 2.132e9;
+    real buf_pole  = 4.292e9;
+    real load_hp   = 1.826e6;    // 100 pF into 1 k and the followers
 
     // offset loop
-    real gm1_range = 0.022;  // V at the gates, full steering
-    real gm1_gain  = 0.080;  // V at the gates per V of ctl - ref
-    real gm2_range = 0.072;  // V at stage 2's outputs, full steering
-    real gm2_gain  = 0.246;
-    real ctl_max   = 1.2;    // integrator output swing about ref, V
-    real tau_acq   = 105e-9; // R_acq C
-    real tau_hold  = 6.0e-6; // R_hold C
-    real vos_in    = 0.0;    // input-referred offset, V (+begal_vos_in=)
-    real vos_ota   = 0.0;    // OTA input offset, the residual at the pins (+begal_vos_ota=)
+    real gm1_range = 0.0233;     // V at the gates, full steering
+    real gm1_gain  = 0.07639;    // V at the gates per V of ctl - ref
+    real gm2_range = 0.0779;     // V at stage 2's outputs, full steering
+    real gm2_gain  = 0.2227;
+    real ctl_max   = 1.567;      // integrator output about ref, V
+    real tau_acq   = 108.5e-9;   // s, R_acq C
+    real tau_hold  = 6.004e-6;   // s, R_hold C
+    real vos_in    = 0.0;        // input-referred offset, V (+begal_vos_in=)
+    real vos_ota   = 0.0;        // OTA offset, the residual at the pins (+begal_vos_ota=)
 
-    // power-up
-    real tau_bias  = 20e-9;  // bias lines after PD_N rises
+    // power-up, not fitted
+    real tau_bias  = 20e-9;      // bias lines after PD_N rises
 
-    real vc_min    = 1.17;   // control window, for reference only
+    // control window, for reference
+    real vc_min    = 1.17;
     real vc_max    = 1.62;
 
     // ------------------------------------------------------------------------
@@ -81,14 +84,14 @@ module begal_rnm #(
         if      (name == "s1_k")      begin s1_k      = value; set_param = 0; end
         else if (name == "s1_a")      begin s1_a      = value; set_param = 1; end
         else if (name == "s1_b")      begin s1_b      = value; set_param = 2; end
-        else if (name == "s1_g3")     begin s1_g3     = value; set_param = 3; end
-        else if (name == "s1_ve")     begin s1_ve     = value; set_param = 4; end
+        else if (name == "s1_d")      begin s1_d      = value; set_param = 3; end
+        else if (name == "s1_lam")    begin s1_lam    = value; set_param = 4; end
         else if (name == "s1_vov")    begin s1_vov    = value; set_param = 5; end
         else if (name == "s2_k")      begin s2_k      = value; set_param = 6; end
         else if (name == "s2_a")      begin s2_a      = value; set_param = 7; end
         else if (name == "s2_b")      begin s2_b      = value; set_param = 8; end
-        else if (name == "s2_g3")     begin s2_g3     = value; set_param = 9; end
-        else if (name == "s2_ve")     begin s2_ve     = value; set_param = 10; end
+        else if (name == "s2_d")      begin s2_d      = value; set_param = 9; end
+        else if (name == "s2_lam")    begin s2_lam    = value; set_param = 10; end
         else if (name == "s2_vov")    begin s2_vov    = value; set_param = 11; end
         else if (name == "ls_gain")   begin ls_gain   = value; set_param = 12; end
         else if (name == "pa_gain")   begin pa_gain   = value; set_param = 13; end
@@ -146,15 +149,15 @@ module begal_rnm #(
     endfunction
 
     // stage gain at VC; arguments are the stage's parameters
-    function automatic real stage_gain(input real v, input real k, input real a, input real b0,
-                                       input real g3, input real ve, input real vov);
-        real b, vds, gm, gds;
-        b   = b0 * (1.0 + (v - vc_max) / ve);
-        if (b < 1e-9) b = 1e-9;
-        vds = triode_vds(v - a, b);
-        gm  = vds / $sqrt(1.0 + (vds / vov) ** 2);         // beta Vds, up to beta Vov
-        gds = (a > v) ? a - v : 0.0;                       // beta (A - VC) in triode
-        stage_gain = k * gm * g3 / (g3 + gds);
+    function automatic real stage_gain(input real v, input real k, input real a, input real b,
+                                       input real lam, input real vov, input real d);
+        real tail_b, vds, gm, gds;
+        tail_b = b * (1.0 + lam * (v - vc_max));
+        if (tail_b < 1e-9) tail_b = 1e-9;
+        vds = triode_vds(v - a, tail_b);
+        gm  = vds / $sqrt(1.0 + (vds / vov) ** 2);
+        gds = (a > v) ? a - v : 0.0;
+        stage_gain = k * gm / (1.0 + d * gds);
     endfunction
 
     function automatic real lag(input real freq);
@@ -193,8 +196,8 @@ module begal_rnm #(
 
     // stage gains move only with VC
     always @(vc) begin
-        gain1 = stage_gain(vc, s1_k, s1_a, s1_b, s1_g3, s1_ve, s1_vov);
-        gain2 = stage_gain(vc, s2_k, s2_a, s2_b, s2_g3, s2_ve, s2_vov);
+        gain1 = stage_gain(vc, s1_k, s1_a, s1_b, s1_lam, s1_vov, s1_d);
+        gain2 = stage_gain(vc, s2_k, s2_a, s2_b, s2_lam, s2_vov, s2_d);
     end
 
     always begin

@@ -1,0 +1,95 @@
+* BEGAL model bench: stage 1 and the level shifter at the chain's common modes
+* ============================================================================
+* stage1_block.sp : stage-1 and follower gain against VC, poles, gm cell
+* ============================================================================
+* Stage 1 from the 100 ohm source through offset_gm's R_IN, its output CM
+* held by cm_servo, the followers loaded by stage 2's gates: the chain up to
+* stage 2's input. The integrator output sits on ref, its hold value with no
+* offset. Run by model/model_bench.py in the sign-off run folder.
+
+.include header.spice
+.include cells.spice
+.include params.inc
+
+vdda   vdda  0  {vdd}
+
+* reference current from its own source; bias enabled
+iref   0     iref  100u
+rref   iref  0     1meg
+vpd    pd    0     0
+vpdb   pdb   0     {vdd}
+xbias  iref vbn vbp vbt vref pd pdb vdda 0  bias
+
+* control voltage through 1 k
+vvc    vcs   0     {vc_max}
+rvc    vcs   vc    1k
+
+* window and step, read back in the control section
+vwmin  wmin  0  {vc_min}
+vwmax  wmax  0  {vc_max}
+vwstep wstep 0  {vc_step}
+rwmin  wmin  0  1meg
+rwmax  wmax  0  1meg
+rwstep wstep 0  1meg
+
+* 100 ohm differential source at 1.4 V CM, 1 V differential for AC
+vsp    srcp  0  dc 1.4 ac 0.5
+vsn    srcn  0  dc 1.4 ac -0.5
+rsp    srcp  inp  50
+rsn    srcn  inn  50
+
+vctl   ctl   vref  dc 0
+xgm    inp inn gp gn ctl vref vbn vbp vdda 0          offset_gm
+xs1    gp gn s1p s1n vc vbt vdda 0                    gain_stage
+xcms   gp gn lsp lsn s1p s1n vbn pd pdb vdda 0        cm_servo
+xls    s1p s1n lsp lsn vbn vdda 0                     level_shifter
+xs2    lsp lsn s2p s2n vc vbt vdda 0                  gain_stage2
+
+.control
+shell rm -f stage1.txt stage1_ac.txt gm1.txt
+op
+let ls_cm = (v(lsp) + v(lsn))/2
+print ls_cm
+
+* VC sweep at 20 MHz
+let vlow = v(wmin)
+let vhigh = v(wmax)
+let vstep = v(wstep)
+set vnow = $&vlow
+set vend = $&vhigh
+set vstep = $&vstep
+let steps = floor((vhigh - vlow)/vstep + 0.5)
+set nsteps = $&steps
+repeat $nsteps
+  alter vvc dc = $vnow
+  ac lin 1 20e6 20e6
+  let s1 = v(s1p) - v(s1n)
+  let g_s1 = real(db(s1))
+  let g_ls = real(db((v(lsp) - v(lsn))/s1))
+  echo "$vnow $&g_s1 $&g_ls" >> stage1.txt
+  destroy
+  let next = $vnow + $vstep
+  set vnow = $&next
+end
+alter vvc dc = $vend
+ac lin 1 20e6 20e6
+let s1 = v(s1p) - v(s1n)
+let g_s1 = real(db(s1))
+let g_ls = real(db((v(lsp) - v(lsn))/s1))
+echo "$vend $&g_s1 $&g_ls" >> stage1.txt
+destroy
+
+* responses at VC_MAX
+ac dec 20 1e6 20e9
+let s1 = v(s1p) - v(s1n)
+let r_s1 = real(db(s1))
+let r_ls = real(db((v(lsp) - v(lsn))/s1))
+wrdata stage1_ac.txt r_s1 r_ls
+destroy
+
+* gm cell: gate difference against ctl - ref
+dc vctl -0.6 0.6 0.01
+let gates = v(gp) - v(gn)
+wrdata gm1.txt gates
+.endc
+.end

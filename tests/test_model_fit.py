@@ -1,0 +1,182 @@
+# ============================================================================
+# test_model_fit.py : tests of the model's fits and its bench's checks
+# ============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import modelfit
+
+ROOT = Path(__file__).resolve().parents[1]
+VC_MAX = 1.62
+VC = np.round(np.arange(1.17, VC_MAX + 1e-9, 0.005), 6)
+sys.path.insert(0, str(ROOT / "model"))
+import model_bench  # noqa: E402
+
+
+def law_db(params, vc=VC):
+    return 20 * np.log10(modelfit.stage_gain(params, vc, VC_MAX))
+
+
+# stage law
+def test_exponential_of_known_slope():
+    # 20 dB a stage over the window, 44.4 dB/V: two such stages make a
+    # 40 dB exponential for the chain
+    slope = 20.0 / (VC_MAX - 1.17)
+    target = -10 + slope * (VC - 1.17)
+    params, error = modelfit.fit_stage(VC, target, VC_MAX)
+    fitted = law_db(params)
+    assert error == pytest.approx(np.abs(fitted - target).max())
+    assert error <= 0.1
+    assert np.abs(2 * fitted - 2 * target).max() <= 0.1
+    middle = (law_db(params, np.array([1.40])) - law_db(params, np.array([1.39])))[0] / 0.01
+    assert middle == pytest.approx(slope, rel=0.03)
+
+
+def test_law_recovered():
+    known = {"k": 23.0, "a": 1.50, "b": 0.0174, "lam": 1.2, "vov": 0.435, "d": 0.0}
+    params, error = modelfit.fit_stage(VC, law_db(known), VC_MAX)
+    assert error <= 0.01
+    assert np.abs(law_db(params) - law_db(known)).max() <= 0.01
+
+
+def test_gain_scale_is_kept():
+    # a factor of 2 in gain is 6 dB everywhere
+    known = {"k": 8.0, "a": 1.46, "b": 0.048, "lam": 0.95, "vov": 0.32, "d": 0.0}
+    doubled = dict(known, k=16.0)
+    one, _ = modelfit.fit_stage(VC, law_db(known), VC_MAX)
+    two, _ = modelfit.fit_stage(VC, law_db(doubled), VC_MAX)
+    assert (law_db(two) - law_db(one)) == pytest.approx(np.full(VC.size, 20 * math.log10(2)), abs=0.02)
+
+
+@pytest.mark.parametrize("garble", ["backward", "repeat", "nan", "short", "flat", "falling", "sizes"])
+def test_garbled_sweep_fails(garble):
+    vc, gain = VC.copy(), -10 + 44.4 * (VC - 1.17)
+    if garble == "backward":
+        vc[10], vc[11] = vc[11], vc[10]
+    elif garble == "repeat":
+        vc[20] = vc[19]
+    elif garble == "nan":
+        gain[5] = np.nan
+    elif garble == "short":
+        vc, gain = vc[:5], gain[:5]
+    elif garble == "flat":
+        gain = np.full(vc.size, 3.0)
+    elif garble == "falling":
+        gain = gain[::-1]
+    elif garble == "sizes":
+        gain = gain[:-1]
+    with pytest.raises(ValueError):
+        modelfit.fit_stage(vc, gain, VC_MAX)
+
+
+# poles, gm cells, integrator
+FREQ = np.logspace(6, 10.3, 87)
+
+
+def test_pole_of_one_real_pole():
+    gain = 20 - 10 * np.log10(1 + (FREQ / 1.3e9) ** 2)
+    assert modelfit.pole_hz(FREQ, gain) == pytest.approx(1.3e9, rel=0.02)
+
+
+def test_pole_after_peaking_is_the_fall():
+    # a zero at 0.5 GHz under poles at 1 and 2 GHz: peaking first, then the fall
+    s = 1j * FREQ
+    response = (1 + s / 0.5e9) / ((1 + s / 1e9) * (1 + s / 2e9))
+    gain = 20 * np.log10(np.abs(response))
+    expected = FREQ[np.flatnonzero((FREQ > 2e8) & (gain < gain[0] - 3))[0]]
+    assert modelfit.pole_hz(FREQ, gain) == pytest.approx(expected, rel=0.12)
+    assert modelfit.pole_hz(FREQ, gain) > 1.5e9
+
+
+def test_pole_missing_fails():
+    with pytest.raises(ValueError, match="no -3 dB"):
+        modelfit.pole_hz(FREQ, np.zeros(FREQ.size))
+    with pytest.raises(ValueError):
+        modelfit.pole_hz(FREQ[::-1], np.zeros(FREQ.size))
+
+
+def test_highpass_corner():
+    corner = 1.8e6
+    loss = 10 * math.log10(1 + (corner / 20e6) ** 2)
+    assert modelfit.highpass_hz(loss) == pytest.approx(corner, rel=1e-6)
+    with pytest.raises(ValueError):
+        modelfit.highpass_hz(-0.01)
+
+
+def test_steering_recovered():
+    control = np.round(np.arange(-0.6, 0.6001, 0.01), 6)
+    output = 0.022 * np.tanh(0.08 * control / 0.022)
+    limit, gain = modelfit.fit_steering(control, -output)
+    assert limit == pytest.approx(0.022, rel=0.02)
+    assert gain == pytest.approx(0.08, rel=0.01)
+    with pytest.raises(ValueError):
+        modelfit.fit_steering(control, np.zeros(control.size))
+
+
+def test_time_constant_of_integrator():
+    tau = 105e-9
+    freq = np.logspace(3, 9, 121)
+    gain = -20 * np.log10(2 * math.pi * freq * tau)
+    assert modelfit.time_constant(freq, gain) == pytest.approx(tau, rel=1e-3)
+    with pytest.raises(ValueError, match="unity"):
+        modelfit.time_constant(freq, gain - 200)
+
+
+# model against the chain
+@pytest.mark.parametrize("order", [1, -1], ids=["high_first", "low_first"])
+def test_model_error_takes_the_worst_of_either_sign(order):
+    vc = np.round(np.arange(1.17, 1.6201, 0.004), 6)
+    chain = -14 + 90 * (vc - 1.17)
+    model = chain.copy()
+    deviations = [(10, 0.31), (60, -0.42)][::order]
+    for index, value in deviations:
+        model[index] += value
+    assert modelfit.model_error(vc, model, vc, chain) == pytest.approx(0.42, abs=1e-9)
+
+
+def test_model_error_needs_cover_and_numbers():
+    vc = np.round(np.arange(1.17, 1.6201, 0.004), 6)
+    chain = -14 + 90 * (vc - 1.17)
+    with pytest.raises(ValueError, match="cover"):
+        modelfit.model_error(vc[:-5], chain[:-5], vc, chain)
+    garbled = chain.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError):
+        modelfit.model_error(vc, garbled, vc, chain)
+
+
+# bench inputs
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.Run.rows(tmp_path / "stage1.txt", 3)
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    path = tmp_path / "stage1.txt"
+    path.write_text("1.17 -9.0 -1.4\n1.175 -8.8\n")
+    with pytest.raises(model_bench.BenchError, match="2 numbers"):
+        model_bench.Run.rows(path, 3)
+    path.write_text("1.17 -9.0 -1.4\n1.175 nan -1.4\n")
+    with pytest.raises(model_bench.BenchError, match="NaN"):
+        model_bench.Run.rows(path, 3)
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "model_bench.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR not set" in result.stderr
+    assert "model_error_db" not in result.stdout
+
+
+def test_top_wiring_is_taken_from_the_ip():
+    top = model_bench.top_subckt()
+    assert top.splitlines()[0].split()[:2] == [".subckt", "begal"]
+    assert top.rstrip().endswith(".ends begal")
+    assert ".include" not in top

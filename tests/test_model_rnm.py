@@ -1,0 +1,88 @@
+# ============================================================================
+# test_model_rnm.py : the real-number model in Icarus against its equations
+# ============================================================================
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import modelfit
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "begal_rnm.sv"
+BENCH = ROOT / "model" / "begal_rnm_gain_tb.sv"
+POINTS = [1.17, 1.30, 1.45, 1.62]
+
+
+def defaults():
+    """The typical set as the model's source declares it."""
+    found = re.findall(r"^\s+real (\w+)\s*=\s*([-+0-9.eE]+);", MODEL.read_text(), re.M)
+    return {name: float(value) for name, value in found}
+
+
+def expected_db(p, vc):
+    f = modelfit.REFERENCE_HZ
+    stages = [modelfit.stage_gain({key: p[f"{prefix}_{key}"] for key in modelfit.STAGE_NAMES},
+                                  vc, p["vc_max"]) for prefix in ("s1", "s2")]
+    gain = stages[0] * stages[1] * p["ls_gain"] * p["pa_gain"] * p["buf_gain"]
+    for pole in ("s1_pole", "ls_pole", "s2_pole", "pa_pole", "buf_pole"):
+        gain = gain * modelfit.pole_loss(p[pole], f)
+    return 20 * np.log10(gain / math.sqrt(1 + (p["load_hp"] / f) ** 2))
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    path = tmp_path_factory.mktemp("rnm") / "gain_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "begal_rnm_gain_tb", "-o", str(path),
+                    str(MODEL), str(BENCH)], check=True)
+    return path
+
+
+def sweep(binary, tmp_path, *plusargs):
+    (tmp_path / "vc.txt").write_text("".join(f"{v}\n" for v in POINTS))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+vc_file={tmp_path / 'vc.txt'}",
+                             f"+out_file={tmp_path / 'model.txt'}", "+settle=20", *plusargs],
+                            capture_output=True, text=True)
+    return result, tmp_path / "model.txt"
+
+
+def test_default_set_follows_its_equations(binary, tmp_path):
+    result, out = sweep(binary, tmp_path)
+    assert result.returncode == 0, result.stdout
+    rows = np.loadtxt(out)
+    assert rows[:, 0] == pytest.approx(POINTS)
+    assert rows[:, 1] == pytest.approx(expected_db(defaults(), np.array(POINTS)), abs=0.02)
+    assert rows[-1, 1] - rows[0, 1] > 30
+
+
+def test_parameter_file_is_read(binary, tmp_path):
+    params = defaults()
+    for name in ("vos_in", "vos_ota"):
+        params.pop(name)
+    params["s1_k"] *= 2
+    params["s2_a"] += 0.05
+    path = tmp_path / "begal_rnm.params"
+    path.write_text("# a comment\n" + "".join(f"{name} {value!r}\n" for name, value in params.items()))
+    result, out = sweep(binary, tmp_path, f"+begal_params={path}")
+    assert result.returncode == 0, result.stdout
+    assert np.loadtxt(out)[:, 1] == pytest.approx(expected_db(params, np.array(POINTS)), abs=0.02)
+
+
+@pytest.mark.parametrize("fault", ["missing_file", "unknown_name", "name_left_out"])
+def test_bad_parameter_file_stops_the_model(binary, tmp_path, fault):
+    params = defaults()
+    for name in ("vos_in", "vos_ota"):
+        params.pop(name)
+    path = tmp_path / "begal_rnm.params"
+    if fault == "unknown_name":
+        params["s1_kk"] = 1.0
+    if fault == "name_left_out":
+        params.pop("tau_hold")
+    if fault != "missing_file":
+        path.write_text("".join(f"{name} {value!r}\n" for name, value in params.items()))
+    result, out = sweep(binary, tmp_path, f"+begal_params={path}")
+    assert "FATAL" in result.stdout
+    assert not out.exists() or not out.read_text().strip()
