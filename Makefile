@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches clean
+.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches clean
 
 all: cosim
 
@@ -44,6 +44,11 @@ check: install cosim layout test
 # the whole IP waking and passing a burst at the typical corner
 demo: install cosim layout
 	signoff sim signoff/begal.toml wakeup burst --corner typical
+
+# the real-number model's bench at the three corners (parameters in
+# build/model/spec/model/CORNER/begal_rnm.params)
+model: install layout
+	signoff sim signoff/begal.toml model --corner typical,slow_cold,fast_hot -j 2 --out build/model
 
 # the stability bench's top with its loops broken, from ip/begal.spice
 loops:

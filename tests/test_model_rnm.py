@@ -86,3 +86,44 @@ def test_bad_parameter_file_stops_the_model(binary, tmp_path, fault):
     result, out = sweep(binary, tmp_path, f"+begal_params={path}")
     assert "FATAL" in result.stdout
     assert not out.exists() or not out.read_text().strip()
+
+
+LOOP_BENCH = """
+`timescale 1ps / 1fs
+module loop_tb;
+    real vin = 0.0, vc = 1.62, vout;
+    logic pd_n = 1'b1, int_rst = 1'b1, acq = 1'b0;
+    begal_rnm dut (.vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq), .vout(vout));
+    initial begin
+        #300_000;
+        $display("reset %g", dut.v_pin);
+        int_rst = 1'b0; acq = 1'b1;
+        #1_000_000;
+        $display("acquired %g", dut.v_pin);
+        acq = 1'b0;
+        #200_000;
+        $display("held %g", dut.v_pin);
+        pd_n = 1'b0; int_rst = 1'b1;
+        #500_000;
+        $display("down %g %g", dut.v_pin, vout);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_offset_loop_and_power_down(tmp_path):
+    bench = tmp_path / "loop_tb.sv"
+    bench.write_text(LOOP_BENCH)
+    binary = tmp_path / "loop_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_tb", "-o", str(binary), str(MODEL), str(bench)],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), "+begal_vos_in=0.01", "+begal_vos_ota=0.002"],
+                            capture_output=True, text=True, check=True)
+    pins = {line.split()[0]: [float(x) for x in line.split()[1:]] for line in result.stdout.splitlines()
+            if line.split() and line.split()[0] in ("reset", "acquired", "held", "down")}
+    # 10 mV at the gates times the gain at VC_MAX while reset, then the OTA's offset
+    assert pins["reset"][0] > 0.2
+    assert pins["acquired"][0] == pytest.approx(0.002, abs=2e-4)
+    assert pins["held"][0] == pytest.approx(0.002, abs=2e-4)
+    assert abs(pins["down"][0]) < 1e-3 and abs(pins["down"][1]) < 1e-3

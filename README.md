@@ -59,7 +59,7 @@ signoff/gain_stage.toml`) passes DRC and LVS, 2589 um2, and its -3 dB bandwidth 
 | Least phase margin of every feedback loop | at least 60 deg | 72.3 deg | fast_hot | met |
 | Logic shifter delay, VDDL 1.08 V, VDDA 3.6 V, ss, -20 C (own row) | at most 8 ns | 2.75 ns | slow_cold, VDDA 3.6 V | met |
 | Offset after VC_MIN to VC_MAX and REACQ (own row) | at most 15 mV | 9.0 mV | slow_cold | met |
-| Model against the transistors | at most 0.5 dB | | | not built |
+| Model against the transistors | at most 0.5 dB | see `doc/model.md` | | built after this run |
 | Sequencer bench, reset test, slack, routing | | | | not built |
 
 THD was repaired after the first circuit (-21.6 dBc then): a narrow stage-1 pair, a stronger
@@ -123,6 +123,7 @@ circuit, with the distortion repair: post_amp and offset_gm2.
 | `ip/` | the circuits |
 | `rtl/` | `begal_seq.sv`, the wake-up sequencer |
 | `benches/` | plain ngspice decks, one a bench; `seq_cosim.inc` runs the sequencer through d_cosim; `burst_pattern.inc` and `begal_loops.inc` are written by the scripts beside them |
-| `measure/` | the gain fit, bandwidth, wake-up, eye and device-voltage measures, product code with tests in `tests/` |
+| `model/` | `begal_rnm.sv`, the real-number model, and its bench (`doc/model.md`) |
+| `measure/` | the gain fit, bandwidth, wake-up, eye, device-voltage and model-parameter measures, product code with tests in `tests/` |
 | `signoff/` | `begal.toml`, the locked `begal.limits.toml`, and `pending` |
 | `doc/` | `failures.md` (design failures, cause and fix), `design_review.rst` (the review table), `review_runs.md` (the runs that cover it), `plots/` |

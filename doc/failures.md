@@ -231,3 +231,19 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   30 figures with five digits, so seq_smoke's `missing_edges` and `level_errors` did not appear in
   it. Fix: `crossings/runs.py` takes figures from each run's `run.log` and `post.log`, and uses the
   summary only to tell a finished run from a failed one.
+
+## Model
+
+- **Stage law 0.38 and 0.41 dB from the stages (model fit, typical).** Eq. (6) with the cascode
+  divider alone, fitted to each stage's VC sweep, missed stage 1 by 0.38 dB and stage 2 by
+  0.41 dB, and adding the tail's current falling with VC still left 0.21 and 0.26 dB, over the
+  0.25 dB allowed a stage. Cause: near VC_MAX the pair leaves triode and its gm stops
+  following Vds. Fix: gm1 limited at beta Vov in the law (gm1 = beta Vds / sqrt(1 + (Vds/Vov)^2));
+  0.006 and 0.087 dB. With that term the fit leaves the divider at 0 at typical, so the
+  divider's share of the curve is taken by a and B there.
+- **Six-parameter fit caught in a local minimum.** Started from one guess, stage 1's fit
+  stopped at 0.16 dB with the divider large. Fix: the five other parameters first, from a grid
+  of starts with the divider at 0, then all six from the best of them.
+- **Model gain 0.055 dB low after large VC steps (model test).** After a 0.13 V step the load's
+  100 pF coupling (87 ns) was still settling one period later. Fix: the Icarus bench settles
+  `+settle=N` periods; the model bench's 4 mV steps need one, the test's large steps 20.
