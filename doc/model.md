@@ -85,8 +85,9 @@ wiring read from `ip/begal.spice`) over the window in 4 mV steps, and prints mod
 the largest |model - chain| in dB. The chain simulates stage 1 extracted from its layout
 (capacitance only) and every other block as a schematic.
 
-The table below gives the figures of `signoff sim signoff/begal.toml model --corner NAME -j 1`
-on the committed circuit.
+The table below gives the figures of `signoff sim signoff/begal.toml model --corner
+typical,slow_cold,fast_hot -j 2` (`make model`) on the committed circuit; each corner's run took
+about 2.5 minutes on one core after the extraction.
 
 | corner | model_error_db | stage 1 fit | stage 2 fit |
 |---|---|---|---|
