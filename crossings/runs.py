@@ -107,7 +107,8 @@ class Run:
         return ".".join([self.bench, self.corner] + [f"{key}_{value}" for key, value in self.at])
 
     def command(self, folder):
-        words = ["signoff", "sim", "-j", "1", CONFIG, self.bench, "--corner", self.corner]
+        # --samples 0: the nominal run only, also for benches that a mismatch row uses
+        words = ["signoff", "sim", "-j", "1", CONFIG, self.bench, "--corner", self.corner, "--samples", "0"]
         for key, value in self.at:
             words += ["--at", f"{key}={value}"]
         return words + ["--out", str(folder)]
@@ -539,7 +540,8 @@ def main(argv=None):
         results[run.name] = outcome(run, folder, beside(folder, ".log"), meta)
     total = sum(result.seconds or 0 for result in results.values())
     if made:
-        note = (f"Runs of the schematic with estimated wire loads, through `signoff sim` on `{CONFIG}` "
+        note = (f"Runs with stage 1 extracted from its layout (capacitance only) and the other blocks as "
+                f"schematics with estimated wire loads, through `signoff sim` on `{CONFIG}` "
                 f"(not a sign-off run), made by `{plan.target}` on {made['date']} at commit "
                 f"{made['revision']}, {made['jobs']} at a time: {len(plan.runs)} runs, {total / 60:.1f} "
                 f"minutes of simulation, {made['seconds'] / 60:.1f} minutes from start to end.")

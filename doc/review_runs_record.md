@@ -3,7 +3,7 @@
 
 The runs that the design review asked for and CI does not make, each a variant of a CI bench with one change, at the three locked corners. The limits are the specification's; the bandwidth in acquisition is shown beside the same bench in hold, and has no limit of its own.
 
-Runs of the schematic with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make review-runs` on 2026-12-23 at commit 97f8cad, 2 at a time: 18 runs, 117.6 minutes of simulation, 60.8 minutes from start to end.
+Runs of the schematic with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make review-runs` on 2026-12-23 at commit ebfbb32, 4 at a time: 18 runs, 191.3 minutes of simulation, 56.2 minutes from start to end.
 
 ## 1. Corners
 
@@ -23,17 +23,17 @@ Bench bandwidth:
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bw_mhz (-3 dB bandwidth at VC_MAX) | >= 600 MHz | 653.25 | 629.41 | 667.71 |
-| gain_ref_db (gain at the 20 MHz reference) |  | 27.096 | 30.325 | 22.858 |
+| bw_mhz (-3 dB bandwidth at VC_MAX) | >= 600 MHz | 826.73 | 795.59 | 823.02 |
+| gain_ref_db (gain at the 20 MHz reference) |  | 27.564 | 31.424 | 22.501 |
 
 Bench bandwidth_acq:
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bw_mhz (-3 dB bandwidth at VC_MAX) |  | 288.39 | 272.5 | 360.07 |
-| gain_ref_db (gain at the 20 MHz reference) |  | 28.958 | 32.666 | 24.064 |
-| peak_db (highest gain of the sweep) |  | 30.621 | 35.636 | 24.914 |
-| f_peak_mhz (where it is) |  | 48.827 | 46.618 | 48.827 |
+| bw_mhz (-3 dB bandwidth at VC_MAX) |  | 506.65 | 383.67 | 646.1 |
+| gain_ref_db (gain at the 20 MHz reference) |  | 28.747 | 33.097 | 23.247 |
+| peak_db (highest gain of the sweep) |  | 29.742 | 34.461 | 23.917 |
+| f_peak_mhz (where it is) |  | 56.101 | 51.14 | 56.101 |
 
 ## 3. R8: wake-up with a 20 mV input offset
 
@@ -43,13 +43,13 @@ The figures of bench wakeup, one column a run:
 
 | figure | limit | typical, vos_in 0.02 | slow_cold, vos_in 0.02 | fast_hot, vos_in 0.02 |
 |---|---|---|---|---|
-| t_wake_ns (EN to settled, worse copy) | <= 600 ns | 394.21 | 394.23 | 394.2 |
-| t_wake_ns_1 (EN to settled, VC_MAX) |  | 389.82 | 393.19 | 390.58 |
-| t_wake_ns_2 (EN to settled, VC_MIN) |  | 394.21 | 394.23 | 394.2 |
-| offset_final_mv (final offset, worse copy) |  | 0.79069 | 0.97428 | 0.61648 |
-| amp_final_mv |  | 0.76412 | 0.88526 | 0.63684 |
-| ctl_low_max (integrator excursion, lowest (VC_MAX)) |  | -0.40154 | -0.35098 | -0.42351 |
-| ctl_high_max (integrator excursion, highest (VC_MAX)) |  | -0.16248 | -0.17116 | -0.13645 |
+| t_wake_ns (EN to settled, worse copy) | <= 600 ns | 397.29 | 398.9 | 399.66 |
+| t_wake_ns_1 (EN to settled, VC_MAX) |  | 393.97 | 394.01 | 393.97 |
+| t_wake_ns_2 (EN to settled, VC_MIN) |  | 397.29 | 398.9 | 399.66 |
+| offset_final_mv (final offset, worse copy) |  | 0.87065 | 1.45 | 0.35364 |
+| amp_final_mv |  | 3.5926 | 4.1734 | 2.8263 |
+| ctl_low_max (integrator excursion, lowest (VC_MAX)) |  | -0.25625 | -0.24081 | -0.24553 |
+| ctl_high_max (integrator excursion, highest (VC_MAX)) |  | -0.089145 | -0.10539 | -0.06748 |
 
 ## 4. R9: wake-up with the pins at 0 V at start
 
@@ -59,15 +59,15 @@ The figures of bench wakeup_pins0, one column a run:
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| t_wake_ns (EN to settled, worse copy) | <= 600 ns | 394.21 | 394.23 | 394.2 |
-| t_wake_ns_1 (EN to settled, VC_MAX) |  | 394.07 | 394.1 | 394.06 |
-| t_wake_ns_2 (EN to settled, VC_MIN) |  | 394.21 | 394.23 | 394.2 |
-| offset_final_mv (final offset, worse copy) |  | 0.39738 | 0.48756 | 0.31128 |
-| amp_final_mv |  | 0.76266 | 0.88319 | 0.63608 |
-| ctl_low_max (integrator excursion, lowest (VC_MAX)) |  | -0.18625 | -0.15035 | -0.19085 |
-| ctl_high_max (integrator excursion, highest (VC_MAX)) |  | -0.075829 | -0.078384 | -0.065007 |
+| t_wake_ns (EN to settled, worse copy) | <= 600 ns | 397.28 | 398.9 | 399.66 |
+| t_wake_ns_1 (EN to settled, VC_MAX) |  | 394.01 | 394.06 | 393.99 |
+| t_wake_ns_2 (EN to settled, VC_MIN) |  | 397.28 | 398.9 | 399.66 |
+| offset_final_mv (final offset, worse copy) |  | 0.84309 | 1.0922 | 0.65728 |
+| amp_final_mv |  | 3.5895 | 4.1694 | 2.8247 |
+| ctl_low_max (integrator excursion, lowest (VC_MAX)) |  | -0.13352 | -0.11613 | -0.13056 |
+| ctl_high_max (integrator excursion, highest (VC_MAX)) |  | -0.040118 | -0.047745 | -0.030296 |
 | pins_cm_start_v (pins' CM at t = 0) |  | 0 | 0 | 0 |
-| pins_cm_en_v (pins' CM at EN) |  | 1.9158 | 1.6189 | 2.2083 |
+| pins_cm_en_v (pins' CM at EN) |  | 1.9159 | 1.619 | 2.2085 |
 
 ## 5. R9: wake-up from a second EN after 200 ns asleep
 
@@ -77,13 +77,13 @@ The figures of bench wakeup_second_en, one column a run:
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| t_wake_ns (EN to settled, worse copy) | <= 600 ns | 396.52 | 398.73 | 396.43 |
-| t_wake_ns_1 (EN to settled, VC_MAX) |  | 395.22 | 398.61 | 395.97 |
-| t_wake_ns_2 (EN to settled, VC_MIN) |  | 396.52 | 398.73 | 396.43 |
-| offset_final_mv (final offset, worse copy) |  | 0.3962 | 0.48308 | 0.31093 |
-| amp_final_mv |  | 0.76264 | 0.88315 | 0.63613 |
-| ctl_low_max (integrator excursion, lowest (VC_MAX)) |  | -0.17623 | -0.17972 | -0.17664 |
-| ctl_high_max (integrator excursion, highest (VC_MAX)) |  | -0.097421 | -0.084394 | -0.091454 |
+| t_wake_ns (EN to settled, worse copy) | <= 600 ns | 401.82 | 403.43 | 402.65 |
+| t_wake_ns_1 (EN to settled, VC_MAX) |  | 398.44 | 398.58 | 395.09 |
+| t_wake_ns_2 (EN to settled, VC_MIN) |  | 401.82 | 403.43 | 402.65 |
+| offset_final_mv (final offset, worse copy) |  | 0.6615 | 0.65951 | 0.63825 |
+| amp_final_mv |  | 3.59 | 4.1697 | 2.8251 |
+| ctl_low_max (integrator excursion, lowest (VC_MAX)) |  | -0.13713 | -0.13565 | -0.12418 |
+| ctl_high_max (integrator excursion, highest (VC_MAX)) |  | -0.058303 | -0.065294 | -0.046251 |
 
 ## 6. R3: gain at 3.0 V and 85 C
 
@@ -93,21 +93,21 @@ The figures of bench gain, one column a run:
 
 | figure | limit | typical, temp 85, vdd 3 | slow_cold, temp 85, vdd 3 | fast_hot, temp 85, vdd 3 |
 |---|---|---|---|---|
-| gain_error_db (gain error from the best-fit line) | <= 1 dB | 0.98835 | 0.9561 | 0.97675 |
-| range_db (dB-linear range) | >= 36 dB | 40.185 | 40.156 | 40.04 |
-| range_db (dB-linear range) | >= 46 dB (stretch) | 40.185 (stretch missed) | 40.156 (stretch missed) | 40.04 (stretch missed) |
-| max_gain_db (top of the window) | >= 16 dB | 19.192 | 20.17 | 17.863 |
-| slope_db_per_v |  | 164.65 | 163.27 | 166.59 |
-| vc_low_v |  | 1.38 | 1.382 | 1.38 |
-| vc_high_v |  | 1.636 | 1.638 | 1.632 |
+| gain_error_db (gain error from the best-fit line) | <= 1 dB | 0.74298 | 0.61075 | 0.78894 |
+| range_db (dB-linear range) | >= 36 dB | 38.157 | 38.16 | 38.18 |
+| range_db (dB-linear range) | >= 46 dB (stretch) | 38.157 (stretch missed) | 38.16 (stretch missed) | 38.18 (stretch missed) |
+| max_gain_db (top of the window) | >= 16 dB | 22.724 | 23.738 | 21.265 |
+| slope_db_per_v |  | 91.609 | 91.441 | 92.326 |
+| vc_low_v |  | 1.186 | 1.182 | 1.19 |
+| vc_high_v |  | 1.596 | 1.59 | 1.598 |
 
 ## 7. Misses and runs that gave no figures
 
 Figures outside their limits:
 
-- gain.typical.temp_85.vdd_3.0: range_db = 40.185 against >= 46 dB (stretch)
-- gain.slow_cold.temp_85.vdd_3.0: range_db = 40.156 against >= 46 dB (stretch)
-- gain.fast_hot.temp_85.vdd_3.0: range_db = 40.04 against >= 46 dB (stretch)
+- gain.typical.temp_85.vdd_3.0: range_db = 38.157 against >= 46 dB (stretch)
+- gain.slow_cold.temp_85.vdd_3.0: range_db = 38.16 against >= 46 dB (stretch)
+- gain.fast_hot.temp_85.vdd_3.0: range_db = 38.18 against >= 46 dB (stretch)
 
 Every run gave every figure.
 
@@ -117,21 +117,21 @@ Each run is `signoff sim -j 1 crossings/crossings.toml BENCH --corner CORNER [--
 
 | run | bench | corner | --at | status | seconds |
 |---|---|---|---|---|---|
-| `bandwidth.typical` | bandwidth | typical |  | 0 | 3 |
-| `bandwidth_acq.typical` | bandwidth_acq | typical |  | 0 | 3 |
-| `bandwidth.slow_cold` | bandwidth | slow_cold |  | 0 | 2 |
-| `bandwidth_acq.slow_cold` | bandwidth_acq | slow_cold |  | 0 | 3 |
-| `bandwidth.fast_hot` | bandwidth | fast_hot |  | 0 | 3 |
-| `bandwidth_acq.fast_hot` | bandwidth_acq | fast_hot |  | 0 | 3 |
-| `wakeup.typical.vos_in_0.02` | wakeup | typical | vos_in=0.02 | 0 | 702 |
-| `wakeup.slow_cold.vos_in_0.02` | wakeup | slow_cold | vos_in=0.02 | 0 | 762 |
-| `wakeup.fast_hot.vos_in_0.02` | wakeup | fast_hot | vos_in=0.02 | 0 | 590 |
-| `wakeup_pins0.typical` | wakeup_pins0 | typical |  | 0 | 677 |
-| `wakeup_pins0.slow_cold` | wakeup_pins0 | slow_cold |  | 0 | 710 |
-| `wakeup_pins0.fast_hot` | wakeup_pins0 | fast_hot |  | 0 | 597 |
-| `wakeup_second_en.typical` | wakeup_second_en | typical |  | 0 | 880 |
-| `wakeup_second_en.slow_cold` | wakeup_second_en | slow_cold |  | 0 | 974 |
-| `wakeup_second_en.fast_hot` | wakeup_second_en | fast_hot |  | 0 | 767 |
-| `gain.typical.temp_85.vdd_3.0` | gain | typical | temp=85, vdd=3 | 0 | 123 |
-| `gain.slow_cold.temp_85.vdd_3.0` | gain | slow_cold | temp=85, vdd=3 | 0 | 113 |
-| `gain.fast_hot.temp_85.vdd_3.0` | gain | fast_hot | temp=85, vdd=3 | 0 | 140 |
+| `bandwidth.typical` | bandwidth | typical |  | 0 | 6 |
+| `bandwidth_acq.typical` | bandwidth_acq | typical |  | 0 | 6 |
+| `bandwidth.slow_cold` | bandwidth | slow_cold |  | 0 | 4 |
+| `bandwidth_acq.slow_cold` | bandwidth_acq | slow_cold |  | 0 | 5 |
+| `bandwidth.fast_hot` | bandwidth | fast_hot |  | 0 | 5 |
+| `bandwidth_acq.fast_hot` | bandwidth_acq | fast_hot |  | 0 | 4 |
+| `wakeup.typical.vos_in_0.02` | wakeup | typical | vos_in=0.02 | 0 | 1097 |
+| `wakeup.slow_cold.vos_in_0.02` | wakeup | slow_cold | vos_in=0.02 | 0 | 1089 |
+| `wakeup.fast_hot.vos_in_0.02` | wakeup | fast_hot | vos_in=0.02 | 0 | 990 |
+| `wakeup_pins0.typical` | wakeup_pins0 | typical |  | 0 | 1091 |
+| `wakeup_pins0.slow_cold` | wakeup_pins0 | slow_cold |  | 0 | 1166 |
+| `wakeup_pins0.fast_hot` | wakeup_pins0 | fast_hot |  | 0 | 1027 |
+| `wakeup_second_en.typical` | wakeup_second_en | typical |  | 0 | 1509 |
+| `wakeup_second_en.slow_cold` | wakeup_second_en | slow_cold |  | 0 | 1517 |
+| `wakeup_second_en.fast_hot` | wakeup_second_en | fast_hot |  | 0 | 1259 |
+| `gain.typical.temp_85.vdd_3.0` | gain | typical | temp=85, vdd=3 | 0 | 212 |
+| `gain.slow_cold.temp_85.vdd_3.0` | gain | slow_cold | temp=85, vdd=3 | 0 | 210 |
+| `gain.fast_hot.temp_85.vdd_3.0` | gain | fast_hot | temp=85, vdd=3 | 0 | 279 |
