@@ -14,7 +14,7 @@
 *   CM servo     its level-shifter senses, common mode (equal both sides);
 *                the servo closes no differential loop (an inverted n-side
 *                injection reads -66 to -94 dB, hand run at typical)
-* Each loop's last 0 dB crossing and margin are printed; each measure is
+* Each loop's last 0 dB crossing, margin and peaking are printed; each measure is
 * cleared before it runs, and a loop without a crossing ends the run with
 * an error and no pm_min_deg.
 
@@ -167,6 +167,14 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   * last 0 dB crossing; cleared first, a failed meas keeps -1 and 1e9
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+
+  * peaking the loop gives a signal inside it, -20 log|1 + T| at its largest:
+  * beyond the phase crossover a loop with a wide margin at its 0 dB crossing
+  * can still raise the response (the offset loop in acquisition, R7)
+  let sdb = -db(1+t)
+  let speak = 1e9
+  meas ac speak max sdb
+  echo "peak_db_$name = $&speak"
   let ugf = -1
   let phase = 1e9
   meas ac ugf when tdb=0 cross=last

@@ -120,8 +120,10 @@ FIGURES = {
     "bandwidth_acq": ["bw_mhz", "gain_ref_db", "peak_db", "f_peak_mhz"],
     "ratings": ["gate_cm_err_mv", "ls_cm_err_mv", "s1_cm_v", "pins_cm_v", "sink_p_ua", "sink_n_ua",
                 "vgs_max_v", "vds_max_v"],
-    "stability": ["pm_min_deg", "pm_acq_max", "pm_acq_min", "pm_hold_max", "pm_hold_min", "pm_servo",
-                  "ugf_mhz_acq_max", "ugf_mhz_hold_max", "ugf_servo_mhz"],
+    "stability": ["pm_min_deg"] + [f"{figure}_{loop}_{mode}_{vc}" for loop in ("offset", "ota")
+                                    for mode in ("acq", "hold") for vc in ("max", "min")
+                                    for figure in ("pm", "peak_db")]
+                 + [f"{figure}_servo_{vc}" for vc in ("max", "min") for figure in ("pm", "peak_db")],
     "pdown": ["i_pd_ua", "i_on_ma"],
     "shifter_cross": ["t_rise_ns", "t_fall_ns", "tb_rise_ns", "tb_fall_ns", "i_static_na", "vgs_max_v",
                       "vgs_static_v", "level_errors"],
@@ -156,6 +158,7 @@ NOTES = {
     "shifter_cross.vgs_max_v": "worst VGS in the transient",
     "shifter_cross.vgs_static_v": "worst settled VGS",
     "pm_min_deg": "least phase margin",
+    "peak_db_offset_acq_max": "peaking inside the loop, -20 log|1 + T| at most",
     "i_pd_ua": "power-down current, IREF excluded",
     "i_on_ma": "VDDA current, enabled",
     "t_rise_ns": "shifter rise delay",

@@ -3,7 +3,7 @@
 
 Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the specification's ranges allow beyond the three locked corners (slow and cold is the locked corner slow_cold, which CI runs). The cases are the corners of `crossings/crossings.toml`, whose comments give the reason for each choice of supply and temperature. shifter_cross runs at VDDL 1.08 V in every case, its hardest input, with the case's VDDA. The wakeup, burst, offset, reacquire, noise and power benches were not run at the crossings (wakeup takes about 9 minutes a run); the review runs cover wake-up at the locked corners.
 
-Runs of the schematic with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make crossings` on 2026-12-23 at commit 97f8cad, 2 at a time: 49 runs, 40.6 minutes of simulation, 20.3 minutes from start to end.
+Runs with stage 1 extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make crossings` on 2026-12-23 at commit 7870665, 4 at a time: 49 runs, 50.8 minutes of simulation, 12.7 minutes from start to end.
 
 ## 1. Corners
 
@@ -25,13 +25,13 @@ The figures of bench gain, one column a run:
 
 | figure | limit | slow_hot | fast_hot_low | ss_bcs | ff_wcs | fast_cold_high | sf_cold_high | fs_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| gain_error_db (gain error from the best-fit line) | <= 1 dB | 0.9561 | 0.97675 | 0.9783 | 0.94758 | 0.99537 | 0.99141 | 0.99626 |
-| range_db (dB-linear range) | >= 36 dB | 40.156 | 40.04 | 39.532 | 39.956 | 39.714 | 39.804 | 39.901 |
-| range_db (dB-linear range) | >= 46 dB (stretch) | 40.156 (stretch missed) | 40.04 (stretch missed) | 39.532 (stretch missed) | 39.956 (stretch missed) | 39.714 (stretch missed) | 39.804 (stretch missed) | 39.901 (stretch missed) |
-| max_gain_db (top of the window) | >= 16 dB | 20.17 | 17.863 | 20.532 | 20.999 | 21.449 | 22.432 | 22.978 |
-| slope_db_per_v |  | 163.27 | 166.59 | 199.4 | 167.8 | 204.28 | 200.85 | 203.32 |
-| vc_low_v |  | 1.382 | 1.38 | 1.378 | 1.38 | 1.372 | 1.372 | 1.372 |
-| vc_high_v |  | 1.638 | 1.632 | 1.586 | 1.626 | 1.576 | 1.58 | 1.578 |
+| gain_error_db (gain error from the best-fit line) | <= 1 dB | 0.61075 | 0.78894 | 0.67536 | 0.81681 | 0.78163 | 0.72686 | 0.76883 |
+| range_db (dB-linear range) | >= 36 dB | 38.16 | 38.18 | 40.96 | 37.896 | 39.205 | 40.535 | 39.474 |
+| range_db (dB-linear range) | >= 46 dB (stretch) | 38.16 (stretch missed) | 38.18 (stretch missed) | 40.96 (stretch missed) | 37.896 (stretch missed) | 39.205 (stretch missed) | 40.535 (stretch missed) | 39.474 (stretch missed) |
+| max_gain_db (top of the window) | >= 16 dB | 23.738 | 21.265 | 24.154 | 26.023 | 26.319 | 27.312 | 28.178 |
+| slope_db_per_v |  | 91.441 | 92.326 | 111.35 | 92.421 | 113.42 | 111.62 | 113.11 |
+| vc_low_v |  | 1.182 | 1.19 | 1.21 | 1.186 | 1.212 | 1.208 | 1.212 |
+| vc_high_v |  | 1.59 | 1.598 | 1.546 | 1.594 | 1.544 | 1.544 | 1.544 |
 
 ## 3. thd
 
@@ -39,11 +39,14 @@ The figures of bench thd, one column a run:
 
 | figure | limit | slow_hot | fast_hot_low | ss_bcs | ff_wcs | fast_cold_high | sf_cold_high | fs_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| thd_dbc (THD at 400 mVppd, mid-range gain) | <= -35 dBc | **-22.637 missed** | **-21.029 missed** | **-21.344 missed** | **-24.168 missed** | **-22.556 missed** | **-23.46 missed** | **-23.838 missed** |
-| hd3_dbc |  | -22.653 | -21.043 | -21.361 | -24.183 | -22.573 | -23.476 | -23.854 |
-| vout_mvppd |  | 394.39 | 385.08 | 388.21 | 398.1 | 394.81 | 397.23 | 397.88 |
-| gmid_db |  | -2.4762 | -4.6251 | -1.7237 | -1.0727 | -0.4859 | 0.47195 | 0.9467 |
-| vc_mid_v |  | 1.496 | 1.4937 | 1.4716 | 1.4911 | 1.4657 | 1.4678 | 1.4668 |
+| thd_dbc (THD at 400 mVppd, mid-range gain) | <= -35 dBc | -45.632 | -41.46 | -41.626 | -49.62 | -45.519 | -47.059 | -48.184 |
+| hd3_dbc |  | -45.661 | -41.471 | -41.636 | -49.693 | -45.544 | -47.098 | -48.234 |
+| vout_mvppd |  | 400 | 400 | 400 | 400 | 400 | 400 | 400 |
+| gmid_db |  | 5.023 | 2.5048 | 5.0903 | 7.5358 | 7.5634 | 8.5212 | 9.3446 |
+| vc_mid_v |  | 1.3925 | 1.3949 | 1.3808 | 1.3938 | 1.38 | 1.3796 | 1.3802 |
+| hd3_dbc_s1 (HD3 at stage 1's outputs) |  | -55.067 | -49.914 | -51.72 | -58.963 | -55.046 | -57.591 | -58.644 |
+| hd3_dbc_s2 (HD3 at stage 2's outputs) |  | -44.246 | -40.226 | -40.868 | -47.72 | -44.446 | -46.059 | -46.986 |
+| hd3_dbc_pa (HD3 at the post-amplifier's outputs) |  | -45.467 | -41.302 | -41.575 | -49.849 | -45.52 | -47.094 | -48.281 |
 
 ## 4. bandwidth
 
@@ -51,8 +54,8 @@ The figures of bench bandwidth, one column a run:
 
 | figure | limit | slow_hot | fast_hot_low | ss_bcs | ff_wcs | fast_cold_high | sf_cold_high | fs_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| bw_mhz (-3 dB bandwidth at VC_MAX) | >= 600 MHz | **599.89 missed** | 656.76 | 703.39 | 607 | 711.1 | 673.68 | 674.77 |
-| gain_ref_db (gain at the 20 MHz reference) |  | 24.708 | 22.681 | 26.916 | 26.176 | 28.049 | 28.923 | 29.518 |
+| bw_mhz (-3 dB bandwidth at VC_MAX) | >= 600 MHz | 743.69 | 820.85 | 882.21 | 755.29 | 891.14 | 855.01 | 856.11 |
+| gain_ref_db (gain at the 20 MHz reference) |  | 24.387 | 21.9 | 26.969 | 26.855 | 29.428 | 30.225 | 31.199 |
 
 ## 5. ratings
 
@@ -60,12 +63,12 @@ The figures of bench ratings, one column a run:
 
 | figure | limit | slow_hot | fast_hot_low | ss_bcs | ff_wcs | fast_cold_high | sf_cold_high | fs_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| gate_cm_err_mv (stage-1 gate CM - 1.4 V) |  | 0.0099841 | -0.042868 | 0.14263 | 0.026704 | 0.26386 | 0.2806 | 0.20732 |
-| ls_cm_err_mv (level-shifter CM - gate CM) |  | -1.545 | 0.25798 | -0.63221 | 1.7746 | 1.6462 | 1.2302 | 1.3773 |
-| s1_cm_v |  | 2.5256 | 2.3715 | 2.5367 | 2.3558 | 2.3654 | 2.4824 | 2.4042 |
-| pins_cm_v |  | 1.0134 | 1.2478 | 1.1546 | 1.6651 | 1.8134 | 1.6595 | 1.7267 |
-| sink_p_ua (servo sink, p side) |  | 51.604 | 265.41 | 127.79 | 631.35 | 845.41 | 638.8 | 701.78 |
-| sink_n_ua (servo sink, n side) |  | 51.604 | 265.41 | 127.79 | 631.35 | 845.41 | 638.8 | 701.78 |
+| gate_cm_err_mv (stage-1 gate CM - 1.4 V) |  | 0.0099975 | -0.042858 | 0.14263 | 0.026707 | 0.26386 | 0.2806 | 0.20732 |
+| ls_cm_err_mv (level-shifter CM - gate CM) |  | -1.6562 | 0.16995 | -0.66057 | 1.6936 | 1.5916 | 1.1833 | 1.3253 |
+| s1_cm_v |  | 2.5255 | 2.3714 | 2.5366 | 2.3557 | 2.3653 | 2.4823 | 2.4041 |
+| pins_cm_v |  | 0.75146 | 1.024 | 0.92876 | 1.3723 | 1.5591 | 1.3846 | 1.4493 |
+| sink_p_ua (servo sink, p side) |  | 45.864 | 250.86 | 123.88 | 607.01 | 820.22 | 620.29 | 680.79 |
+| sink_n_ua (servo sink, n side) |  | 45.864 | 250.86 | 123.88 | 607.01 | 820.22 | 620.29 | 680.79 |
 | vgs_max_v (worst settled VGS) |  | 3 | 3 | 3 | 3.6 | 3.6 | 3.6 | 3.6 |
 | vds_max_v (worst settled VDS) |  | 3 | 3 | 3 | 3.6 | 3.6 | 3.6 | 3.6 |
 
@@ -75,15 +78,15 @@ The figures of bench stability, one column a run:
 
 | figure | limit | slow_hot | fast_hot_low | ss_bcs | ff_wcs | fast_cold_high | sf_cold_high | fs_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| pm_min_deg (least phase margin) | >= 60 deg | 82.535 | 76.761 | 67.811 | 71.759 | 62.624 | 66.81 | 63.673 |
-| pm_acq_max |  | 82.535 | 76.761 | 67.811 | 79.954 | 62.624 | 66.81 | 63.673 |
-| pm_acq_min |  | 95.703 | 89.423 | 91.864 | 97.034 | 93.061 | 96.87 | 97.454 |
-| pm_hold_max |  | 89.625 | 79.593 | 84.046 | 91.699 | 86.044 | 91.686 | 92.455 |
-| pm_hold_min |  | 89.8 | 79.745 | 84.245 | 91.884 | 86.235 | 91.881 | 92.675 |
-| pm_servo |  | 86.103 | 78.965 | 80.886 | 71.759 | 65.694 | 68.276 | 67.633 |
-| ugf_mhz_acq_max |  | 31.611 | 35.507 | 52.548 | 37.08 | 60.856 | 58.301 | 59.846 |
-| ugf_mhz_hold_max |  | 33.947 | 40.966 | 50.232 | 37.143 | 55.201 | 51.323 | 50.426 |
-| ugf_servo_mhz |  | 3.7197 | 10.541 | 9.5046 | 16.285 | 27.686 | 22.912 | 24.192 |
+| pm_min_deg (least phase margin) | >= 60 deg | 84.517 | 76.606 | 74.048 | 72.127 | 66.302 | 68.903 | 68.391 |
+| pm_acq_max |  | not run | not run | not run | not run | not run | not run | not run |
+| pm_acq_min |  | not run | not run | not run | not run | not run | not run | not run |
+| pm_hold_max |  | not run | not run | not run | not run | not run | not run | not run |
+| pm_hold_min |  | not run | not run | not run | not run | not run | not run | not run |
+| pm_servo |  | not run | not run | not run | not run | not run | not run | not run |
+| ugf_mhz_acq_max |  | not run | not run | not run | not run | not run | not run | not run |
+| ugf_mhz_hold_max |  | not run | not run | not run | not run | not run | not run | not run |
+| ugf_servo_mhz |  | not run | not run | not run | not run | not run | not run | not run |
 
 ## 7. pdown
 
@@ -91,8 +94,8 @@ The figures of bench pdown, one column a run:
 
 | figure | limit | slow_hot | fast_hot_low | ss_bcs | ff_wcs | fast_cold_high | sf_cold_high | fs_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| i_pd_ua (power-down current, IREF excluded) | <= 2 uA (at ff, 85 C) | 0.23699 (no limit here) | 0.25851 | 0.17127 (no limit here) | 0.2641 | 0.1719 (no limit here) | 0.17133 (no limit here) | 0.17093 (no limit here) |
-| i_on_ma (VDDA current, enabled) |  | 6.7188 | 7.3783 | 7.0084 | 8.177 | 8.7946 | 8.2154 | 8.3868 |
+| i_pd_ua (power-down current, IREF excluded) | <= 2 uA (at ff, 85 C) | 0.23778 (no limit here) | 0.26016 | 0.17173 (no limit here) | 0.26553 | 0.17221 (no limit here) | 0.17162 (no limit here) | 0.17117 (no limit here) |
+| i_on_ma (VDDA current, enabled) |  | 8.3028 | 9.0413 | 8.6034 | 9.9039 | 10.551 | 9.914 | 10.109 |
 
 ## 8. shifter_cross
 
@@ -113,23 +116,72 @@ The figures of bench shifter_cross, one column a run:
 
 Figures outside their limits:
 
-- gain.slow_hot: range_db = 40.156 against >= 46 dB (stretch)
-- gain.fast_hot_low: range_db = 40.04 against >= 46 dB (stretch)
-- gain.ss_bcs: range_db = 39.532 against >= 46 dB (stretch)
-- gain.ff_wcs: range_db = 39.956 against >= 46 dB (stretch)
-- gain.fast_cold_high: range_db = 39.714 against >= 46 dB (stretch)
-- gain.sf_cold_high: range_db = 39.804 against >= 46 dB (stretch)
-- gain.fs_cold_high: range_db = 39.901 against >= 46 dB (stretch)
-- thd.slow_hot: thd_dbc = -22.637 against <= -35 dBc
-- thd.fast_hot_low: thd_dbc = -21.029 against <= -35 dBc
-- thd.ss_bcs: thd_dbc = -21.344 against <= -35 dBc
-- thd.ff_wcs: thd_dbc = -24.168 against <= -35 dBc
-- thd.fast_cold_high: thd_dbc = -22.556 against <= -35 dBc
-- thd.sf_cold_high: thd_dbc = -23.46 against <= -35 dBc
-- thd.fs_cold_high: thd_dbc = -23.838 against <= -35 dBc
-- bandwidth.slow_hot: bw_mhz = 599.89 against >= 600 MHz
+- gain.slow_hot: range_db = 38.16 against >= 46 dB (stretch)
+- gain.fast_hot_low: range_db = 38.18 against >= 46 dB (stretch)
+- gain.ss_bcs: range_db = 40.96 against >= 46 dB (stretch)
+- gain.ff_wcs: range_db = 37.896 against >= 46 dB (stretch)
+- gain.fast_cold_high: range_db = 39.205 against >= 46 dB (stretch)
+- gain.sf_cold_high: range_db = 40.535 against >= 46 dB (stretch)
+- gain.fs_cold_high: range_db = 39.474 against >= 46 dB (stretch)
 
-Every run gave every figure.
+Runs or figures that gave no value:
+
+- stability.slow_hot: pm_acq_max was not printed
+- stability.slow_hot: pm_acq_min was not printed
+- stability.slow_hot: pm_hold_max was not printed
+- stability.slow_hot: pm_hold_min was not printed
+- stability.slow_hot: pm_servo was not printed
+- stability.slow_hot: ugf_mhz_acq_max was not printed
+- stability.slow_hot: ugf_mhz_hold_max was not printed
+- stability.slow_hot: ugf_servo_mhz was not printed
+- stability.fast_hot_low: pm_acq_max was not printed
+- stability.fast_hot_low: pm_acq_min was not printed
+- stability.fast_hot_low: pm_hold_max was not printed
+- stability.fast_hot_low: pm_hold_min was not printed
+- stability.fast_hot_low: pm_servo was not printed
+- stability.fast_hot_low: ugf_mhz_acq_max was not printed
+- stability.fast_hot_low: ugf_mhz_hold_max was not printed
+- stability.fast_hot_low: ugf_servo_mhz was not printed
+- stability.ss_bcs: pm_acq_max was not printed
+- stability.ss_bcs: pm_acq_min was not printed
+- stability.ss_bcs: pm_hold_max was not printed
+- stability.ss_bcs: pm_hold_min was not printed
+- stability.ss_bcs: pm_servo was not printed
+- stability.ss_bcs: ugf_mhz_acq_max was not printed
+- stability.ss_bcs: ugf_mhz_hold_max was not printed
+- stability.ss_bcs: ugf_servo_mhz was not printed
+- stability.ff_wcs: pm_acq_max was not printed
+- stability.ff_wcs: pm_acq_min was not printed
+- stability.ff_wcs: pm_hold_max was not printed
+- stability.ff_wcs: pm_hold_min was not printed
+- stability.ff_wcs: pm_servo was not printed
+- stability.ff_wcs: ugf_mhz_acq_max was not printed
+- stability.ff_wcs: ugf_mhz_hold_max was not printed
+- stability.ff_wcs: ugf_servo_mhz was not printed
+- stability.fast_cold_high: pm_acq_max was not printed
+- stability.fast_cold_high: pm_acq_min was not printed
+- stability.fast_cold_high: pm_hold_max was not printed
+- stability.fast_cold_high: pm_hold_min was not printed
+- stability.fast_cold_high: pm_servo was not printed
+- stability.fast_cold_high: ugf_mhz_acq_max was not printed
+- stability.fast_cold_high: ugf_mhz_hold_max was not printed
+- stability.fast_cold_high: ugf_servo_mhz was not printed
+- stability.sf_cold_high: pm_acq_max was not printed
+- stability.sf_cold_high: pm_acq_min was not printed
+- stability.sf_cold_high: pm_hold_max was not printed
+- stability.sf_cold_high: pm_hold_min was not printed
+- stability.sf_cold_high: pm_servo was not printed
+- stability.sf_cold_high: ugf_mhz_acq_max was not printed
+- stability.sf_cold_high: ugf_mhz_hold_max was not printed
+- stability.sf_cold_high: ugf_servo_mhz was not printed
+- stability.fs_cold_high: pm_acq_max was not printed
+- stability.fs_cold_high: pm_acq_min was not printed
+- stability.fs_cold_high: pm_hold_max was not printed
+- stability.fs_cold_high: pm_hold_min was not printed
+- stability.fs_cold_high: pm_servo was not printed
+- stability.fs_cold_high: ugf_mhz_acq_max was not printed
+- stability.fs_cold_high: ugf_mhz_hold_max was not printed
+- stability.fs_cold_high: ugf_servo_mhz was not printed
 
 ## 10. Runs
 
@@ -137,52 +189,52 @@ Each run is `signoff sim -j 1 crossings/crossings.toml BENCH --corner CORNER [--
 
 | run | bench | corner | --at | status | seconds |
 |---|---|---|---|---|---|
-| `gain.slow_hot` | gain | slow_hot |  | 0 | 127 |
-| `gain.fast_hot_low` | gain | fast_hot_low |  | 0 | 153 |
-| `gain.ss_bcs` | gain | ss_bcs |  | 0 | 162 |
-| `gain.ff_wcs` | gain | ff_wcs |  | 0 | 210 |
-| `gain.fast_cold_high` | gain | fast_cold_high |  | 0 | 189 |
-| `gain.sf_cold_high` | gain | sf_cold_high |  | 0 | 147 |
-| `gain.fs_cold_high` | gain | fs_cold_high |  | 0 | 165 |
-| `thd.slow_hot` | thd | slow_hot |  | 1 | 118 |
-| `thd.fast_hot_low` | thd | fast_hot_low |  | 1 | 133 |
-| `thd.ss_bcs` | thd | ss_bcs |  | 1 | 135 |
-| `thd.ff_wcs` | thd | ff_wcs |  | 1 | 149 |
-| `thd.fast_cold_high` | thd | fast_cold_high |  | 1 | 157 |
-| `thd.sf_cold_high` | thd | sf_cold_high |  | 1 | 151 |
-| `thd.fs_cold_high` | thd | fs_cold_high |  | 1 | 167 |
-| `bandwidth.slow_hot` | bandwidth | slow_hot |  | 1 | 2 |
-| `bandwidth.fast_hot_low` | bandwidth | fast_hot_low |  | 0 | 2 |
-| `bandwidth.ss_bcs` | bandwidth | ss_bcs |  | 0 | 3 |
-| `bandwidth.ff_wcs` | bandwidth | ff_wcs |  | 0 | 2 |
+| `gain.slow_hot` | gain | slow_hot |  | 0 | 183 |
+| `gain.fast_hot_low` | gain | fast_hot_low |  | 0 | 209 |
+| `gain.ss_bcs` | gain | ss_bcs |  | 0 | 205 |
+| `gain.ff_wcs` | gain | ff_wcs |  | 0 | 188 |
+| `gain.fast_cold_high` | gain | fast_cold_high |  | 0 | 229 |
+| `gain.sf_cold_high` | gain | sf_cold_high |  | 0 | 193 |
+| `gain.fs_cold_high` | gain | fs_cold_high |  | 0 | 238 |
+| `thd.slow_hot` | thd | slow_hot |  | 0 | 161 |
+| `thd.fast_hot_low` | thd | fast_hot_low |  | 0 | 188 |
+| `thd.ss_bcs` | thd | ss_bcs |  | 0 | 177 |
+| `thd.ff_wcs` | thd | ff_wcs |  | 0 | 196 |
+| `thd.fast_cold_high` | thd | fast_cold_high |  | 0 | 174 |
+| `thd.sf_cold_high` | thd | sf_cold_high |  | 0 | 175 |
+| `thd.fs_cold_high` | thd | fs_cold_high |  | 0 | 184 |
+| `bandwidth.slow_hot` | bandwidth | slow_hot |  | 0 | 3 |
+| `bandwidth.fast_hot_low` | bandwidth | fast_hot_low |  | 0 | 3 |
+| `bandwidth.ss_bcs` | bandwidth | ss_bcs |  | 0 | 4 |
+| `bandwidth.ff_wcs` | bandwidth | ff_wcs |  | 0 | 3 |
 | `bandwidth.fast_cold_high` | bandwidth | fast_cold_high |  | 0 | 4 |
 | `bandwidth.sf_cold_high` | bandwidth | sf_cold_high |  | 0 | 3 |
 | `bandwidth.fs_cold_high` | bandwidth | fs_cold_high |  | 0 | 3 |
-| `ratings.slow_hot` | ratings | slow_hot |  | 0 | 6 |
-| `ratings.fast_hot_low` | ratings | fast_hot_low |  | 0 | 7 |
-| `ratings.ss_bcs` | ratings | ss_bcs |  | 0 | 9 |
+| `ratings.slow_hot` | ratings | slow_hot |  | 0 | 8 |
+| `ratings.fast_hot_low` | ratings | fast_hot_low |  | 0 | 8 |
+| `ratings.ss_bcs` | ratings | ss_bcs |  | 0 | 8 |
 | `ratings.ff_wcs` | ratings | ff_wcs |  | 0 | 8 |
-| `ratings.fast_cold_high` | ratings | fast_cold_high |  | 0 | 8 |
-| `ratings.sf_cold_high` | ratings | sf_cold_high |  | 0 | 7 |
-| `ratings.fs_cold_high` | ratings | fs_cold_high |  | 0 | 8 |
-| `stability.slow_hot` | stability | slow_hot |  | 0 | 12 |
-| `stability.fast_hot_low` | stability | fast_hot_low |  | 0 | 14 |
-| `stability.ss_bcs` | stability | ss_bcs |  | 0 | 15 |
-| `stability.ff_wcs` | stability | ff_wcs |  | 0 | 23 |
-| `stability.fast_cold_high` | stability | fast_cold_high |  | 0 | 17 |
-| `stability.sf_cold_high` | stability | sf_cold_high |  | 0 | 13 |
-| `stability.fs_cold_high` | stability | fs_cold_high |  | 0 | 16 |
-| `pdown.slow_hot` | pdown | slow_hot |  | 0 | 4 |
-| `pdown.fast_hot_low` | pdown | fast_hot_low |  | 0 | 5 |
-| `pdown.ss_bcs` | pdown | ss_bcs |  | 0 | 5 |
-| `pdown.ff_wcs` | pdown | ff_wcs |  | 0 | 7 |
-| `pdown.fast_cold_high` | pdown | fast_cold_high |  | 0 | 6 |
-| `pdown.sf_cold_high` | pdown | sf_cold_high |  | 0 | 5 |
-| `pdown.fs_cold_high` | pdown | fs_cold_high |  | 0 | 5 |
-| `shifter_cross.slow_hot.vdd_3.0.vddl_1.08` | shifter_cross | slow_hot | vdd=3, vddl=1.08 | 0 | 7 |
-| `shifter_cross.fast_hot_low.vdd_3.0.vddl_1.08` | shifter_cross | fast_hot_low | vdd=3, vddl=1.08 | 0 | 8 |
-| `shifter_cross.ss_bcs.vdd_3.0.vddl_1.08` | shifter_cross | ss_bcs | vdd=3, vddl=1.08 | 0 | 7 |
-| `shifter_cross.ff_wcs.vdd_3.6.vddl_1.08` | shifter_cross | ff_wcs | vdd=3.6, vddl=1.08 | 0 | 7 |
-| `shifter_cross.fast_cold_high.vdd_3.6.vddl_1.08` | shifter_cross | fast_cold_high | vdd=3.6, vddl=1.08 | 0 | 8 |
-| `shifter_cross.sf_cold_high.vdd_3.6.vddl_1.08` | shifter_cross | sf_cold_high | vdd=3.6, vddl=1.08 | 0 | 8 |
-| `shifter_cross.fs_cold_high.vdd_3.6.vddl_1.08` | shifter_cross | fs_cold_high | vdd=3.6, vddl=1.08 | 0 | 7 |
+| `ratings.fast_cold_high` | ratings | fast_cold_high |  | 0 | 9 |
+| `ratings.sf_cold_high` | ratings | sf_cold_high |  | 0 | 8 |
+| `ratings.fs_cold_high` | ratings | fs_cold_high |  | 0 | 9 |
+| `stability.slow_hot` | stability | slow_hot |  | 0 | 25 |
+| `stability.fast_hot_low` | stability | fast_hot_low |  | 0 | 25 |
+| `stability.ss_bcs` | stability | ss_bcs |  | 0 | 27 |
+| `stability.ff_wcs` | stability | ff_wcs |  | 0 | 24 |
+| `stability.fast_cold_high` | stability | fast_cold_high |  | 0 | 31 |
+| `stability.sf_cold_high` | stability | sf_cold_high |  | 0 | 23 |
+| `stability.fs_cold_high` | stability | fs_cold_high |  | 0 | 29 |
+| `pdown.slow_hot` | pdown | slow_hot |  | 0 | 6 |
+| `pdown.fast_hot_low` | pdown | fast_hot_low |  | 0 | 6 |
+| `pdown.ss_bcs` | pdown | ss_bcs |  | 0 | 6 |
+| `pdown.ff_wcs` | pdown | ff_wcs |  | 0 | 6 |
+| `pdown.fast_cold_high` | pdown | fast_cold_high |  | 0 | 7 |
+| `pdown.sf_cold_high` | pdown | sf_cold_high |  | 0 | 6 |
+| `pdown.fs_cold_high` | pdown | fs_cold_high |  | 0 | 7 |
+| `shifter_cross.slow_hot.vdd_3.0.vddl_1.08` | shifter_cross | slow_hot | vdd=3, vddl=1.08 | 0 | 6 |
+| `shifter_cross.fast_hot_low.vdd_3.0.vddl_1.08` | shifter_cross | fast_hot_low | vdd=3, vddl=1.08 | 0 | 6 |
+| `shifter_cross.ss_bcs.vdd_3.0.vddl_1.08` | shifter_cross | ss_bcs | vdd=3, vddl=1.08 | 0 | 6 |
+| `shifter_cross.ff_wcs.vdd_3.6.vddl_1.08` | shifter_cross | ff_wcs | vdd=3.6, vddl=1.08 | 0 | 6 |
+| `shifter_cross.fast_cold_high.vdd_3.6.vddl_1.08` | shifter_cross | fast_cold_high | vdd=3.6, vddl=1.08 | 0 | 6 |
+| `shifter_cross.sf_cold_high.vdd_3.6.vddl_1.08` | shifter_cross | sf_cold_high | vdd=3.6, vddl=1.08 | 0 | 6 |
+| `shifter_cross.fs_cold_high.vdd_3.6.vddl_1.08` | shifter_cross | fs_cold_high | vdd=3.6, vddl=1.08 | 0 | 6 |

@@ -3,7 +3,7 @@
 
 The runs that the design review asked for and CI does not make, each a variant of a CI bench with one change, at the three locked corners. The limits are the specification's; the bandwidth in acquisition is shown beside the same bench in hold, and has no limit of its own.
 
-Runs of the schematic with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make review-runs` on 2026-12-23 at commit ebfbb32, 4 at a time: 18 runs, 191.3 minutes of simulation, 56.2 minutes from start to end.
+Runs with stage 1 extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make review-runs` on 2026-12-23 at commit ebfbb32, 4 at a time: 18 runs, 191.3 minutes of simulation, 56.2 minutes from start to end.
 
 ## 1. Corners
 
