@@ -1,0 +1,524 @@
+// ============================================================================
+// begal_seq_tb.sv : self-checking testbench of the wake-up sequencer
+// ============================================================================
+// A monitor decodes the outputs at every falling CLK edge into OFF, SETTLE,
+// ACQ and HOLD and checks each change of phase against its cause and each
+// run against its length. Directed sequences then drive EN, REACQ, RST_N
+// and ACQ_CYCLES at offsets off the clock grid. Every failure prints a
+// FAIL line; the last lines are the figures.
+
+`timescale 1ns/1ps
+
+module begal_seq_tb;
+
+  localparam real PERIOD        = 8.0;   // 125 MHz
+  localparam int  SETTLE_CLOCKS = 16;
+  localparam int  INPUT_EDGES   = 3;     // two synchroniser flops, then the output flops
+  localparam int  SEED          = 20261223;
+
+  typedef enum logic [2:0] {OFF, SETTLE, ACQ, HOLD, BAD} phase_t;
+
+  // ==========================================================================
+  // DUT and clock
+  // ==========================================================================
+  logic       clk = 1'b0;
+  logic       clk_run = 1'b0;
+  logic       rst_n, en, reacq;
+  logic [7:0] acq_cycles;
+  logic       pd_n, int_rst, acq, ready;
+
+  begal_seq dut (
+      .CLK       (clk),
+      .RST_N     (rst_n),
+      .EN        (en),
+      .REACQ     (reacq),
+      .ACQ_CYCLES(acq_cycles),
+      .PD_N      (pd_n),
+      .INT_RST   (int_rst),
+      .ACQ       (acq),
+      .READY     (ready)
+  );
+
+  // stopped clock keeps its level, so edges stay on the 4 ns grid
+  initial forever begin
+    #(PERIOD / 2);
+    if (clk_run) clk = ~clk;
+  end
+
+  // ==========================================================================
+  // Figures
+  // ==========================================================================
+  int failures       = 0;
+  int reset_unknowns = 0;
+
+  function automatic void fail(string message);
+    failures++;
+    $display("FAIL %0.3f ns: %s", $realtime, message);
+  endfunction
+
+  function automatic phase_t phase_of(logic p, logic r, logic a, logic y);
+    case ({p, r, a, y})
+      4'b0100: return OFF;
+      4'b1100: return SETTLE;
+      4'b1010: return ACQ;
+      4'b1001: return HOLD;
+      default: return BAD;
+    endcase
+  endfunction
+
+  function automatic string phase_name(phase_t phase);
+    case (phase)
+      OFF:     return "OFF";
+      SETTLE:  return "SETTLE";
+      ACQ:     return "ACQ";
+      HOLD:    return "HOLD";
+      default: return "illegal";
+    endcase
+  endfunction
+
+  // Icarus 13 gives $isunknown of a concatenation as 1 whatever its bits
+  function automatic bit outputs_unknown();
+    return (^{pd_n, int_rst, acq, ready}) === 1'bx;
+  endfunction
+
+  function automatic phase_t phase_now();
+    return phase_of(pd_n, int_rst, acq, ready);
+  endfunction
+
+  function automatic int acq_length(logic [7:0] cycles);
+    return (cycles == 8'd0) ? 1 : int'(cycles);
+  endfunction
+
+  // ==========================================================================
+  // Causes: clock edges since each input event
+  // ==========================================================================
+  int  since_en_rise    = 1000;
+  int  since_en_fall    = 1000;
+  int  since_reacq_rise = 1000;
+  int  since_release    = 1000;
+  bit  reset_hit        = 1'b0;
+
+  always @(en) begin
+    if (en === 1'b1) since_en_rise = 0;
+    if (en === 1'b0) since_en_fall = 0;
+  end
+
+  always @(reacq) if (reacq === 1'b1) since_reacq_rise = 0;
+
+  always @(rst_n) begin
+    if (rst_n === 1'b1) since_release = 0;
+    else reset_hit = 1'b1;
+  end
+
+  always @(posedge clk) begin
+    if (since_en_rise < 1000) since_en_rise++;
+    if (since_en_fall < 1000) since_en_fall++;
+    if (since_reacq_rise < 1000) since_reacq_rise++;
+    if (since_release < 1000) since_release++;
+  end
+
+  // ==========================================================================
+  // Monitor
+  // ==========================================================================
+  bit     monitor_on = 1'b0;
+  phase_t previous   = OFF;
+  int     run        = 0;
+  int     run_limit_told = 0;
+
+  always @(negedge clk) if (monitor_on) begin
+    phase_t now;
+
+    if (outputs_unknown()) begin
+      reset_unknowns++;
+      $display("FAIL %0.3f ns: unknown output PD_N=%b INT_RST=%b ACQ=%b READY=%b",
+               $realtime, pd_n, int_rst, acq, ready);
+    end else begin
+      now = phase_now();
+
+      if (now == BAD)
+        fail($sformatf("illegal outputs PD_N=%b INT_RST=%b ACQ=%b READY=%b",
+                       pd_n, int_rst, acq, ready));
+      else if (rst_n === 1'b0 && now != OFF)
+        fail($sformatf("%s while RST_N is low", phase_name(now)));
+
+      if (now != previous) begin
+        check_change(previous, now);
+        run = 1;
+        run_limit_told = 0;
+      end else begin
+        run++;
+      end
+
+      // a run that outlasts its length is told once
+      if (!run_limit_told && now == SETTLE && run > SETTLE_CLOCKS) begin
+        fail($sformatf("SETTLE longer than %0d clocks", SETTLE_CLOCKS));
+        run_limit_told = 1;
+      end
+      if (!run_limit_told && now == ACQ && run > acq_length(acq_cycles)) begin
+        fail($sformatf("ACQ longer than %0d clocks (ACQ_CYCLES %0d)",
+                       acq_length(acq_cycles), acq_cycles));
+        run_limit_told = 1;
+      end
+
+      previous  = now;
+      reset_hit = (rst_n !== 1'b1);
+    end
+  end
+
+  function automatic void check_change(phase_t from, phase_t to);
+    string change = $sformatf("%s -> %s", phase_name(from), phase_name(to));
+    case (to)
+      OFF:
+        if (!reset_hit && since_en_fall != INPUT_EDGES)
+          fail($sformatf("%s without RST_N, or %0d clocks after EN fell", change, INPUT_EDGES));
+      SETTLE: begin
+        if (from != OFF) fail($sformatf("illegal change %s", change));
+        else if (since_en_rise != INPUT_EDGES && since_release != INPUT_EDGES)
+          fail($sformatf("%s not %0d clocks after EN rose or RST_N was released",
+                         change, INPUT_EDGES));
+      end
+      ACQ:
+        if (from == SETTLE) begin
+          if (run != SETTLE_CLOCKS)
+            fail($sformatf("SETTLE lasted %0d clocks, expected %0d", run, SETTLE_CLOCKS));
+        end else if (from == HOLD) begin
+          if (since_reacq_rise != INPUT_EDGES)
+            fail($sformatf("%s not %0d clocks after a REACQ rise", change, INPUT_EDGES));
+        end else begin
+          fail($sformatf("illegal change %s", change));
+        end
+      HOLD:
+        if (from != ACQ) fail($sformatf("illegal change %s", change));
+        else if (run != acq_length(acq_cycles))
+          fail($sformatf("ACQ lasted %0d clocks, expected %0d (ACQ_CYCLES %0d)",
+                         run, acq_length(acq_cycles), acq_cycles));
+      default: ;
+    endcase
+  endfunction
+
+  // ==========================================================================
+  // Stimulus helpers
+  // ==========================================================================
+  // a time after the next rising edge, never on a clock edge; called at a
+  // falling edge with this_cycle set, a time before the next rising edge
+  task automatic off_grid(bit this_cycle = 1'b0);
+    int picoseconds;
+    if (this_cycle) begin
+      #($urandom_range(10, 3990) * 1ps);
+    end else begin
+      @(posedge clk);
+      picoseconds = $urandom_range(10, 7990);
+      if (picoseconds == 4000) picoseconds = 4010;
+      #(picoseconds * 1ps);
+    end
+  endtask
+
+  task automatic clocks(int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  // rising edges until the outputs show the phase, sampled at the falling edge
+  task automatic edges_until(phase_t target, int limit, output int edges);
+    edges = 0;
+    while (edges < limit) begin
+      @(posedge clk);
+      edges++;
+      @(negedge clk);
+      if (phase_now() == target) return;
+    end
+    edges = -1;
+  endtask
+
+  task automatic expect_edges(phase_t target, int expected, string what);
+    int edges;
+    edges_until(target, 600, edges);
+    if (edges < 0) fail($sformatf("%s: %s not reached", what, phase_name(target)));
+    else if (edges != expected)
+      fail($sformatf("%s: %s after %0d clocks, expected %0d", what, phase_name(target), edges, expected));
+  endtask
+
+  task automatic reach(phase_t target, int limit, string what);
+    int edges;
+    edges_until(target, limit, edges);
+    if (edges < 0) fail($sformatf("%s: %s not reached in %0d clocks", what, phase_name(target), limit));
+  endtask
+
+  task automatic expect_phase(phase_t target, string what);
+    phase_t now = phase_now();
+    if (now != target)
+      fail($sformatf("%s: outputs show %s, expected %s", what, phase_name(now), phase_name(target)));
+  endtask
+
+  // EN up off the grid; PD_N after the synchroniser, then the whole sequence
+  task automatic wake(logic [7:0] cycles, string what);
+    acq_cycles = cycles;
+    off_grid();
+    en = 1'b1;
+    expect_edges(SETTLE, INPUT_EDGES, {what, ", EN rise"});
+    expect_edges(ACQ, SETTLE_CLOCKS, {what, ", SETTLE"});
+    expect_edges(HOLD, acq_length(cycles), {what, ", ACQ"});
+    if (ready !== 1'b1) fail({what, ": READY low in HOLD"});
+  endtask
+
+  task automatic sleep(string what, bit this_cycle = 1'b0);
+    off_grid(this_cycle);
+    en = 1'b0;
+    if (phase_now() != OFF) expect_edges(OFF, INPUT_EDGES, {what, ", EN fall"});
+    clocks(8);
+    expect_phase(OFF, {what, ", EN low"});
+  endtask
+
+  task automatic reacquire(string what);
+    off_grid();
+    reacq = 1'b1;
+    expect_edges(ACQ, INPUT_EDGES, {what, ", REACQ rise"});
+    if (ready !== 1'b0) fail({what, ": READY high in ACQ"});
+    expect_edges(HOLD, acq_length(acq_cycles), {what, ", ACQ"});
+    off_grid();
+    reacq = 1'b0;
+  endtask
+
+  // wake and stop at the falling edge of the phase's clock number into + 1
+  task automatic wake_into(phase_t target, int into, logic [7:0] cycles);
+    int edges;
+    acq_cycles = cycles;
+    off_grid();
+    en = 1'b1;
+    if (target != OFF) begin
+      edges_until(target, 600, edges);
+      if (edges < 0) fail($sformatf("%s not reached", phase_name(target)));
+    end else begin
+      @(negedge clk);
+    end
+    clocks(into);
+  endtask
+
+  // ==========================================================================
+  // Sequences
+  // ==========================================================================
+  task automatic reset_test();
+    // inputs unknown, clock stopped: the reset alone must set every output
+    en         = 1'bx;
+    reacq      = 1'bx;
+    acq_cycles = 8'bx;
+    rst_n      = 1'b1;
+    #3.3 rst_n = 1'b0;
+    #0.05;
+    if (outputs_unknown()) begin
+      reset_unknowns++;
+      $display("FAIL %0.3f ns: unknown output right after RST_N, clock stopped", $realtime);
+    end
+
+    // clock running, inputs still unknown, reset held
+    clk_run    = 1'b1;
+    monitor_on = 1'b1;
+    clocks(6);
+
+    // release off the grid with EN low
+    en         = 1'b0;
+    reacq      = 1'b0;
+    acq_cycles = 8'd30;
+    off_grid();
+    rst_n = 1'b1;
+    clocks(6);
+    expect_phase(OFF, "release with EN low");
+
+    // unknown inputs again while in reset from HOLD
+    wake(8'd30, "before reset with unknown inputs");
+    off_grid();
+    rst_n = 1'b0;
+    #0.05;
+    if (outputs_unknown()) begin
+      reset_unknowns++;
+      $display("FAIL %0.3f ns: unknown output right after RST_N from HOLD", $realtime);
+    end
+    en         = 1'bx;
+    reacq      = 1'bx;
+    acq_cycles = 8'bx;
+    clocks(6);
+    en         = 1'b1;
+    reacq      = 1'b0;
+    acq_cycles = 8'd30;
+    off_grid();
+    rst_n = 1'b1;
+    expect_edges(SETTLE, INPUT_EDGES, "release with EN high");
+    expect_edges(HOLD, SETTLE_CLOCKS + 30, "release with EN high, to HOLD");
+    sleep("after the reset test");
+  endtask
+
+  task automatic lengths_test();
+    logic [7:0] counts[4] = '{8'd0, 8'd1, 8'd30, 8'd255};
+    foreach (counts[i]) begin
+      wake(counts[i], $sformatf("ACQ_CYCLES %0d", counts[i]));
+      clocks(20);
+      expect_phase(HOLD, $sformatf("ACQ_CYCLES %0d, HOLD kept", counts[i]));
+      sleep($sformatf("ACQ_CYCLES %0d", counts[i]));
+    end
+  endtask
+
+  task automatic reacquire_test();
+    phase_t phases[2] = '{SETTLE, ACQ};
+
+    // REACQ in HOLD
+    wake(8'd30, "REACQ");
+    reacquire("REACQ in HOLD");
+    clocks(10);
+    reacquire("second REACQ in HOLD");
+
+    // a REACQ held high starts one acquisition only
+    off_grid();
+    reacq = 1'b1;
+    expect_edges(ACQ, INPUT_EDGES, "REACQ held high");
+    expect_edges(HOLD, 30, "REACQ held high, ACQ");
+    clocks(60);
+    expect_phase(HOLD, "REACQ held high, HOLD kept");
+    off_grid();
+    reacq = 1'b0;
+    clocks(10);
+    expect_phase(HOLD, "REACQ fall in HOLD");
+    sleep("REACQ");
+
+    // the shortest and the longest acquisition again
+    wake(8'd0, "REACQ, ACQ_CYCLES 0");
+    reacquire("REACQ in HOLD, ACQ_CYCLES 0");
+    sleep("REACQ, ACQ_CYCLES 0");
+    wake(8'd255, "REACQ, ACQ_CYCLES 255");
+    reacquire("REACQ in HOLD, ACQ_CYCLES 255");
+    sleep("REACQ, ACQ_CYCLES 255");
+
+    // edges outside HOLD are ignored: the monitor checks every length
+    off_grid();
+    reacq = 1'b1;
+    clocks(4);
+    off_grid();
+    reacq = 1'b0;
+    clocks(4);
+    expect_phase(OFF, "REACQ pulse with EN low");
+    wake(8'd30, "wake after a REACQ pulse in OFF");
+    sleep("REACQ pulse in OFF");
+    foreach (phases[i]) begin
+      wake_into(phases[i], 3, 8'd30);
+      off_grid(1'b1);
+      reacq = 1'b1;
+      clocks(4);
+      off_grid(1'b1);
+      reacq = 1'b0;
+      reach(HOLD, 80, $sformatf("REACQ pulse in %s", phase_name(phases[i])));
+      clocks(10);
+      expect_phase(HOLD, $sformatf("REACQ pulse in %s, HOLD kept", phase_name(phases[i])));
+      sleep($sformatf("REACQ pulse in %s", phase_name(phases[i])));
+    end
+  endtask
+
+  // EN dropped in each phase: first clock, middle, last clock
+  task automatic enable_test();
+    phase_t phases[4] = '{OFF, SETTLE, ACQ, HOLD};
+    int     intos[3];
+
+    foreach (phases[i]) begin
+      case (phases[i])
+        OFF:     intos = '{0, 1, 2};            // EN seen by 0, 1 or 2 flops
+        SETTLE:  intos = '{0, 7, SETTLE_CLOCKS - 1};
+        ACQ:     intos = '{0, 15, 29};
+        default: intos = '{0, 10, 40};
+      endcase
+      foreach (intos[k]) begin
+        wake_into(phases[i], intos[k], 8'd30);
+        sleep($sformatf("EN drop in %s after %0d clocks", phase_name(phases[i]), intos[k]), 1'b1);
+        wake(8'd30, $sformatf("wake after EN drop in %s", phase_name(phases[i])));
+        sleep("after the EN drop test");
+      end
+    end
+
+    // a glitch of EN shorter than a clock, then the full sequence
+    off_grid();
+    en = 1'b1;
+    #1.5 en = 1'b0;
+    clocks(8);
+    expect_phase(OFF, "EN glitch");
+    wake(8'd30, "wake after an EN glitch");
+    sleep("after the EN glitch");
+  endtask
+
+  // RST_N asserted in each phase and anywhere in the cycle, held for
+  // a fraction of a clock or several
+  task automatic reset_anytime_test();
+    phase_t phases[4] = '{OFF, SETTLE, ACQ, HOLD};
+    int     intos[3];
+    int     holds[3] = '{300, 2500, 21000};  // ps
+
+    foreach (phases[i]) begin
+      case (phases[i])
+        OFF:     intos = '{0, 1, 2};
+        SETTLE:  intos = '{0, 7, SETTLE_CLOCKS - 1};
+        ACQ:     intos = '{0, 15, 29};
+        default: intos = '{0, 10, 40};
+      endcase
+      foreach (intos[k]) begin
+        string what = $sformatf("RST_N in %s after %0d clocks", phase_name(phases[i]), intos[k]);
+        wake_into(phases[i], intos[k], 8'd30);
+        off_grid(1'b1);
+        rst_n = 1'b0;
+        #0.05;
+        if (outputs_unknown()) begin
+          reset_unknowns++;
+          $display("FAIL %0.3f ns: %s: unknown output", $realtime, what);
+        end else begin
+          expect_phase(OFF, {what, ", at once"});
+        end
+        #(holds[k] * 1ps);
+        rst_n = 1'b1;
+        expect_edges(SETTLE, INPUT_EDGES, {what, ", release with EN high"});
+        expect_edges(ACQ, SETTLE_CLOCKS, {what, ", SETTLE after release"});
+        expect_edges(HOLD, 30, {what, ", ACQ after release"});
+        sleep(what);
+      end
+    end
+
+    // reset right beside each clock edge
+    wake_into(HOLD, 3, 8'd30);
+    @(posedge clk);
+    #(PERIOD - 0.02);
+    rst_n = 1'b0;
+    #0.01;
+    expect_phase(OFF, "RST_N 20 ps before a rising edge");
+    #1.0 rst_n = 1'b1;
+    reach(HOLD, 80, "after RST_N 20 ps before a rising edge");
+    @(posedge clk);
+    #0.02 rst_n = 1'b0;
+    #0.01;
+    expect_phase(OFF, "RST_N 20 ps after a rising edge");
+    @(posedge clk);
+    #0.5 rst_n = 1'b1;
+    reach(HOLD, 80, "after RST_N 20 ps after a rising edge");
+    sleep("after the reset edge test");
+  endtask
+
+  // ==========================================================================
+  // Run
+  // ==========================================================================
+  int seed = SEED;
+
+  initial begin
+    void'($urandom(seed));
+    reset_test();
+    lengths_test();
+    reacquire_test();
+    enable_test();
+    reset_anytime_test();
+    clocks(4);
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish(0);
+  end
+
+  // a sequence that hangs counts as a failure
+  initial begin
+    #5ms;
+    fail("watchdog: the sequences did not finish in 5 ms");
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish(0);
+  end
+
+endmodule
