@@ -10,7 +10,7 @@ out=${SIGNOFF_DIR:-build/seq_rtl}
 mkdir -p "$out"
 
 iverilog -g2012 -Wall -s begal_seq_tb -o "$out/seq_rtl.vvp" \
-  rtl/begal_seq.sv rtl/tb/begal_seq_tb.sv
+  rtl/begal_seq.sv model/begal_rnm.sv rtl/tb/begal_seq_tb.sv
 vvp -n "$out/seq_rtl.vvp" > "$out/seq_rtl.log"
 cat "$out/seq_rtl.log"
 

@@ -4,8 +4,14 @@
 // A monitor decodes the outputs at every falling CLK edge into OFF, SETTLE,
 // ACQ and HOLD and checks each change of phase against its cause and each
 // run against its length. Directed sequences then drive EN, REACQ, RST_N
-// and ACQ_CYCLES at offsets off the clock grid. Every failure prints a
-// FAIL line; the last lines are the figures.
+// and ACQ_CYCLES at offsets off the clock grid. A second sequencer drives
+// model/begal_rnm.sv for the system checks. Every failure prints a FAIL
+// line; the last lines are the figures.
+//
+// The model's output is the harness load behind the 100 pF coupling, which
+// holds no DC, so the offset is read at the pins (model.v_pin), where the
+// offset row measures it. The model computes its stage gains on a change of
+// vc, so VC is set after time 0.
 
 `timescale 1ns/1ps
 
@@ -44,6 +50,48 @@ module begal_seq_tb;
     #(PERIOD / 2);
     if (clk_run) clk = ~clk;
   end
+
+  // ==========================================================================
+  // System: a second sequencer driving the model
+  // ==========================================================================
+  localparam real VC_MAX       = 1.62;     // benches/begal_params.sp
+  localparam real VOS_IN       = 10e-3;    // input offset, EMF, as in the wakeup bench
+  localparam real OFFSET_LIMIT = 15e-3;    // residual offset row
+  localparam real WAKE_NS      = 600.0;    // enable to usable
+  localparam real GAIN_DB      = 16.0;     // least top of the dB-linear window
+  localparam real TONE_HZ      = 20e6;
+  localparam real TONE_V       = 2e-3;
+  localparam real PI           = 3.14159265358979;
+
+  logic       sys_rst_n = 1'b1;
+  logic       sys_en    = 1'b0;
+  logic       sys_reacq = 1'b0;
+  logic [7:0] sys_cycles = 8'd30;
+  logic       sys_pd_n, sys_int_rst, sys_acq, sys_ready;
+  real        sys_vin = 0.0;
+  real        sys_vc  = 0.0;
+  real        sys_vout;
+
+  begal_seq sys_seq (
+      .CLK       (clk),
+      .RST_N     (sys_rst_n),
+      .EN        (sys_en),
+      .REACQ     (sys_reacq),
+      .ACQ_CYCLES(sys_cycles),
+      .PD_N      (sys_pd_n),
+      .INT_RST   (sys_int_rst),
+      .ACQ       (sys_acq),
+      .READY     (sys_ready)
+  );
+
+  begal_rnm model (
+      .vin    (sys_vin),
+      .vc     (sys_vc),
+      .pd_n   (sys_pd_n),
+      .int_rst(sys_int_rst),
+      .acq    (sys_acq),
+      .vout   (sys_vout)
+  );
 
   // ==========================================================================
   // Figures
@@ -495,6 +543,101 @@ module begal_seq_tb;
   endtask
 
   // ==========================================================================
+  // System sequences
+  // ==========================================================================
+  // input offset plus an optional tone for a time; the largest |vout| and
+  // vout's swing over the last part of it
+  task automatic drive(real duration, real tail, real tone, output real peak, output real swing);
+    real start = $realtime;
+    real low   = 1e9;
+    real high  = -1e9;
+    peak = 0.0;
+    while ($realtime < start + duration) begin
+      sys_vin = VOS_IN + tone * $sin(2.0 * PI * TONE_HZ * $realtime * 1e-9);
+      #0.05;
+      if ($realtime >= start + duration - tail) begin
+        if (sys_vout > high) high = sys_vout;
+        if (sys_vout < low) low = sys_vout;
+        if ((sys_vout < 0.0 ? -sys_vout : sys_vout) > peak) peak = sys_vout < 0.0 ? -sys_vout : sys_vout;
+      end
+    end
+    swing = high - low;
+  endtask
+
+  task automatic system_test();
+    real t_enable, t_ready, peak, pin_peak, swing, on_swing, gain_db;
+
+    // powered down: the offset and a tone pass nothing
+    sys_rst_n = 1'b0;
+    clocks(2);
+    off_grid();
+    sys_rst_n = 1'b1;
+    sys_vc = VC_MAX;
+    drive(300.0, 300.0, TONE_V, peak, swing);
+    if (sys_pd_n !== 1'b0) fail("system: PD_N high before EN");
+    if (peak > 1e-3) fail($sformatf("system: %.2f mV at the output in power-down", peak * 1e3));
+    sys_vin = VOS_IN;
+
+    // wake: READY within the wake-up row, offset at the pins settled at READY
+    off_grid();
+    sys_en   = 1'b1;
+    t_enable = $realtime;
+    fork
+      wait (sys_ready === 1'b1);
+      drive(1000.0, 1000.0, 0.0, peak, swing);
+    join_any
+    disable fork;
+    t_ready = $realtime;
+    if (sys_ready !== 1'b1) begin
+      fail("system: READY not high 1000 ns after EN");
+      return;
+    end
+    if (t_ready - t_enable > WAKE_NS)
+      fail($sformatf("system: READY %.1f ns after EN, limit %.0f ns", t_ready - t_enable, WAKE_NS));
+    $display("system: READY %.1f ns after EN, pins %.3f mV, load %.3f mV",
+             t_ready - t_enable, model.v_pin * 1e3, sys_vout * 1e3);
+    if ((model.v_pin < 0.0 ? -model.v_pin : model.v_pin) > OFFSET_LIMIT)
+      fail($sformatf("system: offset at the pins %.2f mV at READY, limit %.0f mV",
+                     model.v_pin * 1e3, OFFSET_LIMIT * 1e3));
+
+    // in HOLD: the pins stay inside the limit; the load's coupling recovers
+    // by the wake-up row's time
+    pin_peak = 0.0;
+    fork
+      drive(1000.0, 1000.0 - (t_enable + WAKE_NS - t_ready), 0.0, peak, swing);
+      while ($realtime < t_ready + 1000.0) begin
+        #0.5;
+        if ((model.v_pin < 0.0 ? -model.v_pin : model.v_pin) > pin_peak)
+          pin_peak = model.v_pin < 0.0 ? -model.v_pin : model.v_pin;
+      end
+    join
+    $display("system: largest offset over 1 us of HOLD, pins %.3f mV, load after %.0f ns from EN %.3f mV",
+             pin_peak * 1e3, WAKE_NS, peak * 1e3);
+    if (pin_peak > OFFSET_LIMIT)
+      fail($sformatf("system: offset at the pins %.2f mV in HOLD, limit %.0f mV",
+                     pin_peak * 1e3, OFFSET_LIMIT * 1e3));
+    if (peak > OFFSET_LIMIT)
+      fail($sformatf("system: load offset %.2f mV later than %.0f ns after EN, limit %.0f mV",
+                     peak * 1e3, WAKE_NS, OFFSET_LIMIT * 1e3));
+
+    // awake: a tone passes with at least the window's top gain
+    drive(600.0, 300.0, TONE_V, peak, on_swing);
+    gain_db = 20.0 * $log10(on_swing / (2.0 * TONE_V));
+    $display("system: gain at VC_MAX, 20 MHz, %.2f dB", gain_db);
+    if (gain_db < GAIN_DB)
+      fail($sformatf("system: gain %.2f dB at VC_MAX, expected at least %.0f dB", gain_db, GAIN_DB));
+
+    // EN low: the tone is gone
+    off_grid();
+    sys_en = 1'b0;
+    drive(600.0, 200.0, TONE_V, peak, swing);
+    if (sys_pd_n !== 1'b0) fail("system: PD_N high 600 ns after EN fell");
+    if (swing > 0.01 * on_swing)
+      fail($sformatf("system: %.2f mV swing 600 ns after EN fell, %.2f mV awake", swing * 1e3, on_swing * 1e3));
+    sys_vin = 0.0;
+  endtask
+
+  // ==========================================================================
   // Run
   // ==========================================================================
   int seed = SEED;
@@ -506,6 +649,7 @@ module begal_seq_tb;
     reacquire_test();
     enable_test();
     reset_anytime_test();
+    system_test();
     clocks(4);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
