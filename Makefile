@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches clean
+.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches seq-rtl flow clean
 
 all: cosim
 
@@ -15,6 +15,14 @@ cosim: $(COSIM)/begal_seq.vvp
 $(COSIM)/begal_seq.vvp: rtl/begal_seq.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -Wall -s begal_seq -o $@ $<
+
+# sequencer testbench, reset test and system checks with the model (Icarus)
+seq-rtl:
+	bash benches/seq_rtl.sh
+
+# sequencer through the stock ORFS flow, then its slack and routing violations
+flow:
+	bash benches/seq_flow.sh
 
 # stage 1's layout from its script and the kit's PCells (build/ only)
 # (always remade: a few seconds)

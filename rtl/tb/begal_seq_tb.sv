@@ -1,13 +1,6 @@
 // ============================================================================
 // begal_seq_tb.sv : self-checking testbench of the wake-up sequencer
 // ============================================================================
-// A monitor decodes the outputs at every falling CLK edge into OFF, SETTLE,
-// ACQ and HOLD and checks each change of phase against its cause and each
-// run against its length. Directed sequences then drive EN, REACQ, RST_N
-// and ACQ_CYCLES at offsets off the clock grid. A second sequencer drives
-// model/begal_rnm.sv for the system checks. Every failure prints a FAIL
-// line; the last lines are the figures.
-//
 // The model's output is the harness load behind the 100 pF coupling, which
 // holds no DC, so the offset is read at the pins (model.v_pin), where the
 // offset row measures it. The model computes its stage gains on a change of
@@ -168,6 +161,8 @@ module begal_seq_tb;
   // ==========================================================================
   // Monitor
   // ==========================================================================
+  // Outputs decoded at every falling edge; each change of phase is checked
+  // against its cause and each finished run against its length.
   bit     monitor_on = 1'b0;
   phase_t previous   = OFF;
   int     run        = 0;
