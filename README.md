@@ -121,7 +121,8 @@ circuit, with the distortion repair: post_amp and offset_gm2.
 | folder | contents |
 |---|---|
 | `ip/` | the circuits |
-| `rtl/` | `begal_seq.sv`, the wake-up sequencer |
+| `rtl/` | `begal_seq.sv`, the wake-up sequencer; `tb/begal_seq_tb.sv`, its testbench, reset test and system checks with the model |
+| `flow/` | the sequencer through the stock ORFS flow on sg13g2_stdcell, and its timing at the slow and fast corners |
 | `benches/` | plain ngspice decks, one a bench; `seq_cosim.inc` runs the sequencer through d_cosim; `burst_pattern.inc` and `begal_loops.inc` are written by the scripts beside them |
 | `measure/` | the gain fit, bandwidth, wake-up, eye and device-voltage measures, product code with tests in `tests/` |
 | `signoff/` | `begal.toml`, the locked `begal.limits.toml`, and `pending` |

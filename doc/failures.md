@@ -18,6 +18,25 @@
   undershoot 0.33 V to 0.24 V at the crossing; the rest is inherent and stated (settled
   |VGS| = VDDA).
 
+- **Reset test counted every sample as unknown.** In Icarus 13, `$isunknown` of a
+  concatenation returns 1 whatever its bits, so the first seq_rtl run counted 4163 unknown
+  outputs that were all 0 or 1. Fix: the bench tests the outputs' XOR reduction for X.
+- **seq_rtl failed two EN pulses that the sequencer handles.** The first monitor accepted
+  OFF to SETTLE only with EN high, but an EN pulse seen by one synchroniser edge gives a
+  one-clock SETTLE after EN has already fallen. Fix: the monitor checks the edge count since
+  the EN rise (three) and not EN's level.
+- **System check failed at READY on the load (seq_rtl with the model).** The load read
+  -24.4 mV at READY against the offset row's 15 mV. The model's output is the load behind the
+  100 pF coupling: while the loop pulled the pins from 238 mV to 1.8 mV during ACQ the coupling
+  followed, and it recovers with a time constant of about 87 ns. The pins were settled.
+  Fix: the offset at READY is read at the pins, where the offset row is measured, and the load
+  is held to 15 mV from 600 ns after EN (2.2 mV). With ACQ_CYCLES 2 the pins read 171 mV at
+  READY and the check fails, while the load reads only 13.6 mV there.
+- **Model gain zero with VC set at time 0.** `begal_rnm` computes its stage gains in an
+  `always @(vc)` block, which misses a value that VC already has when the block first waits,
+  so a bench that sets VC at time 0 gets no gain until VC changes. The bench sets VC after
+  time 0; the model is not changed here.
+
 ## Signal path
 
 - **Bandwidth 612 MHz at typical, first cut.** The level shifter at 0.4 mA a side drove stage 2's
