@@ -123,7 +123,7 @@ input delay on ACQ_CYCLES and of output delay on every output, and a sg13g2_buf_
 by set_max_delay -ignore_clock_latency and have no hold or removal check.
 
 The run `signoff sim signoff/begal.toml seq_flow --out build/s2` (2026-12-23, commit
-3cdcd6b, flow from a clean build/flow, 1.7 minutes) gave these figures, from the routed and
+9e76394, flow from a clean build/flow, 1.6 minutes) gave these figures, from the routed and
 extracted block:
 
 | figure | slow | fast | worst | row |
