@@ -174,7 +174,7 @@ module begal_rnm #(
     real a_s1, a_ls, a_s2, a_pa, a_buf, a_hp, a_bias;
     real v_s1, v_ls, v_s2, v_pa, v_pin, v_dc;
     real ctl, bias, gate, corr1, corr2;
-    real gain1, gain2;
+    real gain1, gain2, vc_now;
     real dt;
     string path;
 
@@ -192,16 +192,18 @@ module begal_rnm #(
         a_bias = 1.0 - $exp(-dt / tau_bias);
         v_s1 = 0.0; v_ls = 0.0; v_s2 = 0.0; v_pa = 0.0; v_pin = 0.0; v_dc = 0.0;
         ctl  = 0.0; bias = 0.0; vout = 0.0;
-    end
-
-    // stage gains move only with VC
-    always @(vc) begin
-        gain1 = stage_gain(vc, s1_k, s1_a, s1_b, s1_lam, s1_vov, s1_d);
-        gain2 = stage_gain(vc, s2_k, s2_a, s2_b, s2_lam, s2_vov, s2_d);
+        gain1 = 0.0; gain2 = 0.0; vc_now = 0.0 / 0.0;
     end
 
     always begin
         #(STEP_PS);
+
+        // stage gains, recomputed only when VC moves
+        if (vc != vc_now) begin
+            vc_now = vc;
+            gain1  = stage_gain(vc, s1_k, s1_a, s1_b, s1_lam, s1_vov, s1_d);
+            gain2  = stage_gain(vc, s2_k, s2_a, s2_b, s2_lam, s2_vov, s2_d);
+        end
 
         // bias lines
         bias += ((pd_n === 1'b1 ? 1.0 : 0.0) - bias) * a_bias;

@@ -3,8 +3,7 @@
 // ============================================================================
 // The model's output is the harness load behind the 100 pF coupling, which
 // holds no DC, so the offset is read at the pins (model.v_pin), where the
-// offset row measures it. The model computes its stage gains on a change of
-// vc, so VC is set after time 0.
+// offset row measures it.
 
 `timescale 1ns/1ps
 

@@ -32,10 +32,6 @@
   Fix: the offset at READY is read at the pins, where the offset row is measured, and the load
   is held to 15 mV from 600 ns after EN (2.2 mV). With ACQ_CYCLES 2 the pins read 171 mV at
   READY and the check fails, while the load reads only 13.6 mV there.
-- **Model gain zero with VC set at time 0.** `begal_rnm` computes its stage gains in an
-  `always @(vc)` block, which misses a value that VC already has when the block first waits,
-  so a bench that sets VC at time 0 gets no gain until VC changes. The bench sets VC after
-  time 0; the model is not changed here.
 
 ## Signal path
 
