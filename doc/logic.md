@@ -141,5 +141,6 @@ fast one. The routed layout is shown below (`doc/plots/seq_layout.png`, written 
 
 ![Routed begal_seq](plots/seq_layout.png)
 
-The RTL figures of sections 2 to 4 come from `signoff sim signoff/begal.toml seq_rtl --out
-build/s1` at the same commit: failures = 0 and reset_unknowns = 0 (RTL and model).
+The figures of sections 2 to 4 come from `signoff sim signoff/begal.toml seq_rtl --out
+build/s1` (2026-12-23, commit cce01cd, 31 seconds): failures = 0 and reset_unknowns = 0
+(RTL, and the model with its typical set).
