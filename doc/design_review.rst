@@ -46,7 +46,7 @@ are kept in ``doc/review_runs.md``.
      - Model of two ideal stages cannot agree within 0.5 dB
      - Medium
      - Cascode degeneration and tail resistance in the model, fitted per corner
-     - model bench (not built yet)
+     - model bench, row model_agreement at every corner
    * - R6
      - Window choice reads a lower top than a valid window gives
      - Medium
@@ -55,8 +55,8 @@ are kept in ``doc/review_runs.md``.
    * - R7
      - AC reference on the coupling high-pass
      - Medium
-     - AC benches in hold, 20 MHz reference
-     - bandwidth-measure test
+     - AC benches in hold, 20 MHz reference; with ACQ high the offset loop raises the response up to 3.0 dB near 50 MHz (its phase passes -180 deg above its 6.3 MHz crossing), only while READY is low
+     - bandwidth-measure test; bandwidth_acq review run (doc/review_runs_record.md); stability bench's peak_db_offset_acq_max
    * - R8
      - Offset cell's DC shifts both curves
      - Medium
