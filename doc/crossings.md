@@ -3,7 +3,7 @@
 
 Each block's shortest bench was run once at the crossings of process, passives, supply and temperature that the specification's ranges allow beyond the three locked corners (slow and cold is the locked corner slow_cold, which CI runs). The cases are the corners of `crossings/crossings.toml`, whose comments give the reason for each choice of supply and temperature. shifter_cross runs at VDDL 1.08 V in every case, its hardest input, with the case's VDDA. The wakeup, burst, offset, reacquire, noise and power benches were not run at the crossings (wakeup takes about 9 minutes a run); the review runs cover wake-up at the locked corners.
 
-Runs with stage 1 extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make crossings` on 2026-12-23 at commit 7870665, 4 at a time: 49 runs, 50.8 minutes of simulation, 12.7 minutes from start to end.
+Runs with stage 1 extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make crossings` on 2026-12-23 at commit 6813bcb, 4 at a time: 49 runs, 51.3 minutes of simulation, 12.9 minutes from start to end.
 
 ## 1. Corners
 
@@ -79,14 +79,26 @@ The figures of bench stability, one column a run:
 | figure | limit | slow_hot | fast_hot_low | ss_bcs | ff_wcs | fast_cold_high | sf_cold_high | fs_cold_high |
 |---|---|---|---|---|---|---|---|---|
 | pm_min_deg (least phase margin) | >= 60 deg | 84.517 | 76.606 | 74.048 | 72.127 | 66.302 | 68.903 | 68.391 |
-| pm_acq_max |  | not run | not run | not run | not run | not run | not run | not run |
-| pm_acq_min |  | not run | not run | not run | not run | not run | not run | not run |
-| pm_hold_max |  | not run | not run | not run | not run | not run | not run | not run |
-| pm_hold_min |  | not run | not run | not run | not run | not run | not run | not run |
-| pm_servo |  | not run | not run | not run | not run | not run | not run | not run |
-| ugf_mhz_acq_max |  | not run | not run | not run | not run | not run | not run | not run |
-| ugf_mhz_hold_max |  | not run | not run | not run | not run | not run | not run | not run |
-| ugf_servo_mhz |  | not run | not run | not run | not run | not run | not run | not run |
+| pm_offset_acq_max |  | 87.375 | 86.493 | 89.492 | 88.834 | 90.359 | 91.031 | 90.637 |
+| peak_db_offset_acq_max (peaking inside the loop, -20 log|1 + T| at most) |  | 1.2901 | 1.2539 | 2.1358 | 1.6795 | 2.8603 | 2.6956 | 3.0813 |
+| pm_offset_acq_min |  | 86.838 | 86.367 | 86.539 | 86.859 | 86.747 | 86.958 | 87.063 |
+| peak_db_offset_acq_min |  | 0.33373 | 0.35348 | 0.38831 | 0.37398 | 0.42859 | 0.40983 | 0.43094 |
+| pm_offset_hold_max |  | 89.646 | 89.617 | 89.365 | 89.542 | 89.173 | 89.23 | 89.145 |
+| peak_db_offset_hold_max |  | 0.03815 | 0.038544 | 0.054744 | 0.046237 | 0.065262 | 0.063723 | 0.068642 |
+| pm_offset_hold_min |  | 89.891 | 89.875 | 89.857 | 89.877 | 89.842 | 89.855 | 89.851 |
+| peak_db_offset_hold_min |  | 0.018866 | 0.022079 | 0.021914 | 0.019745 | 0.024022 | 0.020799 | 0.021437 |
+| pm_ota_acq_max |  | 84.517 | 76.606 | 74.048 | 83.488 | 70.332 | 76.202 | 74.203 |
+| peak_db_ota_acq_max |  | 0.99623 | 0.92304 | 1.161 | 1.16 | 1.3731 | 1.4685 | 1.5103 |
+| pm_ota_acq_min |  | 90.63 | 82.408 | 85.576 | 92.039 | 86.782 | 91.787 | 92.328 |
+| peak_db_ota_acq_min |  | 0.97074 | 0.81748 | 1.0457 | 1.1418 | 1.2284 | 1.3729 | 1.3755 |
+| pm_ota_hold_max |  | 89.227 | 79.15 | 83.645 | 91.335 | 85.645 | 91.305 | 92.112 |
+| peak_db_ota_hold_max |  | 1.0843 | 0.98881 | 1.182 | 1.2554 | 1.3635 | 1.4992 | 1.5015 |
+| pm_ota_hold_min |  | 89.271 | 79.18 | 83.67 | 91.38 | 85.661 | 91.324 | 92.137 |
+| peak_db_ota_hold_min |  | 1.086 | 0.98911 | 1.1845 | 1.2579 | 1.3677 | 1.5044 | 1.5074 |
+| pm_servo_max |  | 85.404 | 78.641 | 79.873 | 72.127 | 66.694 | 68.903 | 68.391 |
+| peak_db_servo_max |  | 0.42548 | 1.0591 | 0.86627 | 1.752 | 2.391 | 2.0927 | 2.1581 |
+| pm_servo_min |  | 85.373 | 79.96 | 81.298 | 72.912 | 66.302 | 69.057 | 68.469 |
+| peak_db_servo_min |  | 0.57916 | 1.1665 | 1.0075 | 1.9167 | 2.6712 | 2.3338 | 2.4048 |
 
 ## 7. pdown
 
@@ -124,64 +136,7 @@ Figures outside their limits:
 - gain.sf_cold_high: range_db = 40.535 against >= 46 dB (stretch)
 - gain.fs_cold_high: range_db = 39.474 against >= 46 dB (stretch)
 
-Runs or figures that gave no value:
-
-- stability.slow_hot: pm_acq_max was not printed
-- stability.slow_hot: pm_acq_min was not printed
-- stability.slow_hot: pm_hold_max was not printed
-- stability.slow_hot: pm_hold_min was not printed
-- stability.slow_hot: pm_servo was not printed
-- stability.slow_hot: ugf_mhz_acq_max was not printed
-- stability.slow_hot: ugf_mhz_hold_max was not printed
-- stability.slow_hot: ugf_servo_mhz was not printed
-- stability.fast_hot_low: pm_acq_max was not printed
-- stability.fast_hot_low: pm_acq_min was not printed
-- stability.fast_hot_low: pm_hold_max was not printed
-- stability.fast_hot_low: pm_hold_min was not printed
-- stability.fast_hot_low: pm_servo was not printed
-- stability.fast_hot_low: ugf_mhz_acq_max was not printed
-- stability.fast_hot_low: ugf_mhz_hold_max was not printed
-- stability.fast_hot_low: ugf_servo_mhz was not printed
-- stability.ss_bcs: pm_acq_max was not printed
-- stability.ss_bcs: pm_acq_min was not printed
-- stability.ss_bcs: pm_hold_max was not printed
-- stability.ss_bcs: pm_hold_min was not printed
-- stability.ss_bcs: pm_servo was not printed
-- stability.ss_bcs: ugf_mhz_acq_max was not printed
-- stability.ss_bcs: ugf_mhz_hold_max was not printed
-- stability.ss_bcs: ugf_servo_mhz was not printed
-- stability.ff_wcs: pm_acq_max was not printed
-- stability.ff_wcs: pm_acq_min was not printed
-- stability.ff_wcs: pm_hold_max was not printed
-- stability.ff_wcs: pm_hold_min was not printed
-- stability.ff_wcs: pm_servo was not printed
-- stability.ff_wcs: ugf_mhz_acq_max was not printed
-- stability.ff_wcs: ugf_mhz_hold_max was not printed
-- stability.ff_wcs: ugf_servo_mhz was not printed
-- stability.fast_cold_high: pm_acq_max was not printed
-- stability.fast_cold_high: pm_acq_min was not printed
-- stability.fast_cold_high: pm_hold_max was not printed
-- stability.fast_cold_high: pm_hold_min was not printed
-- stability.fast_cold_high: pm_servo was not printed
-- stability.fast_cold_high: ugf_mhz_acq_max was not printed
-- stability.fast_cold_high: ugf_mhz_hold_max was not printed
-- stability.fast_cold_high: ugf_servo_mhz was not printed
-- stability.sf_cold_high: pm_acq_max was not printed
-- stability.sf_cold_high: pm_acq_min was not printed
-- stability.sf_cold_high: pm_hold_max was not printed
-- stability.sf_cold_high: pm_hold_min was not printed
-- stability.sf_cold_high: pm_servo was not printed
-- stability.sf_cold_high: ugf_mhz_acq_max was not printed
-- stability.sf_cold_high: ugf_mhz_hold_max was not printed
-- stability.sf_cold_high: ugf_servo_mhz was not printed
-- stability.fs_cold_high: pm_acq_max was not printed
-- stability.fs_cold_high: pm_acq_min was not printed
-- stability.fs_cold_high: pm_hold_max was not printed
-- stability.fs_cold_high: pm_hold_min was not printed
-- stability.fs_cold_high: pm_servo was not printed
-- stability.fs_cold_high: ugf_mhz_acq_max was not printed
-- stability.fs_cold_high: ugf_mhz_hold_max was not printed
-- stability.fs_cold_high: ugf_servo_mhz was not printed
+Every run gave every figure.
 
 ## 10. Runs
 
@@ -189,48 +144,48 @@ Each run is `signoff sim -j 1 crossings/crossings.toml BENCH --corner CORNER [--
 
 | run | bench | corner | --at | status | seconds |
 |---|---|---|---|---|---|
-| `gain.slow_hot` | gain | slow_hot |  | 0 | 183 |
-| `gain.fast_hot_low` | gain | fast_hot_low |  | 0 | 209 |
-| `gain.ss_bcs` | gain | ss_bcs |  | 0 | 205 |
-| `gain.ff_wcs` | gain | ff_wcs |  | 0 | 188 |
-| `gain.fast_cold_high` | gain | fast_cold_high |  | 0 | 229 |
-| `gain.sf_cold_high` | gain | sf_cold_high |  | 0 | 193 |
-| `gain.fs_cold_high` | gain | fs_cold_high |  | 0 | 238 |
-| `thd.slow_hot` | thd | slow_hot |  | 0 | 161 |
-| `thd.fast_hot_low` | thd | fast_hot_low |  | 0 | 188 |
-| `thd.ss_bcs` | thd | ss_bcs |  | 0 | 177 |
-| `thd.ff_wcs` | thd | ff_wcs |  | 0 | 196 |
-| `thd.fast_cold_high` | thd | fast_cold_high |  | 0 | 174 |
-| `thd.sf_cold_high` | thd | sf_cold_high |  | 0 | 175 |
-| `thd.fs_cold_high` | thd | fs_cold_high |  | 0 | 184 |
+| `gain.slow_hot` | gain | slow_hot |  | 0 | 178 |
+| `gain.fast_hot_low` | gain | fast_hot_low |  | 0 | 208 |
+| `gain.ss_bcs` | gain | ss_bcs |  | 0 | 199 |
+| `gain.ff_wcs` | gain | ff_wcs |  | 0 | 185 |
+| `gain.fast_cold_high` | gain | fast_cold_high |  | 0 | 240 |
+| `gain.sf_cold_high` | gain | sf_cold_high |  | 0 | 200 |
+| `gain.fs_cold_high` | gain | fs_cold_high |  | 0 | 250 |
+| `thd.slow_hot` | thd | slow_hot |  | 0 | 165 |
+| `thd.fast_hot_low` | thd | fast_hot_low |  | 0 | 183 |
+| `thd.ss_bcs` | thd | ss_bcs |  | 0 | 176 |
+| `thd.ff_wcs` | thd | ff_wcs |  | 0 | 191 |
+| `thd.fast_cold_high` | thd | fast_cold_high |  | 0 | 176 |
+| `thd.sf_cold_high` | thd | sf_cold_high |  | 0 | 180 |
+| `thd.fs_cold_high` | thd | fs_cold_high |  | 0 | 189 |
 | `bandwidth.slow_hot` | bandwidth | slow_hot |  | 0 | 3 |
-| `bandwidth.fast_hot_low` | bandwidth | fast_hot_low |  | 0 | 3 |
+| `bandwidth.fast_hot_low` | bandwidth | fast_hot_low |  | 0 | 4 |
 | `bandwidth.ss_bcs` | bandwidth | ss_bcs |  | 0 | 4 |
 | `bandwidth.ff_wcs` | bandwidth | ff_wcs |  | 0 | 3 |
 | `bandwidth.fast_cold_high` | bandwidth | fast_cold_high |  | 0 | 4 |
-| `bandwidth.sf_cold_high` | bandwidth | sf_cold_high |  | 0 | 3 |
-| `bandwidth.fs_cold_high` | bandwidth | fs_cold_high |  | 0 | 3 |
+| `bandwidth.sf_cold_high` | bandwidth | sf_cold_high |  | 0 | 4 |
+| `bandwidth.fs_cold_high` | bandwidth | fs_cold_high |  | 0 | 4 |
 | `ratings.slow_hot` | ratings | slow_hot |  | 0 | 8 |
-| `ratings.fast_hot_low` | ratings | fast_hot_low |  | 0 | 8 |
-| `ratings.ss_bcs` | ratings | ss_bcs |  | 0 | 8 |
+| `ratings.fast_hot_low` | ratings | fast_hot_low |  | 0 | 9 |
+| `ratings.ss_bcs` | ratings | ss_bcs |  | 0 | 9 |
 | `ratings.ff_wcs` | ratings | ff_wcs |  | 0 | 8 |
 | `ratings.fast_cold_high` | ratings | fast_cold_high |  | 0 | 9 |
 | `ratings.sf_cold_high` | ratings | sf_cold_high |  | 0 | 8 |
 | `ratings.fs_cold_high` | ratings | fs_cold_high |  | 0 | 9 |
 | `stability.slow_hot` | stability | slow_hot |  | 0 | 25 |
 | `stability.fast_hot_low` | stability | fast_hot_low |  | 0 | 25 |
-| `stability.ss_bcs` | stability | ss_bcs |  | 0 | 27 |
-| `stability.ff_wcs` | stability | ff_wcs |  | 0 | 24 |
+| `stability.ss_bcs` | stability | ss_bcs |  | 0 | 28 |
+| `stability.ff_wcs` | stability | ff_wcs |  | 0 | 23 |
 | `stability.fast_cold_high` | stability | fast_cold_high |  | 0 | 31 |
-| `stability.sf_cold_high` | stability | sf_cold_high |  | 0 | 23 |
-| `stability.fs_cold_high` | stability | fs_cold_high |  | 0 | 29 |
+| `stability.sf_cold_high` | stability | sf_cold_high |  | 0 | 24 |
+| `stability.fs_cold_high` | stability | fs_cold_high |  | 0 | 30 |
 | `pdown.slow_hot` | pdown | slow_hot |  | 0 | 6 |
 | `pdown.fast_hot_low` | pdown | fast_hot_low |  | 0 | 6 |
 | `pdown.ss_bcs` | pdown | ss_bcs |  | 0 | 6 |
 | `pdown.ff_wcs` | pdown | ff_wcs |  | 0 | 6 |
-| `pdown.fast_cold_high` | pdown | fast_cold_high |  | 0 | 7 |
+| `pdown.fast_cold_high` | pdown | fast_cold_high |  | 0 | 6 |
 | `pdown.sf_cold_high` | pdown | sf_cold_high |  | 0 | 6 |
-| `pdown.fs_cold_high` | pdown | fs_cold_high |  | 0 | 7 |
+| `pdown.fs_cold_high` | pdown | fs_cold_high |  | 0 | 6 |
 | `shifter_cross.slow_hot.vdd_3.0.vddl_1.08` | shifter_cross | slow_hot | vdd=3, vddl=1.08 | 0 | 6 |
 | `shifter_cross.fast_hot_low.vdd_3.0.vddl_1.08` | shifter_cross | fast_hot_low | vdd=3, vddl=1.08 | 0 | 6 |
 | `shifter_cross.ss_bcs.vdd_3.0.vddl_1.08` | shifter_cross | ss_bcs | vdd=3, vddl=1.08 | 0 | 6 |
