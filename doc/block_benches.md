@@ -3,7 +3,7 @@
 
 Block benches that no row of signoff/begal.toml uses, run through crossings/crossings.toml at the three locked corners.
 
-Runs of the schematic with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make block-benches` on 2026-12-23 at commit 97f8cad, 2 at a time: 6 runs, 1.7 minutes of simulation, 1.0 minutes from start to end.
+Runs with stage 1 extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, through `signoff sim` on `crossings/crossings.toml` (not a sign-off run), made by `make block-benches` on 2026-12-23 at commit 069f11a, 4 at a time: 6 runs, 1.7 minutes of simulation, 0.5 minutes from start to end.
 
 ## 1. Corners
 
@@ -42,13 +42,13 @@ The figures of bench ota_loop, one column a run:
 
 | figure | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| pm_deg (least margin of the three modes) |  | 86.973 | 95.188 | 78.268 |
-| pm_acq_deg |  | 94.37 | 99.889 | 89.441 |
-| pm_hold_deg |  | 87.676 | 95.802 | 79.1 |
-| pm_rst_deg |  | 86.973 | 95.188 | 78.268 |
-| ugf_acq_mhz |  | 30.584 | 32.865 | 28.168 |
-| ugf_hold_mhz |  | 42.837 | 45.739 | 40.599 |
-| ugf_rst_mhz |  | 42.803 | 45.595 | 40.617 |
+| pm_deg (least margin of the three modes) |  | 87.002 | 95.222 | 78.29 |
+| pm_acq_deg |  | 91.4 | 98.256 | 84.722 |
+| pm_hold_deg |  | 87.72 | 95.846 | 79.143 |
+| pm_rst_deg |  | 87.002 | 95.222 | 78.29 |
+| ugf_acq_mhz |  | 36.533 | 39.118 | 34.125 |
+| ugf_hold_mhz |  | 42.802 | 45.702 | 40.563 |
+| ugf_rst_mhz |  | 42.777 | 45.56 | 40.597 |
 
 ## 4. Misses and runs that gave no figures
 
@@ -62,9 +62,9 @@ Each run is `signoff sim -j 1 crossings/crossings.toml BENCH --corner CORNER [--
 
 | run | bench | corner | --at | status | seconds |
 |---|---|---|---|---|---|
-| `seq_smoke.typical` | seq_smoke | typical |  | 0 | 33 |
+| `seq_smoke.typical` | seq_smoke | typical |  | 0 | 31 |
 | `seq_smoke.slow_cold` | seq_smoke | slow_cold |  | 0 | 32 |
-| `seq_smoke.fast_hot` | seq_smoke | fast_hot |  | 0 | 30 |
-| `ota_loop.typical` | ota_loop | typical |  | 0 | 2 |
+| `seq_smoke.fast_hot` | seq_smoke | fast_hot |  | 0 | 31 |
+| `ota_loop.typical` | ota_loop | typical |  | 0 | 3 |
 | `ota_loop.slow_cold` | ota_loop | slow_cold |  | 0 | 2 |
 | `ota_loop.fast_hot` | ota_loop | fast_hot |  | 0 | 2 |
