@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches clean
+.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches acq-cycles install-plots plots clean
 
 all: cosim
 
@@ -27,6 +27,10 @@ layout:
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
 
+# matplotlib for the plots and the demo's picture
+install-plots: install
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+
 test: install
 	$(PYTHON) -m pytest -q
 
@@ -41,9 +45,10 @@ check: install cosim layout test
 	signoff run signoff/begal.toml || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-# the whole IP waking and passing a burst at the typical corner
-demo: install cosim layout
-	signoff sim signoff/begal.toml wakeup burst --corner typical
+# the whole IP waking and passing a short burst at the typical corner, all
+# schematic, about two minutes; picture in build/demo/burst_demo.png
+demo: install-plots cosim
+	$(PYTHON) benches/demo.py
 
 # the stability bench's top with its loops broken, from ip/begal.spice
 loops:
@@ -68,3 +73,17 @@ thd-map: cosim layout
 
 thd-step: cosim layout
 	$(PYTHON) benches/thd_sweeps.py step --corner typical,slow_cold,fast_hot --out doc/thd_step.md -j 4
+
+# shortest ACQ_CYCLES meeting the wake-up and the offset at each locked corner,
+# two wakeup runs at a time (about 14 minutes each), recorded in doc/;
+# KNOWN: a whole sign-off run whose wakeup runs stand for the default 30
+KNOWN ?= build/signoff/begal
+acq-cycles: install cosim layout
+	$(PYTHON) crossings/acq_cycles.py --jobs 2 --out doc/acq_cycles.md $(if $(wildcard $(KNOWN)/spec/wakeup),--known $(KNOWN))
+
+# datasheet plots in doc/plots from a whole sign-off run's folder (RUN), the
+# THD sweep's folder (THD_RUN) and, when given, the model's sweep (MODEL)
+RUN ?= build/signoff/begal
+THD_RUN ?= build/thd_vc
+plots: install-plots
+	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --thd $(THD_RUN) $(if $(MODEL),--model $(MODEL))

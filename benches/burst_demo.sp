@@ -1,0 +1,48 @@
+* BEGAL demo: whole IP and sequencer, wake-up then a short PRBS7 burst
+* ============================================================================
+* burst_demo.sp : short burst for make demo, typical, all schematic
+* ============================================================================
+* The burst bench cut to 627 ns (520 preamble bits, then 260 PRBS7 bits) so
+* that it runs in about two minutes. Run by benches/demo.py, not by signoff:
+* every block, stage 1 too, is the schematic.
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option seed=1 method=gear reltol=1e-4 rshunt=1e12
+.temp 27
+.param vdd=3.3 vddl=1.2
+.include begal_params.sp
+.include ../ip/begal.spice
+.include harness.inc
+.include seq_cosim.inc
+
+* 125 MHz clock, 50 ps edges, 50 ohm source; RST_N released at 10 ns
+vclk   clk_s  0  pulse(0 {vddl} 0 50p 50p 3.95n 8n)
+rclk   clk_s  clk  50
+vrstn  rst_n  0  pwl(0 0 10n 0 10.05n {vddl})
+vreacq reacq  0  0
+
+* EN rises at 20.3 ns, off the clock grid
+ven    en     0  pwl(0 0 20.3n 0 20.35n {vddl})
+
+xseq   clk rst_n en reacq pd_n int_rst acq ready vddl 0  seq_cosim
+
+* 1010 preamble past HOLD (418 ns), then PRBS7; 40 mVppd, 100 ohm, 50 ps edges
+.include burst_demo_pattern.inc
+rsp    srcp  inp  50
+rsn    srcn  inn  50
+
+.control
+set num_threads=1
+shell rm -f burst_demo.txt sequencer.txt
+save v(loadp) v(loadn) v(srcp) v(srcn) v(en) v(pd_n) v(acq) v(ready)
+tran 20p 627n 0 40p
+let vin = v(srcp) - v(srcn)
+let vout = v(loadp) - v(loadn)
+wrdata burst_demo.txt vin vout
+wrdata sequencer.txt v(en) v(pd_n) v(acq) v(ready)
+.endc
+.end
