@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches acq-cycles install-plots plots clean
+.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches acq-cycles plots clean
 
 all: cosim
 
@@ -23,13 +23,9 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=build/layout/gain_stage.gds \
 	  klayout -zz -r layout/gain_stage.py
 
-# Python packages the measures and their tests import
+# Python packages the measures, the plots and their tests import
 install:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
-
-# matplotlib for the plots and the demo's picture
-install-plots: install
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -47,7 +43,7 @@ check: install cosim layout test
 
 # the whole IP waking and passing a short burst at the typical corner, all
 # schematic, about two minutes; picture in build/demo/burst_demo.png
-demo: install-plots cosim
+demo: install cosim
 	$(PYTHON) benches/demo.py
 
 # the stability bench's top with its loops broken, from ip/begal.spice
@@ -85,5 +81,5 @@ acq-cycles: install cosim layout
 # THD sweep's folder (THD_RUN) and, when given, the model's sweep (MODEL)
 RUN ?= build/signoff/begal
 THD_RUN ?= build/thd_vc
-plots: install-plots
+plots: install
 	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --thd $(THD_RUN) $(if $(MODEL),--model $(MODEL))

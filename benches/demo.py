@@ -103,7 +103,7 @@ def draw(marks, figures):
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError:
-        print("[demo] matplotlib missing (make install): no picture")
+        raise SystemExit("[demo] matplotlib missing: run make install")
         return
     when, (source, load) = sweepfile.read(str(OUT / "burst_demo.txt"), 2)
     figure, axes = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True)
