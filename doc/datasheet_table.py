@@ -66,7 +66,7 @@ def source_of(spec):
 
 
 def table(found, known, run):
-    lines = [GENERATED.format(run=run), "",
+    lines = [GENERATED.format(run=run), "", f"Run: {run}.", "",
              "| Parameter | Limit | Worst | Where | Range over the runs | Netlist | Status (signoff's words) |",
              "|---|---|---|---|---|---|---|"]
     for row in found:
@@ -109,7 +109,7 @@ def main(argv=None):
     except (ValueError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet_table: {len(block.split(chr(10))) - 6} rows from {path} into {args.datasheet}")
+    print(f"datasheet_table: {len(block.split(chr(10))) - 8} rows from {path} into {args.datasheet}")
     return 0
 
 

@@ -28,10 +28,11 @@ def test_rows_and_sources():
     block = datasheet_table.table(datasheet_table.rows(text), KNOWN, "run A")
     lines = block.split("\n")
     assert "run A" in lines[0]
-    assert "| 795.6 MHz | slow_cold | 795.6 to 826.7 MHz | stage 1 extracted, rest schematic |" in lines[4]
-    assert "30 mismatch samples" in lines[5]
-    assert "schematic (logic shifter alone)" in lines[6]
-    assert "| model | not measured |" in lines[7]
+    assert lines[2] == "Run: run A."
+    assert "| 795.6 MHz | slow_cold | 795.6 to 826.7 MHz | stage 1 extracted, rest schematic |" in lines[6]
+    assert "30 mismatch samples" in lines[7]
+    assert "schematic (logic shifter alone)" in lines[8]
+    assert "| model | not measured |" in lines[9]
     assert lines[-1] == datasheet_table.END
 
 

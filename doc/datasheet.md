@@ -1,0 +1,284 @@
+<!-- ====================================================================== -->
+<!-- datasheet.md : BEGAL datasheet                                         -->
+<!-- ====================================================================== -->
+
+# BEGAL: burst-mode dB-linear VGA, IHP SG13G2
+
+## 1. Description
+
+BEGAL is a variable-gain amplifier for the upstream receiver of a passive optical network. It
+follows the transimpedance amplifier and gives gain that is linear in dB over about 38 to 41 dB,
+with about 800 MHz of bandwidth at maximum gain. It wakes from power-down and settles in about
+400 ns, so the receiver can sleep between bursts.
+
+Each gain stage is the inherently dB-linear cascode cell of Kwon and Ryu, "An Inherently
+dB-linear All-CMOS Variable Gain Amplifier" (section II). The input pair works in triode under
+a cascode whose gate is the control voltage VC, so the pair's drain-source voltage, and with it
+the gain, follows VC near-exponentially. Two such stages, a level shifter between them, a
+degenerated fixed-gain stage and a source-follower buffer form the chain. An offset loop (an
+active-RC integrator around a two-stage Miller OTA) senses the pins and corrects at the input
+and at stage 2's outputs. Its resistor is switched between a wide acquisition bandwidth and a
+narrow hold bandwidth.
+
+The signal path uses sg13_hv devices on a 3.3 V analog supply, rppd resistors and cap_cmim
+capacitors. A sequencer in SystemVerilog (`rtl/begal_seq.sv`), clocked at 125 MHz from the
+1.2 V logic supply, powers the IP up, holds the offset loop in acquisition for ACQ_CYCLES
+clocks and then releases it to hold.
+
+The block diagram below shows the chain, the offset loop and the controls.
+
+```
+ INP/INN                                                     cm_servo: LS CM onto the gate CM,
+ (100 ohm, 1.4 V CM)                                         sinks at stage 1's outputs
+   |                                                            |
+   +--R_IN--+--> gain_stage --> level_shifter --> gain_stage2 -+-> post_amp --> out_buffer --> OUTP/OUTN
+            |    (VC, drawn)    (NMOS followers)   (VC)        |   (+11 dB)     (NMOS followers)  |
+            |                                                  +--- offset_gm2 <--+               |
+            +--- offset_gm <-------------------------------------------------------+ ctl           |
+                                 offset_ota + offset_integrator <--------------------------------+
+                                  (R switched: acquisition / hold; C reset)
+
+ bias (IREF 100 uA, NMOS, PMOS and tail lines, vref, power-down) <-- logic_shifter x3 <-- PD_N, INT_RST, ACQ
+ begal_seq (CLK, RST_N, EN, REACQ, ACQ_CYCLES[7:0]) --> PD_N, INT_RST, ACQ, READY
+```
+
+## 2. Pins
+
+The analog top is the subcircuit `begal` in `ip/begal.spice`. Its pins are listed below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| INP, INN | input | 1.4 V common mode, driven from 100 ohm differential | signal input, from the TIA |
+| OUTP, OUTN | output | source-follower outputs, AC-coupled load of 1 kohm and 100 fF a side after 100 pF | signal output |
+| VC | input | VC_MIN 1.17 V to VC_MAX 1.62 V (`benches/begal_params.sp`) | gain control, gain rises with VC |
+| IREF | input | 100 uA into the pin | bias reference |
+| PD_N | input, VDDL logic | 0 = powered down | from begal_seq |
+| INT_RST | input, VDDL logic | 1 = integrator capacitor shorted | from begal_seq |
+| ACQ | input, VDDL logic | 1 = acquisition, 0 = hold | from begal_seq |
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VDDL | supply | 1.08 to 1.32 V | logic supply, feeds the three logic shifters |
+| VSS | ground | 0 V | common ground |
+
+The sequencer `begal_seq` is a separate module placed beside the analog top. Its ports are
+listed below. All are VDDL logic levels.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | 125 MHz clock |
+| RST_N | input | asynchronous reset, active low; may be released asynchronously |
+| EN | input | enable, asynchronous, synchronised by two flops |
+| REACQ | input | a rising edge in HOLD starts a new acquisition without power-down |
+| ACQ_CYCLES[7:0] | input | acquisition length in clocks (0 acts as 1) |
+| PD_N, INT_RST, ACQ | output | to the analog top's pins of the same name |
+| READY | output | high in HOLD: the output is settled and usable |
+
+## 3. Operating conditions
+
+Every figure of section 4 is given at the three locked corners of the sign-off below, unless
+its row names one corner.
+
+| Corner | Process | Passives (rppd, cap_cmim) | VDDA | VDDL | Temperature |
+|---|---|---|---|---|---|
+| typical | tt | typical | 3.3 V | 1.2 V | 27 C |
+| slow_cold | ss | wcs | 3.0 V | 1.08 V | -20 C |
+| fast_hot | ff | bcs | 3.6 V | 1.32 V | 85 C |
+
+The specification's ranges allow further crossings of process, passives, supply and
+temperature. The cases below are defined in `crossings/crossings.toml`, and each block's
+shortest bench is run there by `make crossings`.
+
+| Case | Process | Passives | VDDA | VDDL | Temperature |
+|---|---|---|---|---|---|
+| slow_hot | ss | wcs | 3.0 V | 1.08 V | 85 C |
+| fast_hot_low | ff | bcs | 3.0 V | 1.08 V | 85 C |
+| ss_bcs | ss | bcs | 3.0 V | 1.08 V | -20 C |
+| ff_wcs | ff | wcs | 3.6 V | 1.32 V | 85 C |
+| fast_cold_high | ff | bcs | 3.6 V | 1.32 V | -20 C |
+| sf_cold_high | sf | typical | 3.6 V | 1.32 V | -20 C |
+| fs_cold_high | fs | typical | 3.6 V | 1.32 V | -20 C |
+
+The crossings were run on the first circuit only (`doc/crossings.md`, where THD missed at
+every crossing). They have not been run on the present circuit, so no figure of this datasheet
+holds at a crossing. The logic shifter's delay at VDDL 1.08 V with VDDA 3.6 V is a row of its
+own and is given in section 4.
+
+## 4. Electrical characteristics
+
+The benches drive the input at 1.4 V common mode from a 100 ohm differential source with 50 ps
+edges, load each output AC-coupled with 1 kohm and 100 fF, feed IREF from its own 100 uA
+source and VC through 1 kohm. Gain is v(load, differential) over the source's EMF. The AC
+benches run enabled in hold.
+
+The table below is generated from the specification table of the whole sign-off run named in
+its first line (`signoff run signoff/begal.toml`, mismatch rows over 30 fixed-seed samples at
+typical). Every chain row simulates stage 1 extracted from its layout (capacitance only) and
+every other block as a schematic with estimated wire loads. signoff writes such rows as "on the
+schematic" because not every block is drawn. The model and logic rows are not built yet and
+were not measured. To refresh the table from another run:
+`python3 doc/datasheet_table.py --run RUN_FOLDER --name "RUN NAME"`.
+
+<!-- generated by doc/datasheet_table.py from whole sign-off run of 2026-12-23 (signoff run signoff/begal.toml, 33 minutes on 8 cores); do not edit by hand -->
+
+Run: whole sign-off run of 2026-12-23 (signoff run signoff/begal.toml, 33 minutes on 8 cores).
+
+| Parameter | Limit | Worst | Where | Range over the runs | Netlist | Status (signoff's words) |
+|---|---|---|---|---|---|---|
+| Gain error from the best-fit line over a window spanning at least 36 dB | at most 1 dB | 0.8079 dB | fast_hot | 0.6776 to 0.8079 dB | stage 1 extracted, rest schematic | met on the schematic |
+| dB-linear range within +-1.0 dB | at least 36 dB | 37.53 dB | fast_hot | 37.53 to 41.39 dB | stage 1 extracted, rest schematic | met on the schematic |
+| dB-linear range within +-1.0 dB (stretch) | at least 46 dB | 37.53 dB | fast_hot | 37.53 to 41.39 dB | stage 1 extracted, rest schematic | missed on the schematic (stretch) |
+| Maximum gain of the dB-linear window | at least 16 dB | 21.47 dB | fast_hot | 21.47 to 28.78 dB | stage 1 extracted, rest schematic | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 600 MHz | 795.6 MHz | slow_cold | 795.6 to 826.7 MHz | stage 1 extracted, rest schematic | met on the schematic |
+| Enable to amplitude within 0.5 dB and offset within 10 mV of release value | at most 600 ns | 399.7 ns | fast_hot | 397.3 to 399.7 ns | stage 1 extracted, rest schematic | met on the schematic |
+| Residual differential output offset at maximum gain, untrimmed | at most 15 mV | 4.635 mV | typical sample 29 | 0.1164 to 4.635 mV | stage 1 extracted, rest schematic, 30 mismatch samples | met on the schematic |
+| THD at 400 mVppd output, 100 MHz, mid-range gain | at most -35 dBc | -42.86 dBc | fast_hot | -47.8 to -42.86 dBc | stage 1 extracted, rest schematic | met on the schematic |
+| Supply power, enabled | at most 38 mW | 30.76 mW | typical | 30.76 to 30.76 mW | stage 1 extracted, rest schematic | met on the schematic |
+| Power-down current, reference excluded | at most 2 uA | 0.2654 uA | fast_hot | 0.2654 to 0.2654 uA | stage 1 extracted, rest schematic | met on the schematic |
+| Input-referred noise at 100 MHz, maximum gain (schematic .noise, stretch) | at most 15 nV/rtHz | 10.23 nV/rtHz | fast_hot | 5.568 to 10.23 nV/rtHz | stage 1 extracted, rest schematic | met on the schematic (stretch) |
+| Burst eye opening, whole IP and sequencer, at the typical corner | at least 150 mV | 871.1 mV | typical | 871.1 to 871.1 mV | stage 1 extracted, rest schematic | met on the schematic |
+| Burst eye opening, whole IP and sequencer, every corner | at least 150 mV | 495.7 mV | fast_hot | 495.7 to 1314 mV | stage 1 extracted, rest schematic | met on the schematic |
+| Least phase margin of every feedback loop | at least 60 deg | 72.26 deg | fast_hot | 72.26 to 80 deg | stage 1 extracted, rest schematic | met on the schematic |
+| Model's gain against control voltage, worst distance from the transistors | at most 0.5 dB |  |  |  | model | not measured |
+| Sequencer self-checking bench failures | at most 0 |  |  |  | RTL | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  |  |  | RTL | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed logic | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed logic | not measured |
+| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  | routed logic | not measured |
+| Logic shifter rise delay, VDDL 1.08 V with VDDA 3.6 V, ss, -20 C | at most 8 ns | 2.752 ns | slow_cold vdd=3.6 | 2.752 to 2.752 ns | schematic (logic shifter alone) | met on the schematic |
+| Offset at the pins after VC_MIN to VC_MAX and a REACQ pulse | at most 15 mV | 8.969 mV | slow_cold | 3.01 to 8.969 mV | stage 1 extracted, rest schematic | met on the schematic |
+| THD at 400 mVppd output, 100 MHz, mid-range gain, over the mismatch samples | at most -35 dBc | -40.34 dBc | typical sample 30 | -46.74 to -40.34 dBc | stage 1 extracted, rest schematic, 30 mismatch samples | met on the schematic |
+
+<!-- end of generated table -->
+
+Stage 1 also has a configuration of its own (`signoff run signoff/gain_stage.toml`). Its last
+run passed DRC and LVS, and its -3 dB bandwidth alone, extracted, was 1476 MHz at slow_cold
+against a row of at least 1400 MHz.
+
+Missed and open items, stated plainly:
+
+- The stretch row for the dB-linear range (46 dB) is missed at every corner: 37.5 dB at
+  fast_hot, 41.4 dB at slow_cold. It gates nothing.
+- The model's agreement with the transistors, the sequencer's self-checking bench and reset
+  test, and its routed flow (setup, hold, routing) are not built, so their rows were not
+  measured. They stand in `signoff/pending`, and the run's verdict is SIGNOFF OPEN.
+- Noise is an estimate from .noise, since ngspice's devices make no noise in transient.
+
+The curves below come from the same run. Each title names its run and netlist.
+
+![Gain against VC](plots/gain.png)
+
+![Frequency response at VC_MAX](plots/bandwidth.png)
+
+![THD against VC](plots/thd.png)
+
+![Burst eye](plots/eye.png)
+
+## 5. Sequencer timing and controls
+
+The sequencer has four states. Each output comes straight from a flop, and no output is
+unknown after reset.
+
+| State | PD_N | INT_RST | ACQ | READY | Length |
+|---|---|---|---|---|---|
+| OFF | 0 | 1 | 0 | 0 | while EN (synchronised) or RST_N is low |
+| SETTLE | 1 | 1 | 0 | 0 | 16 clocks (128 ns): bias, servo, followers and pins settle with the integrator held balanced |
+| ACQ | 1 | 0 | 1 | 0 | ACQ_CYCLES clocks (0 acts as 1) |
+| HOLD | 1 | 0 | 0 | 1 | until EN falls; a rising REACQ returns to ACQ |
+
+EN passes two synchroniser flops, so SETTLE begins 2 to 3 clocks after EN rises. READY rises
+18 to 19 + ACQ_CYCLES clocks after EN, which is 384 to 392 ns with the default of 30. REACQ is
+synchronised and edge-detected as well. Its edges outside HOLD are ignored. An offset that was
+acquired at low gain reappears amplified at high gain, so REACQ should be pulsed after VC is
+raised. The reacquisition row of section 4 covers VC_MIN to VC_MAX followed by a REACQ pulse.
+
+The wake-up with the default count is shown below. It starts from power-down, with a 1010
+preamble of 14 mVppd and a 10 mV input offset.
+
+![Wake-up](plots/wakeup.png)
+
+## 6. Shortest acquisition count
+
+ACQ_CYCLES trades wake-up time against the residual offset. A count meets when the wake-up
+bench settles within 600 ns of EN and the final offset at the pins is within 15 mV, the
+specification's offset limit, at both ends of the control window. Both conditions are needed,
+since the bench times settling to the run's own final values and a short acquisition can settle
+early onto a large offset.
+
+SECTION_6_TABLE
+
+## 7. Power-down
+
+With PD_N low the NMOS bias lines and IREF are pulled to VSS, the PMOS line to VDDA, the
+VDDA/2 reference divider is switched off and the integrator's capacitor is shorted. The supply current in power-down, IREF excluded, is the row "Power-down
+current" of section 4 (at fast_hot, 85 C, where leakage is largest). The enabled supply power
+is the row "Supply power" at typical. The IP wakes from power-down through the sequencer alone
+(section 5). The wake-up row of section 4 and the burst rows start every block from
+power-down.
+
+## 8. Process ratings
+
+The process specification (HV-NMOS and HV-PMOS sections) rates the gate-source voltage of the
+hv devices to 3.3 V for gate lengths of at least 0.6 um. The supply reaches 3.6 V at fast_hot,
+so every device whose gate can see the full supply is drawn with L of at least 0.6 um.
+
+SECTION_8_TABLE
+
+## 9. Area
+
+Stage 1 is drawn (`layout/gain_stage.py`, `make layout`): 39.86 um by 64.96 um, 2589 um2, with
+DRC and LVS passing in its configuration's last run. Its layout is shown below.
+
+![Stage 1 layout](plots/gain_stage_layout.png)
+
+The other blocks are not drawn. Their areas below are estimates by `doc/area_estimate.py`.
+It sums the device areas of each cell (MOS W x L over every finger, rppd w x l), scales them by
+the ratio that stage 1 shows between its drawn area and its own device area (5.2), and adds
+the cap_cmim plates at 1.2 times their area. Top-level wiring, guard rings between blocks and
+pads are not included, and the sequencer's standard-cell area is not included because its flow
+is not built.
+
+The areas of `python3 doc/area_estimate.py` (stage 1 at its drawn 2589 um2) are listed below.
+
+| Cell | Instances | Area (um2) | Source |
+|---|---|---|---|
+| offset_integrator | 1 | 22719 | estimate |
+| gain_stage2 | 1 | 6469 | estimate |
+| bias | 1 | 3158 | estimate |
+| cm_servo | 1 | 3018 | estimate |
+| out_buffer | 1 | 2840 | estimate |
+| post_amp | 1 | 2589 | estimate |
+| gain_stage | 1 | 2589 | drawn, layout run |
+| level_shifter | 1 | 2230 | estimate |
+| offset_ota | 1 | 1839 | estimate |
+| offset_gm | 1 | 771 | estimate |
+| logic_shifter | 3 | 712 | estimate |
+| offset_gm2 | 1 | 108 | estimate |
+| total | | 49045 (about 0.049 mm2) | estimate |
+
+## 10. Using the model in a system simulation
+
+A real-number SystemVerilog model, `model/begal_rnm.sv`, stands for the analog top in link
+simulations. It runs in Icarus Verilog 13 with `-g2012`. Its ports are listed below.
+
+| Port | Type | Function |
+|---|---|---|
+| vin | input real | V, differential EMF of the 100 ohm differential source of the benches |
+| vc | input real | V, gain control at the VC pin, window VC_MIN 1.17 V to VC_MAX 1.62 V |
+| pd_n | input logic | from begal_seq, 0 = powered down |
+| int_rst | input logic | from begal_seq, 1 = offset integrator reset |
+| acq | input logic | from begal_seq, 1 = offset loop acquiring, 0 = holding |
+| vout | output real | V, differential voltage across the loads (1 kohm and 100 fF a side, after 100 pF) |
+
+The model's gain at 20 MHz in hold is the gain that the gain bench measures, so the curves of
+section 4 apply to it. It runs with the typical corner's parameters when nothing else is given,
+and takes another corner's parameters from the file that the model bench writes. The sequencer
+is not part of the model. A system bench places `rtl/begal_seq.sv` and `begal_rnm` side by
+side and connects PD_N, INT_RST and ACQ to pd_n, int_rst and acq, as below.
+
+```systemverilog
+begal_seq seq (.CLK(clk), .RST_N(rst_n), .EN(en), .REACQ(reacq), .ACQ_CYCLES(8'd30),
+               .PD_N(pd_n), .INT_RST(int_rst), .ACQ(acq), .READY(ready));
+begal_rnm vga (.vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq), .vout(vout));
+```
+
+The parameters, the corner files and the model's accuracy are described in `doc/model.md`.
+The model's agreement with the transistors is a row of section 4, not measured yet.
