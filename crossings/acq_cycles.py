@@ -132,6 +132,16 @@ def figures_of(point, cycles):
     return Result(cycles, max(t_wake), tuple(offsets), str(point))
 
 
+def point_of(folder, corner):
+    """The one run folder of the corner under FOLDER/spec/wakeup (named CORNER or CORNER_acq_cycles_N)."""
+    root = Path(folder) / "spec" / "wakeup"
+    found = [path for path in root.iterdir() if path.is_dir() and
+             (path.name == corner or path.name.startswith(f"{corner}_"))] if root.is_dir() else []
+    if len(found) != 1:
+        raise NotRun(f"{root}: {len(found)} run folders of {corner}, expected 1")
+    return found[0]
+
+
 def finished(log, corner):
     """True when signoff sim's output ends its wakeup run with a list of figures."""
     if not log.exists():
@@ -143,7 +153,6 @@ def finished(log, corner):
 def run(corner, cycles, lock):
     folder = OUT / f"{corner}_{cycles}"
     log = OUT / f"{corner}_{cycles}.log"
-    point = folder / "spec" / "wakeup" / corner
     if not finished(log, corner):
         words = ["signoff", "sim", CONFIG, "wakeup", "--corner", corner, "--at", f"acq_cycles={cycles}",
                  "-j", "1", "--out", str(folder)]
@@ -155,7 +164,7 @@ def run(corner, cycles, lock):
             tail = [line for line in log.read_text(errors="replace").split("\n") if line.strip()]
             raise NotRun(f"{corner} acq_cycles={cycles}: signoff sim gave no figures"
                          + (f"; last line: {tail[-1]}" if tail else ""))
-    result = figures_of(point, cycles)
+    result = figures_of(point_of(folder, corner), cycles)
     with lock:
         print(f"[acq] {corner} acq_cycles={cycles}: t_wake {result.t_wake_ns:.1f} ns, offset "
               f"{result.offset_mv[0]:.2f} / {result.offset_mv[1]:.2f} mV -> "
@@ -167,8 +176,7 @@ def search(corner, known, slots, lock, tabulate):
     """All results of one corner, the search's probes in order."""
     results = {}
     if known is not None:
-        point = Path(known) / "spec" / "wakeup" / corner
-        results[DEFAULT] = figures_of(point, DEFAULT)
+        results[DEFAULT] = figures_of(point_of(known, corner), DEFAULT)
     else:
         with slots:
             results[DEFAULT] = run(corner, DEFAULT, lock)

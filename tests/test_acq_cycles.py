@@ -115,3 +115,13 @@ def test_unfinished_log(tmp_path):
     log.write_text("wakeup typical acq_cycles=16: t_wake_ns=290.1, offset_final_mv=1.2\n")
     assert acq_cycles.finished(log, "typical")
     assert not acq_cycles.finished(log, "fast_hot")
+
+
+def test_point_of_finds_the_one_folder(tmp_path):
+    (tmp_path / "spec" / "wakeup" / "typical_acq_cycles_16.0").mkdir(parents=True)
+    assert acq_cycles.point_of(tmp_path, "typical").name == "typical_acq_cycles_16.0"
+    with pytest.raises(acq_cycles.NotRun, match="0 run folders of fast_hot"):
+        acq_cycles.point_of(tmp_path, "fast_hot")
+    (tmp_path / "spec" / "wakeup" / "typical").mkdir()
+    with pytest.raises(acq_cycles.NotRun, match="2 run folders"):
+        acq_cycles.point_of(tmp_path, "typical")

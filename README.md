@@ -76,13 +76,15 @@ Two commands, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make demo` | installs what it needs, builds the sequencer for ngspice, and runs the whole IP's wake-up and burst at the typical corner, printing the wake-up time and the eye |
+| `make demo` | installs what it needs, builds the sequencer for ngspice, and runs the whole IP (every block schematic) with its sequencer at the typical corner: wake-up from power-down, then a short PRBS7 burst, in about two minutes with its progress printed; prints the sequencer's edges and the eye and draws the waveform into `build/demo/burst_demo.png` |
 | `make check` | what CI runs (`.ci/run`): installs, builds, runs the tests and `signoff run signoff/begal.toml`, then prints `signoff/pending` |
+| `make plots RUN=FOLDER` | draws the datasheet's plots in `doc/plots/` from a whole sign-off run's folder (THD_RUN: a fixed-VC thd run; MODEL: the model's gain sweep) |
+| `make acq-cycles` | searches the shortest ACQ_CYCLES meeting the wake-up and the offset at each corner, two wakeup runs at a time, and records it in `doc/acq_cycles.md` |
 
 `signoff` is a tool the project needs: the sign-off command of this workplace, installed on
 its machines (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; while
 rows stand on the pending list the run ends SIGNOFF OPEN. The other tools are ngspice 45 with
-its d_cosim (Icarus Verilog 13) and Python 3 with numpy and pytest.
+its d_cosim (Icarus Verilog 13) and Python 3 with numpy, pytest and matplotlib.
 
 | control | meaning |
 |---|---|
@@ -125,4 +127,4 @@ circuit, with the distortion repair: post_amp and offset_gm2.
 | `benches/` | plain ngspice decks, one a bench; `seq_cosim.inc` runs the sequencer through d_cosim; `burst_pattern.inc` and `begal_loops.inc` are written by the scripts beside them |
 | `measure/` | the gain fit, bandwidth, wake-up, eye and device-voltage measures, product code with tests in `tests/` |
 | `signoff/` | `begal.toml`, the locked `begal.limits.toml`, and `pending` |
-| `doc/` | `failures.md` (design failures, cause and fix), `design_review.rst` (the review table), `review_runs.md` (the runs that cover it), `plots/` |
+| `doc/` | `datasheet.md`, `failures.md` (design failures, cause and fix), `design_review.rst` (the review table), `review_runs.md` (the runs that cover it), `plots/` |
