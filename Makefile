@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches acq-cycles plots clean
+.PHONY: all cosim layout install test signoff check demo loops thd-map thd-step crossings review-runs block-benches acq-cycles plots thd-vc clean
 
 all: cosim
 
@@ -77,9 +77,17 @@ KNOWN ?= build/signoff/begal
 acq-cycles: install cosim layout
 	$(PYTHON) crossings/acq_cycles.py --jobs 2 --out doc/acq_cycles.md $(if $(wildcard $(KNOWN)/spec/wakeup),--known $(KNOWN))
 
-# datasheet plots in doc/plots from a whole sign-off run's folder (RUN), the
-# THD sweep's folder (THD_RUN) and, when given, the model's sweep (MODEL)
+# datasheet plots in doc/plots from a whole sign-off run's folder (RUN, named
+# RUN_NAME in the titles), the fixed-VC thd runs (THD_RUN, made by thd-vc)
+# and, when given, the model's gain sweep (MODEL: CORNER VC_V GAIN_DB a line)
 RUN ?= build/signoff/begal
+RUN_NAME ?= $(notdir $(RUN))
 THD_RUN ?= build/thd_vc
 plots: install
-	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --thd $(THD_RUN) $(if $(MODEL),--model $(MODEL))
+	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) $(if $(MODEL),--model $(MODEL))
+
+# THD against VC at the three corners for the THD plot, two runs at a time
+THD_VC ?= 1.25,1.35,1.45,1.55
+THD_CORNERS ?= typical,slow_cold,fast_hot
+thd-vc: cosim layout
+	signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --out $(THD_RUN) --at thd_vc=$(THD_VC)

@@ -231,3 +231,8 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   30 figures with five digits, so seq_smoke's `missing_edges` and `level_errors` did not appear in
   it. Fix: `crossings/runs.py` takes figures from each run's `run.log` and `post.log`, and uses the
   summary only to tell a finished run from a failed one.
+- **ACQ_CYCLES search read no run (make acq-cycles, first start).** With `--at acq_cycles=N`
+  signoff sim names the run folder `CORNER_acq_cycles_N.0`, not `CORNER`, so the search would
+  have found no wake-up files after its first two runs. Fix: `crossings/acq_cycles.py` takes
+  the one folder of the corner under `spec/wakeup/`, and fails on none or two; the two runs
+  already made were kept.
