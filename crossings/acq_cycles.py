@@ -24,11 +24,13 @@ The figures are measure/wake.py's, taken from each copy's file separately.
 
 Search, one corner at a time, corners side by side (--jobs runs at once):
 lo is the largest count seen to miss (0 before any), hi the smallest seen to
-meet (30 first, which must meet).  The first probe is the corner's guess
-(GUESS: where the 30-count run's acquisition trace crosses 15 mV at the pins,
-with a few mV for the release step), the second its neighbour (one below
-after a meet, one above after a miss), then the midpoint of lo and hi; the
-search ends when hi = lo + 1.  A count that meets below one that misses is
+meet (30 first, which must meet).  Finished runs already in build/acq count
+from the start.  The first probe is the corner's guess (GUESS), the second
+its neighbour (one below after a meet, one above after a miss), then the
+midpoint of lo and hi; the search ends when hi = lo + 1.  The guesses come
+from the first runs: the offset keeps falling in hold, fast at slow_cold and
+typical (tens of ns) and with a tail of microseconds at fast_hot, where the
+final offset is about 0.4 of the offset at release.  A count that meets below one that misses is
 reported as non-monotonic and fails the search.
 """
 import argparse
@@ -49,7 +51,8 @@ import sweepfile  # noqa: E402
 CONFIG = "signoff/begal.toml"
 OUT = Path("build/acq")
 CORNERS = ("typical", "slow_cold", "fast_hot")
-GUESS = {"typical": 16, "slow_cold": 13, "fast_hot": 19}
+START = ("fast_hot", "typical", "slow_cold")
+GUESS = {"typical": 8, "slow_cold": 4, "fast_hot": 12}
 DEFAULT = 30            # begal_params.sp's acq_cycles, met in the whole sign-off run
 T_WAKE_MAX_NS = 600     # specification, row wakeup
 OFFSET_MAX_MV = 15      # specification, row offset
@@ -172,9 +175,8 @@ def run(corner, cycles, lock):
     return result
 
 
-def search(corner, known, slots, lock, tabulate):
-    """All results of one corner, the search's probes in order."""
-    results = {}
+def search(corner, known, slots, lock, tabulate, results):
+    """Fills results {cycles: Result} of one corner and returns it; a failure leaves what was found."""
     if known is not None:
         results[DEFAULT] = figures_of(point_of(known, corner), DEFAULT)
     else:
@@ -182,6 +184,10 @@ def search(corner, known, slots, lock, tabulate):
             results[DEFAULT] = run(corner, DEFAULT, lock)
     if not results[DEFAULT].meets:
         raise ValueError(f"{corner}: the default {DEFAULT} cycles do not meet")
+    for log in sorted(OUT.glob(f"{corner}_*.log")):
+        cycles = log.stem[len(corner) + 1:]
+        if cycles.isdigit() and int(cycles) not in results and finished(log, corner):
+            results[int(cycles)] = figures_of(point_of(OUT / log.stem, corner), int(cycles))
     order = []
     while True:
         cycles = next_probe({n: r.meets for n, r in results.items()}, GUESS[corner], order)
@@ -220,7 +226,12 @@ def record(found, errors, known):
               "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         if corner in errors:
-            lines.append(f"| {corner} | not found: {errors[corner]} | | | | |")
+            results = found[corner]
+            meets = [n for n, r in results.items() if r.meets]
+            misses = [n for n, r in results.items() if not r.meets]
+            bound = (f"at most {min(meets)}" if meets else "none met") + (
+                f", more than {max(misses)}" if misses else "")
+            lines.append(f"| {corner} | not found ({bound}): {errors[corner]} | | | | |")
             continue
         results = found[corner]
         lo, hi = bounds({n: r.meets for n, r in results.items()})
@@ -256,13 +267,14 @@ def main(argv=None):
         parser.error(f"--known {args.known}: no spec/wakeup in it")
     OUT.mkdir(parents=True, exist_ok=True)
     slots, lock = threading.Semaphore(args.jobs), threading.Lock()
-    found, errors = {}, {}
+    found, errors = {corner: {} for corner in CORNERS}, {}
     with ThreadPoolExecutor(len(CORNERS)) as pool:
-        futures = {corner: pool.submit(search, corner, args.known, slots, lock, args.tabulate)
-                   for corner in CORNERS}
+        # the slowest-settling corner first
+        futures = {corner: pool.submit(search, corner, args.known, slots, lock, args.tabulate, found[corner])
+                   for corner in START}
         for corner, future in futures.items():
             try:
-                found[corner] = future.result()
+                future.result()
             except (NotRun, ValueError) as error:
                 errors[corner] = str(error)
     Path(args.out).write_text(record(found, errors, args.known))
