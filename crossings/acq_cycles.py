@@ -28,9 +28,10 @@ meet (30 first, which must meet).  Finished runs already in build/acq count
 from the start.  The first probe is the corner's guess (GUESS), the second
 its neighbour (one below after a meet, one above after a miss), then the
 midpoint of lo and hi; the search ends when hi = lo + 1.  The guesses come
-from the first runs: the offset keeps falling in hold, fast at slow_cold and
-typical (tens of ns) and with a tail of microseconds at fast_hot, where the
-final offset is about 0.4 of the offset at release.  A count that meets below one that misses is
+from the first runs.  In hold the offset keeps falling, within about 200 ns
+at slow_cold, but over microseconds at typical and fast_hot, where the final
+offset is about half the offset at release; there a count meets only when
+the acquisition trace is below about 20 mV at release.  A count that meets below one that misses is
 reported as non-monotonic and fails the search.
 """
 import argparse
@@ -52,7 +53,7 @@ CONFIG = "signoff/begal.toml"
 OUT = Path("build/acq")
 CORNERS = ("typical", "slow_cold", "fast_hot")
 START = ("fast_hot", "typical", "slow_cold")
-GUESS = {"typical": 8, "slow_cold": 4, "fast_hot": 12}
+GUESS = {"typical": 15, "slow_cold": 4, "fast_hot": 14}
 DEFAULT = 30            # begal_params.sp's acq_cycles, met in the whole sign-off run
 T_WAKE_MAX_NS = 600     # specification, row wakeup
 OFFSET_MAX_MV = 15      # specification, row offset
@@ -260,6 +261,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--out", default="doc/acq_cycles.md")
     parser.add_argument("--tabulate", action="store_true", help="only read runs already made")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="search only these (the record lists all)")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs must be 1..{MOST_JOBS}")
@@ -267,11 +269,16 @@ def main(argv=None):
         parser.error(f"--known {args.known}: no spec/wakeup in it")
     OUT.mkdir(parents=True, exist_ok=True)
     slots, lock = threading.Semaphore(args.jobs), threading.Lock()
+    unknown = set(args.corners.split(",")) - set(CORNERS)
+    if unknown:
+        parser.error(f"--corners: unknown {', '.join(sorted(unknown))}")
     found, errors = {corner: {} for corner in CORNERS}, {}
+    for corner in set(CORNERS) - set(args.corners.split(",")):
+        errors[corner] = "not searched in this run (--corners)"
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         # the slowest-settling corner first
         futures = {corner: pool.submit(search, corner, args.known, slots, lock, args.tabulate, found[corner])
-                   for corner in START}
+                   for corner in START if corner in args.corners.split(",")}
         for corner, future in futures.items():
             try:
                 future.result()
