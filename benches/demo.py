@@ -53,10 +53,11 @@ def simulate():
     environment = dict(os.environ, PDK="ihp-sg13g2",
                        SPICE_USERINIT_DIR=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice")
     start, shown, tail = time.monotonic(), 0, ""
+    # ngspice writes its progress to stdout, without newlines: unbuffered, read as it comes
     with open(OUT / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=OUT, env=environment,
-                                   stdout=log, stderr=subprocess.PIPE)
-        while chunk := process.stderr.read1(4096):
+        process = subprocess.Popen(["stdbuf", "-o0", "ngspice", "-b", "run.sp"], cwd=OUT, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        while chunk := process.stdout.read1(4096):
             text = chunk.decode(errors="replace")
             log.write(text)
             tail = (tail + text)[-200:]
