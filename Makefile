@@ -84,7 +84,7 @@ RUN ?= build/signoff/begal
 RUN_NAME ?= $(notdir $(RUN))
 THD_RUN ?= build/thd_vc
 plots: install
-	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) $(if $(MODEL),--model $(MODEL))
+	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) --thd-map doc/thd_map.md $(if $(MODEL),--model $(MODEL))
 
 # THD against VC at the three corners for the THD plot, two runs at a time
 THD_VC ?= 1.25,1.35,1.45,1.55

@@ -72,3 +72,22 @@ def test_printed_twice_with_two_values_fails(tmp_path):
     log.write_text("bw_mhz = 800\nbw_mhz = 700\n")
     with pytest.raises(ValueError, match="twice"):
         make_plots.printed(log)
+
+
+def test_thd_map_reads_the_table(tmp_path):
+    path = tmp_path / "thd_map.md"
+    path.write_text("# map\n\n| corner | VC (V) | gain at 100 MHz (dB) | out (mVppd) | THD (dBc) | HD3 s1 |\n"
+                    "|---|---|---|---|---|---|\n| typical | 1.400 | 7.8 | 400 | -47.1 | -59.4 |\n"
+                    "| typical | 1.200 | -12.6 | 373 | -20.5 | -22.5 |\n")
+    assert make_plots.thd_map(path) == [(1.2, -20.5, "typical"), (1.4, -47.1, "typical")]
+
+
+def test_thd_map_garbled_fails(tmp_path):
+    path = tmp_path / "thd_map.md"
+    path.write_text("| corner | VC (V) | gain at 100 MHz (dB) | out (mVppd) | THD (dBc) |\n|---|---|---|---|---|\n"
+                    "| typical | 1.4 | 7.8 | 400 | n/a |\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        make_plots.thd_map(path)
+    path.write_text("| a | b |\n|---|---|\n")
+    with pytest.raises(ValueError, match="not the THD map"):
+        make_plots.thd_map(path)

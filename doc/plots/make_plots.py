@@ -12,6 +12,8 @@ benches leave in a run folder.  From the project root (`make plots`):
 --thd: a `signoff sim signoff/begal.toml thd --at thd_vc=...` folder; its
 runs' printed vc_mid_v and thd_dbc give the THD curve.  Without it the THD
 plot shows the run's mid-range points alone.
+--thd-map: the table of `make thd-map` (doc/thd_map.md), drawn instead when
+no --thd runs are there; its run names its circuit.
 --model: the model's gain sweep, drawn over the transistors' curves; one
 point a line, `CORNER VC_V GAIN_DB` (gain at 20 MHz in hold, as the gain
 bench measures it), '#' starts a comment.
@@ -97,6 +99,29 @@ def model_sweep(path):
     return sweeps
 
 
+def thd_map(path):
+    """[(vc, thd_dbc, corner)] from the table of `make thd-map` (doc/thd_map.md), VC rising."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path}: missing")
+    lines = [line.strip() for line in path.read_text().split("\n") if line.strip().startswith("|")]
+    if not lines or [cell.strip() for cell in lines[0].strip("|").split("|")][:5] != \
+            ["corner", "VC (V)", "gain at 100 MHz (dB)", "out (mVppd)", "THD (dBc)"]:
+        raise ValueError(f"{path}: not the THD map's table")
+    points = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) < 5 or cells[0] not in CORNERS:
+            raise ValueError(f"{path}: unreadable row {line}")
+        try:
+            points.append((float(cells[1]), float(cells[4]), cells[0]))
+        except ValueError:
+            raise ValueError(f"{path}: unreadable row {line}") from None
+    if not points:
+        raise ValueError(f"{path}: no rows")
+    return sorted(points)
+
+
 def thd_sweep(folder):
     """[(vc, thd_dbc, corner)] from the runs of a thd folder, VC rising."""
     root = Path(folder) / "spec" / "thd"
@@ -158,15 +183,17 @@ def bandwidth(run, out):
     finish(figure, axis, out / "bandwidth.png")
 
 
-def thd(run, out, sweep_folder=None):
+def thd(run, out, sweep_folder=None, map_file=None):
     figure, axis = plt.subplots(figsize=(6.4, 3.8))
-    if sweep_folder:
-        points = thd_sweep(sweep_folder)
+    if sweep_folder or map_file:
+        points = thd_sweep(sweep_folder) if sweep_folder else thd_map(map_file)
+        source = (f"run {Path(sweep_folder).name}" if sweep_folder else
+                  "make thd-map, earlier circuit: before the tail line and offset_gm2")
         for corner in CORNERS:
             mine = [point for point in points if point[2] == corner]
             if mine:
                 axis.plot([p[0] for p in mine], [p[1] for p in mine], "o-", color=COLOURS[corner],
-                          label=f"{corner}, fixed VC (run {Path(sweep_folder).name})")
+                          label=f"{corner}, fixed VC ({source})")
     for corner in CORNERS:
         log = run / "spec" / "thd" / corner / "run.log"
         values = printed(log)
@@ -175,7 +202,7 @@ def thd(run, out, sweep_folder=None):
     axis.axhline(-35, color="black", linewidth=0.8, linestyle=":")
     axis.set_xlabel("VC [V]")
     axis.set_ylabel("THD at 100 MHz, 400 mVppd out [dBc]")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, loc="lower left")
     axis.set_title(f"THD against VC, dotted: limit at mid-range gain\n({CHAIN})", fontsize=8)
     finish(figure, axis, out / "thd.png")
 
@@ -225,6 +252,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run")
     parser.add_argument("--run", required=True, help="run folder holding spec/BENCH/CORNER")
     parser.add_argument("--thd", help="thd run folder with fixed VC (thd_vc)")
+    parser.add_argument("--thd-map", help="the THD map's table (doc/thd_map.md), when no --thd runs")
     parser.add_argument("--model", help="model's gain sweep: CORNER VC_V GAIN_DB a line")
     parser.add_argument("--name", help="the run's name in the titles (default: the folder's)")
     parser.add_argument("--out", default="doc/plots")
@@ -239,10 +267,10 @@ def main(argv=None):
         model = model_sweep(args.model) if args.model else None
         thd_folder = args.thd if args.thd and (Path(args.thd) / "spec" / "thd").is_dir() else None
         if args.thd and not thd_folder:
-            print(f"no thd runs in {args.thd}: THD plot from the run's mid-range points only")
+            print(f"no thd runs in {args.thd}: THD curve from {args.thd_map or 'no map either'}")
         gain(run, out, model)
         bandwidth(run, out)
-        thd(run, out, thd_folder)
+        thd(run, out, thd_folder, None if thd_folder else args.thd_map)
         wakeup(run, out)
         eye(run, out)
     except ValueError as error:
