@@ -162,7 +162,13 @@ Missed and open items, stated plainly:
   measured. They stand in `signoff/pending`, and the run's verdict is SIGNOFF OPEN.
 - Noise is an estimate from .noise, since ngspice's devices make no noise in transient.
 
-The curves below come from the same run. Each title names its run and netlist.
+The curves below come from the same run, drawn by `make plots` (`doc/plots/make_plots.py`).
+Each title names its run and netlist. The THD curve against VC is the exception. It comes from
+`make thd-map` (`doc/thd_map.md`), which ran at typical on an earlier state of the circuit,
+before the tail line and offset_gm2 were added, and the stars are the present circuit's
+mid-range points from the whole run. The limit applies at mid-range gain only. Toward VC_MIN,
+400 mVppd at the output needs a large input (1.7 Vppd at VC = 1.2 V, where the gain at 100 MHz
+is -12.6 dB in the map), and THD rises there.
 
 ![Gain against VC](plots/gain.png)
 
