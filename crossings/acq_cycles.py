@@ -28,10 +28,10 @@ meet (30 first, which must meet).  Finished runs already in build/acq count
 from the start.  The first probe is the corner's guess (GUESS), the second
 its neighbour (one below after a meet, one above after a miss), then the
 midpoint of lo and hi; the search ends when hi = lo + 1.  The guesses come
-from the first runs.  In hold the offset keeps falling, within about 200 ns
-at slow_cold, but over microseconds at typical and fast_hot, where the final
-offset is about half the offset at release; there a count meets only when
-the acquisition trace is below about 20 mV at release.  A count that meets below one that misses is
+from the first runs.  In hold the offset keeps falling: a small offset (about
+15 mV at release) within a few hundred ns, a large one (50 mV and more) over
+microseconds at every corner.  A count meets only when the acquisition trace
+of a 30-count run is below about 20 mV at its release.  A count that meets below one that misses is
 reported as non-monotonic and fails the search.
 """
 import argparse
@@ -53,7 +53,7 @@ CONFIG = "signoff/begal.toml"
 OUT = Path("build/acq")
 CORNERS = ("typical", "slow_cold", "fast_hot")
 START = ("fast_hot", "typical", "slow_cold")
-GUESS = {"typical": 15, "slow_cold": 4, "fast_hot": 14}
+GUESS = {"typical": 15, "slow_cold": 11, "fast_hot": 14}
 DEFAULT = 30            # begal_params.sp's acq_cycles, met in the whole sign-off run
 T_WAKE_MAX_NS = 600     # specification, row wakeup
 OFFSET_MAX_MV = 15      # specification, row offset
