@@ -226,7 +226,28 @@ The process specification (HV-NMOS and HV-PMOS sections) rates the gate-source v
 hv devices to 3.3 V for gate lengths of at least 0.6 um. The supply reaches 3.6 V at fast_hot,
 so every device whose gate can see the full supply is drawn with L of at least 0.6 um.
 
-SECTION_8_TABLE
+The ratings bench (`benches/ratings.sp`, post `measure/ratings.py`) was run at fast_hot
+(VDDA 3.6 V, 85 C) by `signoff sim signoff/begal.toml ratings --corner fast_hot` (stage 1
+extracted, the rest schematic). It prints the worst settled |VGS| and |VDS| over every MOS
+device, enabled in hold and again after power-down, and the operating point below.
+
+| Figure | Value | Where |
+|---|---|---|
+| Worst settled \|VGS\| | 3.60 V | offset_integrator switch xsrnp, in power-down |
+| Worst settled \|VDS\| | 3.60 V | bias reference switch xmsw, in power-down |
+| Stage-1 gate common mode | 1.40003 V | enabled, in hold |
+| Level-shifter CM minus gate CM | 2.3 mV | enabled, in hold |
+| Stage-1 output CM | 2.356 V | enabled, in hold |
+| Output pins' CM | 1.528 V | enabled, in hold |
+| cm_servo sink current, each side | 811 uA | enabled, in hold |
+
+Of the 49 devices whose settled |VGS| or |VDS| exceeds 3.3 V in that run, every one whose
+|VGS| does (power-down switches, the logic shifters' latches and the integrator's switches) has
+L = 0.6 um. Devices with L = 0.45 um or 1 um reach |VDS| = 3.6 V only while off (|VGS| near 0).
+The |VDS| rating of the process specification has not been compared here. In transients the
+logic shifter's latch overshoots the rail: at VDDA 3.6 V and slow_cold its worst |VGS| is
+3.84 V, settling to 3.60 V (shifter_cross bench, whole sign-off run of 2026-12-23). This is
+inherent to the latch and stated, not a limit of the specification.
 
 ## 9. Area
 
