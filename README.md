@@ -32,7 +32,9 @@ and then releases it to hold.
 
 ## 2. Results
 
-The table below is the specification table of the whole sign-off run (`signoff run
+The datasheet, `doc/datasheet.md`, gives these figures with the pins, the sequencer's timing,
+the shortest acquisition count at each corner (`doc/acq_cycles.md`), the ratings at 3.6 V,
+the area and the plots. The table below is the specification table of the whole sign-off run (`signoff run
 signoff/begal.toml`, 2026-12-23, 33 minutes on 8 cores), at the typical, slow_cold and fast_hot
 corners and, for the offset and the mismatch THD, over 30 fixed-seed mismatch samples at
 typical. The chain rows simulate stage 1 extracted from its layout (capacitance only) and every
