@@ -209,7 +209,20 @@ specification's offset limit, at both ends of the control window. Both condition
 since the bench times settling to the run's own final values and a short acquisition can settle
 early onto a large offset.
 
-SECTION_6_TABLE
+`make acq-cycles` searched the shortest such count at each locked corner with the wakeup
+bench (`signoff sim signoff/begal.toml wakeup --at acq_cycles=N`, stage 1 extracted, the rest
+schematic, no mismatch) and records every run in `doc/acq_cycles.md`. Its results are
+listed below.
+
+ACQ_TABLE
+
+The fast_hot corner sets the bound. At 13 clocks its final offset, 14.8 mV, lies just inside
+the limit, so 13 is the shortest count for the IP as a whole and leaves no margin. In hold the
+offset keeps falling, quickly when it is small at release and over microseconds when it is
+large, so a count that releases more than about 20 mV misses on the time or the offset. These
+runs carry no device mismatch. With the default of 30 clocks the offset row over 30 mismatch
+samples reaches 4.6 mV (section 4), and the shortest count has not been run over mismatch
+samples. ACQ_CYCLES = 30, the default of the benches, is the recommended setting.
 
 ## 7. Power-down
 
