@@ -214,7 +214,11 @@ bench (`signoff sim signoff/begal.toml wakeup --at acq_cycles=N`, stage 1 extrac
 schematic, no mismatch) and records every run in `doc/acq_cycles.md`. Its results are
 listed below.
 
-ACQ_TABLE
+| Corner | Shortest ACQ_CYCLES | Acquisition | t_wake | Offset VC_MAX / VC_MIN | Next count down |
+|---|---|---|---|---|---|
+| typical | 12 | 96 ns | 426 ns | 8.18 / 0.79 mV | 11: t_wake 604 ns, offset 11.0 mV |
+| slow_cold | 10 | 80 ns | 467 ns | 5.85 / 1.94 mV | 9: t_wake 798 ns, offset 9.4 mV |
+| fast_hot | 13 | 104 ns | 440 ns | 14.83 / 0.02 mV | 12: t_wake 555 ns, offset 17.3 mV |
 
 The fast_hot corner sets the bound. At 13 clocks its final offset, 14.8 mV, lies just inside
 the limit, so 13 is the shortest count for the IP as a whole and leaves no margin. In hold the
