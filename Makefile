@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow clean
+.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots thd-vc clean
 
 all: cosim
 
@@ -31,9 +31,9 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=build/layout/gain_stage.gds \
 	  klayout -zz -r layout/gain_stage.py
 
-# Python packages the measures and their tests import
+# Python packages the measures, the plots and their tests import
 install:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -49,9 +49,10 @@ check: install cosim layout test
 	signoff run signoff/begal.toml || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-# the whole IP waking and passing a burst at the typical corner
-demo: install cosim layout
-	signoff sim signoff/begal.toml wakeup burst --corner typical
+# the whole IP waking and passing a short burst at the typical corner, all
+# schematic, about two minutes; picture in build/demo/burst_demo.png
+demo: install cosim
+	$(PYTHON) benches/demo.py
 
 # the real-number model's bench at the three corners (parameters in
 # build/model/spec/model/CORNER/begal_rnm.params)
@@ -81,3 +82,25 @@ thd-map: cosim layout
 
 thd-step: cosim layout
 	$(PYTHON) benches/thd_sweeps.py step --corner typical,slow_cold,fast_hot --out doc/thd_step.md -j 4
+
+# shortest ACQ_CYCLES meeting the wake-up and the offset at each locked corner,
+# two wakeup runs at a time (about 14 minutes each), recorded in doc/;
+# KNOWN: a whole sign-off run whose wakeup runs stand for the default 30
+KNOWN ?= build/signoff/begal
+acq-cycles: install cosim layout
+	$(PYTHON) crossings/acq_cycles.py --jobs 2 --out doc/acq_cycles.md $(if $(wildcard $(KNOWN)/spec/wakeup),--known $(KNOWN))
+
+# datasheet plots in doc/plots from a whole sign-off run's folder (RUN, named
+# RUN_NAME in the titles), the fixed-VC thd runs (THD_RUN, made by thd-vc)
+# and, when given, the model's gain sweep (MODEL: CORNER VC_V GAIN_DB a line)
+RUN ?= build/signoff/begal
+RUN_NAME ?= $(notdir $(RUN))
+THD_RUN ?= build/thd_vc
+plots: install
+	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) --thd-map doc/thd_map.md $(if $(MODEL),--model $(MODEL))
+
+# THD against VC at the three corners for the THD plot, two runs at a time
+THD_VC ?= 1.25,1.35,1.45,1.55
+THD_CORNERS ?= typical,slow_cold,fast_hot
+thd-vc: cosim layout
+	signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --out $(THD_RUN) --at thd_vc=$(THD_VC)

@@ -262,3 +262,11 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
 - **Model gain 0.055 dB low after large VC steps (model test).** After a 0.13 V step the load's
   100 pF coupling (87 ns) was still settling one period later. Fix: the Icarus bench settles
   `+settle=N` periods; the model bench's 4 mV steps need one, the test's large steps 20.
+
+## Datasheet records
+
+- **ACQ_CYCLES search read no run (make acq-cycles, first start).** With `--at acq_cycles=N`
+  signoff sim names the run folder `CORNER_acq_cycles_N.0`, not `CORNER`, so the search would
+  have found no wake-up files after its first two runs. Fix: `crossings/acq_cycles.py` takes
+  the one folder of the corner under `spec/wakeup/`, and fails on none or two; the two runs
+  already made were kept.
