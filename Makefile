@@ -103,4 +103,4 @@ plots: install
 THD_VC ?= 1.25,1.35,1.45,1.55
 THD_CORNERS ?= typical,slow_cold,fast_hot
 thd-vc: cosim layout
-	signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --out $(THD_RUN) --at thd_vc=$(THD_VC)
+	signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --samples 0 --out $(THD_RUN) --at thd_vc=$(THD_VC)

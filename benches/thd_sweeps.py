@@ -42,7 +42,8 @@ def parse(text):
 def run(mode, corners, cores):
     values = MAP_VC if mode == "map" else STEP_VPPD
     name = "thd_vc" if mode == "map" else "thd_vppd"
-    command = ["signoff", "sim", CONFIG, "thd", "--corner", ",".join(corners), "-j", str(cores),
+    # --samples 0: nominal runs only (the thd bench also feeds a mismatch row)
+    command = ["signoff", "sim", CONFIG, "thd", "--corner", ",".join(corners), "-j", str(cores), "--samples", "0",
                "--out", f"build/thd_{mode}", "--at", f"{name}=" + ",".join(f"{v:g}" for v in values)]
     done = subprocess.run(command, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
