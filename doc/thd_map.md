@@ -2,16 +2,16 @@
 
 # THD and each stage's HD3 against VC at 400 mVppd out, 100 MHz
 
-Schematic with stage 1 extracted, from `signoff sim signoff/begal.toml thd --corner typical -j 4 --out build/thd_map --at thd_vc=1.2,1.25,1.3,1.35,1.4,1.45,1.5,1.55,1.6`. HD3 is in dBc at each stage's output (s1: stage 1, ls: level shifter, s2: stage 2, pa: fixed-gain stage, pins: output buffer); the load's THD is the specification's figure.
+Schematic with stage 1 extracted, from `signoff sim signoff/begal.toml thd --corner typical -j 3 --samples 0 --out build/thd_map --at thd_vc=1.2,1.25,1.3,1.35,1.4,1.45,1.5,1.55,1.6`. HD3 is in dBc at each stage's output (s1: stage 1, ls: level shifter, s2: stage 2, pa: fixed-gain stage, pins: output buffer); the load's THD is the specification's figure.
 
 | corner | VC (V) | gain at 100 MHz (dB) | out (mVppd) | THD (dBc) | HD3 s1 | HD3 ls | HD3 s2 | HD3 pa | HD3 pins |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 1.200 | -12.6 | 373 | -20.5 | -22.5 | -22.6 | -20.6 | -20.4 | -20.5 |
-| typical | 1.250 | -7.9 | 399 | -24.5 | -27.2 | -27.3 | -24.5 | -24.4 | -24.5 |
-| typical | 1.300 | -3.0 | 400 | -30.6 | -34.5 | -34.6 | -30.5 | -30.5 | -30.6 |
-| typical | 1.350 | 2.3 | 400 | -38.2 | -44.7 | -44.8 | -37.6 | -38.1 | -38.2 |
-| typical | 1.400 | 7.8 | 400 | -47.1 | -59.4 | -59.7 | -45.5 | -47.0 | -47.2 |
-| typical | 1.450 | 13.5 | 400 | -59.6 | -77.3 | -75.9 | -54.4 | -59.9 | -61.1 |
-| typical | 1.500 | 18.9 | 400 | -60.2 | -75.7 | -74.5 | -67.1 | -60.9 | -60.7 |
-| typical | 1.550 | 23.3 | 400 | -56.1 | -79.5 | -77.7 | -65.2 | -56.5 | -56.1 |
-| typical | 1.600 | 26.3 | 400 | -55.9 | -82.7 | -80.6 | -65.1 | -56.2 | -55.9 |
+| typical | 1.200 | -11.4 | 386 | -21.5 | -23.5 | -23.6 | -21.6 | -21.5 | -21.5 |
+| typical | 1.250 | -7.0 | 400 | -26.0 | -28.6 | -28.7 | -26.1 | -26.0 | -26.0 |
+| typical | 1.300 | -2.2 | 400 | -32.2 | -36.0 | -36.2 | -32.1 | -32.2 | -32.3 |
+| typical | 1.350 | 2.8 | 400 | -39.7 | -46.0 | -46.2 | -39.2 | -39.6 | -39.8 |
+| typical | 1.400 | 8.2 | 400 | -48.3 | -60.2 | -60.5 | -46.7 | -48.2 | -48.5 |
+| typical | 1.450 | 13.7 | 400 | -59.4 | -76.0 | -74.8 | -55.0 | -59.6 | -61.0 |
+| typical | 1.500 | 19.0 | 400 | -61.4 | -75.6 | -74.4 | -65.6 | -62.3 | -62.3 |
+| typical | 1.550 | 23.5 | 400 | -57.4 | -79.3 | -77.6 | -65.9 | -57.8 | -57.5 |
+| typical | 1.600 | 26.7 | 400 | -57.1 | -82.9 | -80.7 | -65.8 | -57.5 | -57.0 |

@@ -2,16 +2,16 @@
 
 # THD and each stage's HD3 at 200, 400 and 600 mVppd out, mid-range gain, 100 MHz
 
-Schematic with stage 1 extracted, from `signoff sim signoff/begal.toml thd --corner typical,slow_cold,fast_hot -j 4 --out build/thd_step --at thd_vppd=0.2,0.4,0.6`. HD3 is in dBc at each stage's output (s1: stage 1, ls: level shifter, s2: stage 2, pa: fixed-gain stage, pins: output buffer); the load's THD is the specification's figure.
+Schematic with stage 1 extracted, from `signoff sim signoff/begal.toml thd --corner typical,slow_cold,fast_hot -j 3 --samples 0 --out build/thd_step --at thd_vppd=0.2,0.4,0.6`. HD3 is in dBc at each stage's output (s1: stage 1, ls: level shifter, s2: stage 2, pa: fixed-gain stage, pins: output buffer); the load's THD is the specification's figure.
 
 | corner | VC (V) | gain at 100 MHz (dB) | out (mVppd) | THD (dBc) | HD3 s1 | HD3 ls | HD3 s2 | HD3 pa | HD3 pins |
 |---|---|---|---|---|---|---|---|---|---|
-| fast_hot | 1.389 | 2.2 | 200 | -52.0 | -59.5 | -59.8 | -51.1 | -52.1 | -52.3 |
-| fast_hot | 1.389 | 2.2 | 400 | -40.5 | -48.5 | -48.8 | -39.5 | -40.5 | -40.6 |
-| fast_hot | 1.389 | 2.2 | 600 | -34.5 | -43.2 | -43.4 | -33.2 | -34.4 | -34.6 |
-| slow_cold | 1.378 | 8.7 | 200 | -57.8 | -69.5 | -69.9 | -57.3 | -58.3 | -58.7 |
-| slow_cold | 1.378 | 8.7 | 400 | -46.2 | -57.8 | -58.0 | -45.1 | -46.1 | -46.3 |
-| slow_cold | 1.378 | 8.7 | 600 | -39.6 | -51.4 | -51.6 | -38.3 | -39.4 | -39.6 |
-| typical | 1.383 | 5.9 | 200 | -55.5 | -65.2 | -65.6 | -54.8 | -55.8 | -56.1 |
-| typical | 1.383 | 5.9 | 400 | -43.9 | -53.7 | -54.0 | -42.8 | -43.8 | -44.0 |
-| typical | 1.383 | 5.9 | 600 | -37.5 | -47.7 | -47.9 | -36.2 | -37.4 | -37.6 |
+| fast_hot | 1.393 | 3.2 | 200 | -54.4 | -62.2 | -62.6 | -53.6 | -54.6 | -54.9 |
+| fast_hot | 1.393 | 3.2 | 400 | -42.9 | -51.0 | -51.2 | -41.7 | -42.8 | -43.0 |
+| fast_hot | 1.393 | 3.2 | 600 | -36.6 | -45.3 | -45.5 | -35.3 | -36.5 | -36.6 |
+| slow_cold | 1.382 | 9.4 | 200 | -59.2 | -71.5 | -71.9 | -58.9 | -60.1 | -60.5 |
+| slow_cold | 1.382 | 9.4 | 400 | -47.8 | -59.7 | -60.0 | -46.7 | -47.7 | -48.0 |
+| slow_cold | 1.382 | 9.4 | 600 | -41.2 | -53.3 | -53.5 | -39.9 | -41.0 | -41.2 |
+| typical | 1.387 | 6.8 | 200 | -57.5 | -67.6 | -68.0 | -56.9 | -58.0 | -58.4 |
+| typical | 1.387 | 6.8 | 400 | -46.0 | -56.0 | -56.2 | -44.8 | -45.9 | -46.1 |
+| typical | 1.387 | 6.8 | 600 | -39.5 | -49.8 | -50.0 | -38.1 | -39.3 | -39.5 |
