@@ -96,8 +96,13 @@ acq-cycles: install cosim layout
 RUN ?= build/signoff/begal
 RUN_NAME ?= $(notdir $(RUN))
 THD_RUN ?= build/thd_vc
+# (without MODEL, the model bench's sweeps in the run, model_vs_chain.txt: VC,
+# model's gain, chain's gain a line, are drawn when the run holds them)
+MODEL_SWEEPS := $(wildcard $(RUN)/spec/model/*/model_vs_chain.txt)
 plots: install
-	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) --thd-map doc/thd_map.md $(if $(MODEL),--model $(MODEL))
+	mkdir -p build
+	$(if $(MODEL),,$(if $(MODEL_SWEEPS),for f in $(MODEL_SWEEPS); do c=$$(basename $$(dirname $$f)); awk -v c=$$c '{print c, $$1, $$2}' $$f; done > build/model_sweep.txt))
+	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) --thd-map doc/thd_map.md $(if $(MODEL),--model $(MODEL),$(if $(MODEL_SWEEPS),--model build/model_sweep.txt))
 
 # THD against VC at the three corners for the THD plot, two runs at a time
 THD_VC ?= 1.25,1.35,1.45,1.55

@@ -247,6 +247,17 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   it. Fix: `crossings/runs.py` takes figures from each run's `run.log` and `post.log`, and uses the
   summary only to tell a finished run from a failed one.
 
+- **Crossings' THD runs over 30 mismatch samples (make crossings, thd-map).** Once the row
+  thd_mismatch (samples 30) fed on the thd bench, `signoff sim ... thd` ran the 30 samples as
+  well as the nominal run, so each THD case of the crossings took 30 runs and its folder held
+  31 runs, which crossings/runs.py refuses. The same held for benches/thd_sweeps.py. Fix: both
+  pass `--samples 0` (nominal runs only), as does `make thd-vc`; the crossings were run again.
+- **Stability figures not read at the crossings (make crossings).** crossings/runs.py still
+  listed the stability bench's loop names of the first circuit (pm_acq_max and so on), which
+  the bench no longer prints since the loops were broken apart (R14): every stability case gave
+  "not printed". Fix: the names of the present bench (pm_offset_acq_max, ... pm_servo_min, and
+  the peaking peak_db_*), and the crossings run again.
+
 ## Model
 
 - **Stage law 0.38 and 0.41 dB from the stages (model fit, typical).** Eq. (6) with the cascode
