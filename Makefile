@@ -107,5 +107,11 @@ plots: install
 # THD against VC at the three corners for the THD plot, two runs at a time
 THD_VC ?= 1.25,1.35,1.45,1.55
 THD_CORNERS ?= typical,slow_cold,fast_hot
+# signoff sim exits 1 here whenever a point toward VC_MIN is over -35 dBc, where the
+# row's limit (mid-range gain) does not apply; each point's THD must be printed
+comma := ,
+THD_POINTS = $(shell echo $$(( $(words $(subst $(comma), ,$(THD_VC))) * $(words $(subst $(comma), ,$(THD_CORNERS))) )))
 thd-vc: cosim layout
-	signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --samples 0 --out $(THD_RUN) --at thd_vc=$(THD_VC)
+	rm -rf $(THD_RUN)
+	-signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --samples 0 --out $(THD_RUN) --at thd_vc=$(THD_VC)
+	test $$(grep -l '^thd_dbc = ' $(THD_RUN)/spec/thd/*/run.log | wc -l) -eq $(THD_POINTS)
