@@ -101,7 +101,7 @@ THD_RUN ?= build/thd_vc
 MODEL_SWEEPS := $(wildcard $(RUN)/spec/model/*/model_vs_chain.txt)
 plots: install
 	mkdir -p build
-	$(if $(MODEL),,$(if $(MODEL_SWEEPS),for f in $(MODEL_SWEEPS); do c=$$(basename $$(dirname $$f)); awk -v c=$$c '{print c, $$1, $$2}' $$f; done > build/model_sweep.txt))
+	$(if $(MODEL),,$(if $(MODEL_SWEEPS),for f in $(MODEL_SWEEPS); do c=$$(basename $$(dirname $$f)); awk -v c=$$c '{print c " " $$1 " " $$2}' $$f; done > build/model_sweep.txt))
 	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) --thd-map doc/thd_map.md $(if $(MODEL),--model $(MODEL),$(if $(MODEL_SWEEPS),--model build/model_sweep.txt))
 
 # THD against VC at the three corners for the THD plot, two runs at a time

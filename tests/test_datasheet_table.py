@@ -32,7 +32,7 @@ def test_rows_and_sources():
     assert "| 795.6 MHz | slow_cold | 795.6 to 826.7 MHz | stage 1 extracted, rest schematic |" in lines[6]
     assert "30 mismatch samples" in lines[7]
     assert "schematic (logic shifter alone)" in lines[8]
-    assert "| model | not measured |" in lines[9]
+    assert "| model against the chain (stage 1 extracted, rest schematic) | not measured |" in lines[9]
     assert lines[-1] == datasheet_table.END
 
 
