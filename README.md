@@ -34,14 +34,16 @@ and then releases it to hold.
 
 The datasheet, `doc/datasheet.md`, gives these figures with the pins, the sequencer's timing,
 the shortest acquisition count at each corner (`doc/acq_cycles.md`), the ratings at 3.6 V,
-the area and the plots. The table below is the specification table of the whole sign-off run (`signoff run
-signoff/begal.toml`, 2026-12-23, 33 minutes on 8 cores), at the typical, slow_cold and fast_hot
-corners and, for the offset and the mismatch THD, over 30 fixed-seed mismatch samples at
-typical. The chain rows simulate stage 1 extracted from its layout (capacitance only) and every
-other block as a schematic with estimated wire loads; signoff prints them as "on the schematic"
-because not every block is drawn. Stage 1's own configuration (`signoff run
-signoff/gain_stage.toml`) passes DRC and LVS, 2589 um2, and its -3 dB bandwidth alone is
-1476 MHz at slow_cold (extracted; row at least 1400 MHz).
+the area and the plots. The table below is the specification table of the CI run of commit d2989f3 on a clean clone
+(`.ci/run`, which calls `make check`: `signoff run signoff/gain_stage.toml`, then `signoff run
+signoff/begal.toml`; 2026-12-23, 40.5 minutes on 8 cores, both ending SIGNOFF PASS), at the
+typical, slow_cold and fast_hot corners and, for the offset and the mismatch THD, over 30
+fixed-seed mismatch samples at typical. The chain rows simulate stage 1 extracted from its
+layout (capacitance only) and every other block as a schematic with estimated wire loads;
+signoff prints them as "on the schematic" because not every block is drawn. The model row
+compares the real-number model with that chain; the sequencer rows come from its RTL (Icarus)
+and its routed layout (ORFS flow). Stage 1's own configuration passes DRC and LVS, 2589 um2,
+and its -3 dB bandwidth alone is 1476 MHz at slow_cold (extracted; row at least 1400 MHz).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -57,29 +59,43 @@ signoff/gain_stage.toml`) passes DRC and LVS, 2589 um2, and its -3 dB bandwidth 
 | Supply power, enabled | at most 38 mW | 30.8 mW | typical | met |
 | Power-down current, reference excluded | at most 2 uA | 0.27 uA | fast_hot | met |
 | Input-referred noise at 100 MHz (stretch, .noise) | at most 15 nV/rtHz | 10.2 nV/rtHz | fast_hot | met |
-| Burst eye, whole IP and sequencer, typical | at least 150 mV | 496 mV (typical and every corner) | fast_hot | met |
+| Burst eye, whole IP and sequencer, typical | at least 150 mV | 871 mV | typical | met |
+| Burst eye, every corner | at least 150 mV | 496 mV | fast_hot | met |
 | Least phase margin of every feedback loop | at least 60 deg | 72.3 deg | fast_hot | met |
+| Model's gain against the transistors' (model) | at most 0.5 dB | 0.10 dB | slow_cold | met |
+| Sequencer bench failures (RTL) | 0 | 0 | | met |
+| Sequencer outputs unknown after reset (RTL) | 0 | 0 | | met |
+| Setup slack, slow and fast, 5% derate (routed) | at least 0 ns | 2.84 ns | | met |
+| Hold slack, slow and fast, 5% derate (routed) | at least 0 ns | 0.115 ns | | met |
+| Routing and DRC violations (routed) | 0 | 0 | | met |
 | Logic shifter delay, VDDL 1.08 V, VDDA 3.6 V, ss, -20 C (own row) | at most 8 ns | 2.75 ns | slow_cold, VDDA 3.6 V | met |
 | Offset after VC_MIN to VC_MAX and REACQ (own row) | at most 15 mV | 9.0 mV | slow_cold | met |
-| Model against the transistors | at most 0.5 dB | see `doc/model.md` | | built after this run |
-| Sequencer bench, reset test, slack, routing | | | | not built |
+
+Each planted fault (cm_servo without its power-down pull-down, stage 2's tail on the mirror
+line, ACQ released one clock early, and stage 1's pair finger on the wrong net) fails its row
+on a copy in the same run. The list of open items, which CI prints at the end of every run, is
+`signoff/pending`; it holds no row now. The stretch range (46 dB) is missed and gates nothing.
+CI took 40.5 minutes, over its aim of 30.
 
 THD was repaired after the first circuit (-21.6 dBc then): a narrow stage-1 pair, a stronger
 stage 2, a degenerated fixed-gain stage before the buffer and a second injection of the offset
 loop at stage 2's outputs; `doc/failures.md` gives the steps, `doc/thd_map.md` and
-`doc/thd_step.md` the map against VC and the amplitude step (`make thd-map`, `make thd-step`,
-run before the tail line and offset_gm2 were added). The control window is 1.17 to 1.62 V. The
-runs at the corner crossings and the review runs have not been made on this circuit yet; the
-list of open items, which CI prints at the end of every run, is `signoff/pending`.
+`doc/thd_step.md` the map against VC and the amplitude step on the present circuit (`make
+thd-map`, `make thd-step`). The control window is 1.17 to 1.62 V. Outside CI, `make crossings`
+(`doc/crossings.md`) ran each block's shortest bench at seven crossings of process, passives,
+supply and temperature, where no row is missed (least: bandwidth 744 MHz at ss, 3.0 V, 85 C;
+THD -41.5 dBc at ff, 3.0 V, 85 C; margin 66.3 deg at ff, 3.6 V, -20 C); `make review-runs`
+(`doc/review_runs_record.md`, summed up in `doc/review_runs.md`) and `make block-benches`
+(`doc/block_benches.md`) hold the review's extra runs and the block benches.
 
 ## 3. Use
 
-Two commands, from the project's root:
+Two commands, from the project's root, and the targets for the records outside CI:
 
 | command | what it does |
 |---|---|
 | `make demo` | installs what it needs, builds the sequencer for ngspice, and runs the whole IP (every block schematic) with its sequencer at the typical corner: wake-up from power-down, then a short PRBS7 burst, in about two minutes with its progress printed; prints the sequencer's edges and the eye and draws the waveform into `build/demo/burst_demo.png` |
-| `make check` | what CI runs (`.ci/run`): installs, builds, runs the tests and `signoff run signoff/begal.toml`, then prints `signoff/pending` |
+| `make check` | what CI runs (`.ci/run`): installs, builds (sequencer for d_cosim, stage 1's layout), runs the tests, `signoff run signoff/gain_stage.toml` and `signoff run signoff/begal.toml` (with the model bench and the sequencer's bench and flow), then prints `signoff/pending` |
 | `make plots RUN=FOLDER` | draws the datasheet's plots in `doc/plots/` from a whole sign-off run's folder (THD_RUN: a fixed-VC thd run; MODEL: the model's gain sweep) |
 | `make acq-cycles` | searches the shortest ACQ_CYCLES meeting the wake-up and the offset at each corner, two wakeup runs at a time, and records it in `doc/acq_cycles.md` |
 

@@ -171,9 +171,9 @@ Missed and open items, stated plainly:
 
 - The stretch row for the dB-linear range (46 dB) is missed at every corner: 37.5 dB at
   fast_hot, 41.4 dB at slow_cold. It gates nothing.
-- The model's agreement with the transistors, the sequencer's self-checking bench and reset
-  test, and its routed flow (setup, hold, routing) are not built, so their rows were not
-  measured. They stand in `signoff/pending`, and the run's verdict is SIGNOFF OPEN.
+- Every other row is met, and the run's verdict is SIGNOFF PASS; `signoff/pending` holds no row.
+- The hold slack of the routed sequencer, 0.115 ns at the fast corner, is the smallest margin
+  of the logic rows.
 - Noise is an estimate from .noise, since ngspice's devices make no noise in transient.
 
 The curves below come from the same run, drawn by `make plots` (`doc/plots/make_plots.py`).
