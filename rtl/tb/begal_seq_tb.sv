@@ -338,6 +338,14 @@ module begal_seq_tb;
   // ==========================================================================
   // Sequences
   // ==========================================================================
+  // one reset_unknowns count and a line for any unknown output just after RST_N
+  task automatic expect_known_after_reset(input string when);
+    if (outputs_unknown()) begin
+      reset_unknowns++;
+      $display("FAIL %0.3f ns: unknown output right after RST_N%s", $realtime, when);
+    end
+  endtask
+
   task automatic reset_test();
     // inputs unknown, clock stopped: the reset alone must set every output
     en         = 1'bx;
@@ -346,10 +354,7 @@ module begal_seq_tb;
     rst_n      = 1'b1;
     #3.3 rst_n = 1'b0;
     #0.05;
-    if (outputs_unknown()) begin
-      reset_unknowns++;
-      $display("FAIL %0.3f ns: unknown output right after RST_N, clock stopped", $realtime);
-    end
+    expect_known_after_reset(", clock stopped");
 
     // clock running, inputs still unknown, reset held
     clk_run    = 1'b1;
@@ -370,10 +375,7 @@ module begal_seq_tb;
     off_grid();
     rst_n = 1'b0;
     #0.05;
-    if (outputs_unknown()) begin
-      reset_unknowns++;
-      $display("FAIL %0.3f ns: unknown output right after RST_N from HOLD", $realtime);
-    end
+    expect_known_after_reset(" from HOLD");
     en         = 1'bx;
     reacq      = 1'bx;
     acq_cycles = 8'bx;
