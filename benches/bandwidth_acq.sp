@@ -21,6 +21,10 @@ vacq   acq_s     0  {vddl}
 xbpd   pd_n      pd_n_s    vddl 0 sg13g2_buf_1
 xbrst  int_rst   int_rst_s vddl 0 sg13g2_buf_1
 xbacq  acq       acq_s     vddl 0 sg13g2_buf_1
+vagcm  agc_mode_s  0  0
+vagcs  agc_start_s 0  0
+xbagm  agc_mode  agc_mode_s  vddl 0 sg13g2_buf_1
+xbags  agc_start agc_start_s vddl 0 sg13g2_buf_1
 
 * 100 ohm differential source at 1.4 V CM, 1 V differential for AC
 vsp    srcp  0  dc 1.4 ac 0.5

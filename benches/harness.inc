@@ -22,4 +22,4 @@ rln    loadn 0     1k
 clp    loadp 0     100f
 cln    loadn 0     100f
 
-xdut   inp inn outp outn vc iref pd_n int_rst acq vdda vddl 0  begal
+xdut   inp inn outp outn vc iref pd_n int_rst acq agc_mode agc_start vdda vddl 0  begal

@@ -19,11 +19,12 @@ vclk   clk_s  0  pulse(0 {vddl} 0 50p 50p 3.95n 8n)
 rclk   clk_s  clk  50
 vrstn  rst_n  0  pwl(0 0 10n 0 10.05n {vddl})
 vreacq reacq  0  0
+vagcen agc_en  0  0
 
 * EN rises at 20.3 ns, off the clock grid
 ven    en     0  pwl(0 0 20.3n 0 20.35n {vddl})
 
-xseq   clk rst_n en reacq pd_n int_rst acq ready vddl 0  seq_cosim
+xseq   clk rst_n en reacq agc_en pd_n int_rst acq ready agc_mode agc_start vddl 0  seq_cosim
 
 * quiet 100 ohm differential source at 1.4 V CM
 vsp    srcp  0  1.4

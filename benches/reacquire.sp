@@ -23,11 +23,12 @@ rclk   clk_s  clk  50
 vrstn  rst_n  0  pwl(0 0 10n 0 10.05n {vddl})
 * REACQ pulse at 800 ns, after VC has risen
 vreacq reacq  0  pwl(0 0 800.3n 0 800.35n {vddl} 820.3n {vddl} 820.35n 0)
+vagcen agc_en  0  0
 
 * EN rises at 20.3 ns, off the clock grid
 ven    en     0  pwl(0 0 20.3n 0 20.35n {vddl})
 
-xseq   clk rst_n en reacq pd_n int_rst acq ready vddl 0  seq_cosim
+xseq   clk rst_n en reacq agc_en pd_n int_rst acq ready agc_mode agc_start vddl 0  seq_cosim
 
 * 1.244 Gb/s 1010 preamble, 14 mVppd differential (~300 mVppd out at VC_MAX),
 * with a 10 mV differential input offset, 50 ps edges
@@ -48,7 +49,7 @@ rlp    loadp 0 1k
 rln    loadn 0 1k
 clp    loadp 0 100f
 cln    loadn 0 100f
-xdut   inp inn outp outn vc iref pd_n int_rst acq vdda vddl 0  begal
+xdut   inp inn outp outn vc iref pd_n int_rst acq agc_mode agc_start vdda vddl 0  begal
 
 .control
 save v(outp) v(outn) v(ready)

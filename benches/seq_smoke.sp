@@ -24,8 +24,9 @@ vrst rst_n vss pwl(0 0 20n 0 20.05n {vddl})
 ven  en    vss pwl(0 0 50.3n 0 50.35n {vddl} 1000.3n {vddl} 1000.35n 0)
 * REACQ pulse in HOLD (30 ns)
 vreacq reacq vss pwl(0 0 700.3n 0 700.35n {vddl} 730.3n {vddl} 730.35n 0)
+vagcen agc_en vss  0
 
-xseq clk rst_n en reacq pd_n int_rst acq ready vddl vss seq_cosim
+xseq clk rst_n en reacq agc_en pd_n int_rst acq ready agc_mode agc_start vddl vss seq_cosim
 * logic shifter input loads
 cl1 pd_n    vss 5f
 cl2 int_rst vss 5f

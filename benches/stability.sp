@@ -39,6 +39,10 @@ vacq   acq_s     0  0
 xbpd   pd_n      pd_n_s    vddl 0 sg13g2_buf_1
 xbrst  int_rst   int_rst_s vddl 0 sg13g2_buf_1
 xbacq  acq       acq_s     vddl 0 sg13g2_buf_1
+vagcm  agc_mode_s  0  0
+vagcs  agc_start_s 0  0
+xbagm  agc_mode  agc_mode_s  vddl 0 sg13g2_buf_1
+xbags  agc_start agc_start_s vddl 0 sg13g2_buf_1
 
 vwmin  wmin  0  {vc_min}
 vwmax  wmax  0  {vc_max}
@@ -59,7 +63,7 @@ rlp_a   loadp_a 0 1k
 rln_a   loadn_a 0 1k
 clp_a   loadp_a 0 100f
 cln_a   loadn_a 0 100f
-xa  inp_a inn_a outp_a outn_a vc_a iref_a pd_n int_rst acq vdda vddl 0
+xa  inp_a inn_a outp_a outn_a vc_a iref_a pd_n int_rst acq agc_mode agc_start vdda vddl 0
 +    ctl_a gmx_a otad_a lsp_a lsn_a lsx_p_a lsx_n_a  begal_loops
 vgm_a   gmx_a   ctl_a   dc 0 ac 0
 igm_a   0 gmx_a   dc 0 ac 0
@@ -84,7 +88,7 @@ rlp_b   loadp_b 0 1k
 rln_b   loadn_b 0 1k
 clp_b   loadp_b 0 100f
 cln_b   loadn_b 0 100f
-xb  inp_b inn_b outp_b outn_b vc_b iref_b pd_n int_rst acq vdda vddl 0
+xb  inp_b inn_b outp_b outn_b vc_b iref_b pd_n int_rst acq agc_mode agc_start vdda vddl 0
 +    ctl_b gmx_b otad_b lsp_b lsn_b lsx_p_b lsx_n_b  begal_loops
 vgm_b   gmx_b   ctl_b   dc 0 ac 0
 igm_b   0 gmx_b   dc 0 ac 0

@@ -22,13 +22,14 @@ vclk   clk_s  0  pulse(0 {vddl} 0 50p 50p 3.95n 8n)
 rclk   clk_s  clk  50
 vrstn  rst_n  0  pwl(0 0 10n 0 10.05n {vddl})
 vreacq reacq  0  0
+vagcen agc_en  0  0
 
 * the change from wakeup.sp: EN rises at 20.3 ns, off the clock grid, falls
 * at 600.3 ns once the first wake-up has settled, and rises again 200 ns later;
 * the run is 800 ns longer, so the second EN has 2.2 us after it as in wakeup.sp
 ven    en     0  pwl(0 0 20.3n 0 20.35n {vddl} 600.3n {vddl} 600.35n 0 800.3n 0 800.35n {vddl})
 
-xseq   clk rst_n en reacq pd_n int_rst acq ready vddl 0  seq_cosim
+xseq   clk rst_n en reacq agc_en pd_n int_rst acq ready agc_mode agc_start vddl 0  seq_cosim
 
 * 1.244 Gb/s 1010 preamble, 14 mVppd differential (~300 mVppd out at VC_MAX),
 * with a differential input offset vos_in, 50 ps edges
@@ -53,7 +54,7 @@ rlp_max   loadp_max 0 1k
 rln_max   loadn_max 0 1k
 clp_max   loadp_max 0 100f
 cln_max   loadn_max 0 100f
-xdut_max  inp_max inn_max outp_max outn_max vc_max iref_max pd_n int_rst acq vdda vddl 0  begal
+xdut_max  inp_max inn_max outp_max outn_max vc_max iref_max pd_n int_rst acq agc_mode agc_start vdda vddl 0  begal
 
 * copy at VC_MIN
 iref_min  0 iref_min 100u
@@ -68,7 +69,7 @@ rlp_min   loadp_min 0 1k
 rln_min   loadn_min 0 1k
 clp_min   loadp_min 0 100f
 cln_min   loadn_min 0 100f
-xdut_min  inp_min inn_min outp_min outn_min vc_min iref_min pd_n int_rst acq vdda vddl 0  begal
+xdut_min  inp_min inn_min outp_min outn_min vc_min iref_min pd_n int_rst acq agc_mode agc_start vdda vddl 0  begal
 
 .control
 shell rm -f wake_max.txt wake_min.txt

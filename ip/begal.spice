@@ -15,12 +15,14 @@
 .include offset_integrator.spice
 .include offset_ota.spice
 
-.subckt begal inp inn outp outn vc iref pd_n int_rst acq vdda vddl vss
+.subckt begal inp inn outp outn vc iref pd_n int_rst acq agc_mode agc_start vdda vddl vss
 
 * controls, 1.2 V to 3.3 V
 xlspd   pd_n    pdb   pd     vddl vdda vss  logic_shifter
 xlsrst  int_rst rst   rstb   vddl vdda vss  logic_shifter
 xlsacq  acq     acqh  acqb   vddl vdda vss  logic_shifter
+xlsmode agc_mode  modeh  modeb   vddl vdda vss  logic_shifter
+xlsstrt agc_start starth startb  vddl vdda vss  logic_shifter
 
 xbias   iref vbn vbp vbt vref pd pdb vdda vss  bias
 

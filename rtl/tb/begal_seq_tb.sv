@@ -24,17 +24,22 @@ module begal_seq_tb;
   logic       rst_n, en, reacq;
   logic [7:0] acq_cycles;
   logic       pd_n, int_rst, acq, ready;
+  logic       agc_en = 1'b0;
+  logic       agc_mode, agc_start;
 
   begal_seq dut (
       .CLK       (clk),
       .RST_N     (rst_n),
       .EN        (en),
       .REACQ     (reacq),
+      .AGC_EN    (agc_en),
       .ACQ_CYCLES(acq_cycles),
       .PD_N      (pd_n),
       .INT_RST   (int_rst),
       .ACQ       (acq),
-      .READY     (ready)
+      .READY     (ready),
+      .AGC_MODE  (agc_mode),
+      .AGC_START (agc_start)
   );
 
   // stopped clock keeps its level, so edges stay on the 4 ns grid
@@ -69,11 +74,14 @@ module begal_seq_tb;
       .RST_N     (sys_rst_n),
       .EN        (sys_en),
       .REACQ     (sys_reacq),
+      .AGC_EN    (1'b0),
       .ACQ_CYCLES(sys_cycles),
       .PD_N      (sys_pd_n),
       .INT_RST   (sys_int_rst),
       .ACQ       (sys_acq),
-      .READY     (sys_ready)
+      .READY     (sys_ready),
+      .AGC_MODE  (),
+      .AGC_START ()
   );
 
   begal_rnm model (
