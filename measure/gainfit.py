@@ -18,6 +18,8 @@ one window spans >= 36 dB at error <= 1.0 dB with top >= 16 dB (unrounded;
 figures print to 6 digits).  With no window spanning 36 dB none of these is
 printed.
 range_db: the widest span at error <= 1.0 dB (0 with none).
+Only windows whose line rises with VC count: a falling window is no gain
+control, and a sweep with no rising window fails.
 """
 import argparse
 import sys
@@ -72,7 +74,10 @@ def fit(vc, gain):
     vc, gain = vc[order], gain[order]
     sweepfile.check_rising(vc, "VC")
     every = windows(vc, gain)
-    wide = every["span"] >= SPAN_DB
+    rising = every["slope"] > 0
+    if not rising.any():
+        raise ValueError("the gain falls as VC rises: no rising window")
+    wide = rising & (every["span"] >= SPAN_DB)
     straight = wide & (every["error"] <= ERROR_DB)
     high = wide & (every["top"] >= TOP_DB)
     # Errors equal to 1e-6 dB tie, so exact data picks by top and span, not by rounding noise.
@@ -93,7 +98,7 @@ def fit(vc, gain):
         figures = {"gain_error_db": float(every["error"][among].min()), "max_gain_db": float(top),
                    "slope_db_per_v": float(every["slope"][best]),
                    "vc_low_v": float(vc[every["start"][best]]), "vc_high_v": float(vc[every["end"][best]])}
-    valid = every["error"] <= ERROR_DB
+    valid = rising & (every["error"] <= ERROR_DB)
     figures["range_db"] = float(every["span"][valid].max()) if valid.any() else 0.0
     return figures
 

@@ -334,3 +334,20 @@ def test_program_on_r6_case():
         assert figures[name] == pytest.approx(value, rel=1e-5)
     assert figures["max_gain_db"] == pytest.approx(16, abs=0.3)
     assert figures["gain_error_db"] <= 1.0
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising-sweep", "falling-sweep"])
+def test_falling_curve_fails(order):
+    # gain falls 60 dB/V as VC rises: no gain control, whichever way the sweep ran
+    gain = 22 - 0.12 * STEPS
+    with pytest.raises(ValueError, match="falls as VC rises"):
+        gainfit.fit(VC[::order], gain[::order])
+
+
+def test_falling_part_does_not_count():
+    # rises 60 dB/V over 40 dB, then falls back 40 dB: only the rising part is a window
+    gain = np.where(STEPS <= 200, -20 + 0.2 * STEPS, 20 - 0.2 * (STEPS - 200))
+    figures = gainfit.fit(VC, gain)
+    assert figures["slope_db_per_v"] > 0
+    assert figures["range_db"] == pytest.approx(40, abs=1e-9)
+    assert figures["vc_high_v"] <= VC[200] + 1e-12
