@@ -3,11 +3,11 @@
 * pdown.sp : supply current after power-down, IREF excluded
 * ============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=3.3 vddl=1.2
 .include begal_params.sp
 .include ../ip/begal.spice
@@ -25,6 +25,10 @@ vacq   acq_s     0  0
 xbpd   pd_n      pd_n_s    vddl 0 sg13g2_buf_1
 xbrst  int_rst   int_rst_s vddl 0 sg13g2_buf_1
 xbacq  acq       acq_s     vddl 0 sg13g2_buf_1
+vagcm  agc_mode_s  0  0
+vagcs  agc_start_s 0  0
+xbagm  agc_mode  agc_mode_s  vddl 0 sg13g2_buf_1
+xbags  agc_start agc_start_s vddl 0 sg13g2_buf_1
 
 .control
 * the pins float up to VDDA - Vth through the followers in subthreshold,
