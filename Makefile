@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots thd-vc clean
+.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots layout-picture thd-vc clean
 
 all: cosim
 
@@ -30,6 +30,11 @@ layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=build/layout/gain_stage.gds \
 	  klayout -zz -r layout/gain_stage.py
+
+# the datasheet's picture of stage 1, drawn from the GDS that `make layout` writes
+PYTHON_EXE ?= python3
+layout-picture: layout
+	$(PYTHON_EXE) doc/plots/gain_stage_layout.py build/layout/gain_stage.gds doc/plots/gain_stage_layout.png
 
 # Python packages the measures, the plots and their tests import
 install:
