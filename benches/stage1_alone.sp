@@ -1,10 +1,11 @@
-* BEGAL stage 1 alone at VC_MAX, into the level shifter
+* BEGAL stage 1 alone at VC_MAX, loaded as the chain loads it
 * ============================================================================
 * stage1_alone.sp : stage-1 gain and -3 dB bandwidth at VC_MAX
 * ============================================================================
-* The stage as the chain sees it without the servo: 100 ohm differential
-* source at 1.4 V CM, loaded by the level shifter, both biased from the bias
-* block at IREF = 100 uA. stage_gain_db = v(outp,outn) / source emf at 20 MHz,
+* The stage as the chain sees it: 100 ohm differential source at 1.4 V CM,
+* the CM servo's sinks and senses on its outputs, gates and the level
+* shifter, which drives stage 2; all biased from the bias block at
+* IREF = 100 uA. stage_gain_db = v(outp,outn) / source emf at 20 MHz,
 * in dB; stage_bw_mhz is the first -3 dB crossing above it.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -15,6 +16,8 @@
 .include ../ip/bias.spice
 .include ../ip/gain_stage.spice
 .include ../ip/level_shifter.spice
+.include ../ip/cm_servo.spice
+.include ../ip/gain_stage2.spice
 
 vdda   vdda  0  {vdd}
 
@@ -37,6 +40,8 @@ rsn    srcn  inn  50
 
 xdut   inp inn outp outn vc vbt vdda 0  gain_stage
 xls    outp outn lsp lsn vbn vdda 0     level_shifter
+xcms   inp inn lsp lsn outp outn vbn pd pdb vdda 0  cm_servo
+xs2    lsp lsn s2p s2n vc vbt vdda 0    gain_stage2
 
 .control
 ac dec 50 1e6 20e9
