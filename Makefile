@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots layout-picture thd-vc clean
+.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots layout-picture thd-vc vc-step-hold clean
 
 all: cosim
 
@@ -120,3 +120,13 @@ thd-vc: cosim layout
 	rm -rf $(THD_RUN)
 	-signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --samples 0 --out $(THD_RUN) --at thd_vc=$(THD_VC)
 	test $$(grep -l '^thd_dbc = ' $(THD_RUN)/spec/thd/*/run.log | wc -l) -eq $(THD_POINTS)
+
+# R22: the pins' offset after VC_MIN to VC_MAX in HOLD, manual mode, over 30
+# mismatch samples at slow_cold (about 4 CPU-minutes a sample), recorded in doc/
+vc-step-hold: install cosim layout
+	-signoff sim crossings/crossings.toml vc_step_hold --corner slow_cold -j 4 --out build/records/vc_step_hold
+	$(PYTHON) crossings/record.py build/records/vc_step_hold vc_step_hold --out doc/vc_step_hold.md \
+	  --figures offset_before_mv,offset_100ns_mv,offset_1us_mv \
+	  --title "Offset after a VC step in HOLD, manual mode, 30 mismatch samples at slow_cold" \
+	  --command "make vc-step-hold" \
+	  --about "benches/vc_step_hold.sp: whole IP and sequencer, quiet input, woken and held at VC_MIN, VC stepped to VC_MAX at 600 ns with no REACQ; the pins' differential offset before the step, 100 ns and 1 us after it. Stage 1 simulated as a schematic (signoff sim with mismatch samples), every other block schematic."

@@ -11,7 +11,10 @@ after the first circuits. The first circuit's own review and the reading of the 
 revision 2 gave R12 to R21. The distortion repair that followed (a narrow stage-1 pair, a
 stronger stage 2, the fixed-gain stage post_amp and a wider control window) had one reading
 review of its own (T1 to T5), and the second offset injection that came out of it
-(offset_gm2) another (U1 onwards). The runs that cover each case, and what they show now,
+(offset_gm2) another (U1 onwards). A review of the release, with op points and short runs at
+slow_cold and fast_hot, gave R22 to R38; the plan's revision 3 (the AGC mode) was read once
+more (R39 to R43), and the AGC's detector and loop had one reading review of their cell plan
+before they were built (V1 to V5). The runs that cover each case, and what they show now,
 are kept in ``doc/review_runs.md``.
 
 .. list-table::
@@ -192,3 +195,138 @@ are kept in ``doc/review_runs.md``.
      - Low
      - Not changed: at VC_MIN the offsets left at release are small at the pins, and hold goes on removing them; the wake-up row is run at VC_MIN and VC_MAX
      - wakeup bench (both VC), stability bench (ugf_offset_acq_min_mhz)
+   * - R22
+     - One sigma of stage-2 cascode mismatch leaves -111 mV at the pins 100 ns after VC steps from VC_MIN to VC_MAX in HOLD (slow_cold): the correction's split between the gates and stage 2's outputs is right at one VC only
+     - High
+     - In AGC mode VC is frozen in HOLD and both loops acquire together at each REACQ; in manual mode REACQ after a VC change stays the rule and the datasheet gives the figure
+     - agc bench (REACQ per burst); ``make vc-step-hold`` (30 samples, slow_cold, manual mode), recorded
+   * - R23
+     - THD at 400 mVppd holds only from about 0 dB of gain up: -21.5 dBc at VC 1.20 V, typical
+     - High
+     - The datasheet gives THD against VC at every corner and the largest input for -35 dBc; the gain-cell redesign is the next work
+     - ``make thd-vc`` at three corners, recorded
+   * - R24
+     - Every wake-up drives the load's CM about 1 V below ground: in power-down the pins float up and charge the couplings
+     - Medium-high
+     - Pins held in power-down so the couplings keep their charge
+     - wakeup bench, figure load_cm_mv, row wake_load_cm (<= 50 mV, every corner)
+   * - R25
+     - The CM servo's sinks give 46% of the output noise and burn 5.9 mW at fast_hot
+     - Medium
+     - Not in this revision: the servo's redesign comes with the gain-cell redesign
+     - noise bench at fast_hot (stretch row)
+   * - R26
+     - The input CM has about +-50 mV of room at slow_cold
+     - Medium
+     - Not in this revision (as R25); the datasheet states 1.4 V
+     - none yet
+   * - R27
+     - Stage 1's own bandwidth row passed without the servo and stage 2 on its outputs
+     - Medium
+     - The bench loads the stage as the chain does; the miss stands pending with its figure, the limit kept
+     - row stage1_bandwidth of signoff/gain_stage.toml (pending: 1200 MHz at slow_cold)
+   * - R28
+     - No single VC window meets 36 dB at every corner
+     - Medium
+     - The datasheet gives each corner's window and the span of the window common to all
+     - gain bench's vc_low_v and vc_high_v at three corners
+   * - R29
+     - Glitches at the pins as INT_RST and ACQ fall
+     - Low-medium
+     - Not in this revision
+     - none yet
+   * - R30
+     - Devices see 3.6 V against the model's 3.3 V maximum drain-source voltage
+     - Low-medium
+     - Not in this revision; the datasheet's ratings section gives the figures
+     - ratings bench
+   * - R31
+     - The gain fit accepted a falling curve
+     - Low
+     - Only windows rising with VC count; a sweep with none fails
+     - tests/test_gainfit.py (falling curve, falling part)
+   * - R32
+     - The model's bandwidth is 19 to 23% low: one real pole a block
+     - High
+     - Second-order sections fitted from the block runs
+     - row model_bandwidth (within 5%, every corner)
+   * - R33
+     - The model's wake-up is 95 to 287 ns early, its bias time constant a constant
+     - High
+     - Bias settling and acquisition gain from block runs
+     - row model_wake (within 10%, every corner)
+   * - R34
+     - The THD and loop-gain arithmetic in the decks has no known-answer test
+     - Medium
+     - Not in this revision
+     - none yet
+   * - R35
+     - The datasheet's layout picture predated the drawn stage
+     - Medium
+     - ``make layout-picture`` draws it from the GDS
+     - that target
+   * - R36
+     - The routed sequencer gets no DRC of its own
+     - Low
+     - Not in this revision
+     - none yet
+   * - R37
+     - Smaller points: unknown EN, one parameter file, trunk asymmetry, stale size comments
+     - Low
+     - Not in this revision
+     - none yet
+   * - R38
+     - The output sits about 1 dB low through acquisition and steps up at release
+     - Medium
+     - Cause found and removed (doc/failures.md)
+     - wakeup bench's release_step_db; row agc_release
+   * - R39
+     - The lowest input is out of reach at fast_hot; the loop's slope spread is 18 to 119 dB/V
+     - High
+     - Inputs from 32 mVppd, loop range to 1.75 V, margin read at each input's settled VC, target reference within +-1 dB
+     - agc bench (agc_level, agc_target at every corner); stability bench
+   * - R40
+     - agc_settle as first written could not fail, and hid a 200 ns offset loop
+     - High
+     - Every settling figure measured inside a long ACQ against its end value, with a steadiness check; the offset loop's acquisition time constant at the lowest settled VC brought to 60 to 100 ns
+     - measure/agc.py and tests/test_agc.py; row agc_settle
+   * - R41
+     - The droop limit was below the simulator's shunt and one switch's leakage
+     - Medium
+     - A leakage budget; T-switches keep <= 0.1 V across every device on VC; the figure from device currents with the shunt excluded
+     - row agc_hold (fast_hot)
+   * - R42
+     - AGC_EN bypassed the sequencer, so a mode change moved VC in HOLD
+     - High
+     - AGC_EN through begal_seq, a change while enabled starts ACQ; AGC_MODE changes only on entry to ACQ; AGC_START on every ACQ entry
+     - seq_rtl bench (AGC_EN toggled in every state); mode-change bench, row agc_mode_change
+   * - R43
+     - The first draft's benches would have taken CI to about 80 minutes
+     - Medium
+     - Two chains of bursts a corner, hold leakage from an operating point, mismatch runs as recorded make targets
+     - CI time in the closing note
+   * - V1
+     - The planned PMOS rectifier is square-law at 100 mV peaks (20u/1u at 0.24 V overdrive): 7 mV full scale and 15 mV per neper, so the loop would be 4 to 5 times slower than planned and climb from VC_MIN in about 1.5 us
+     - High
+     - A wide rectifier pair in weak inversion, the loop budgeted from a measured detector curve, the filter pole near 100 MHz
+     - doc/agc.md (detector curves); row agc_settle
+   * - V2
+     - Target accuracy: rppd alone spreads +-0.83 dB, and the error path's offsets, read against the detector's small slope, add about 2 dB sigma
+     - High
+     - Large rectifier, tail and error-amplifier pairs; the rppd spread is accepted inside the row's +-1.5 dB
+     - row agc_target at every corner; mismatch arithmetic in doc/agc.md
+   * - V3
+     - A differential offset reads as amplitude in a square-law detector: 20 mV input offset at 22 dB parks the output 6 dB low until the offset loop has acted
+     - Medium-high
+     - Rectifier gates AC-coupled through cap_cmim, biased from an internal network shared with the replica
+     - agc bench (20 mV input offset)
+   * - V4
+     - A hold-safe start switch cannot pull the VC capacitor to the start value within the one clock of AGC_START, and an I x R reference has about 100 k of source resistance
+     - Medium
+     - Start reference from a follower, the switch's width away from the VC node, the VC capacitor sized with the leakage budget; how far VC gets in one clock shown by the agc bench
+     - agc bench at slow_cold
+   * - V5
+     - Hold leakage per device: an off 20u/0.4u hv PMOS leaks 82 fA at 10 mV from its guard (ff, 85 C), over a per-device share of about 50 fA
+     - Medium
+     - Every device on the VC node small (about 4u/0.6u), guard follower offset <= 3 mV by size
+     - row agc_hold (fast_hot)
