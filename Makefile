@@ -129,4 +129,4 @@ vc-step-hold: install cosim layout
 	  --figures offset_before_mv,offset_100ns_mv,offset_1us_mv \
 	  --title "Offset after a VC step in HOLD, manual mode, 30 mismatch samples at slow_cold" \
 	  --command "make vc-step-hold" \
-	  --about "benches/vc_step_hold.sp: whole IP and sequencer, quiet input, woken and held at VC_MIN, VC stepped to VC_MAX at 600 ns with no REACQ; the pins' differential offset before the step, 100 ns and 1 us after it. Stage 1 simulated as a schematic (signoff sim with mismatch samples), every other block schematic."
+	  --about "benches/vc_step_hold.sp: whole IP and sequencer, quiet input, woken and held at VC_MIN, VC stepped to VC_MAX at 600 ns with no REACQ; the pins' differential offset before the step, 100 ns and 1 us after it. Stage 1 extracted from its layout (capacitance only), every other block schematic."
