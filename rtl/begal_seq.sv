@@ -11,8 +11,9 @@
 // and one in ACQ restarts it, so VC changes source only while both loops
 // acquire. AGC_START is high for the first clock of every ACQ.
 // EN low (synchronised) or RST_N low -> OFF from any state.
-// In OFF with EN low every flop's D equals its reset value, so RST_N may be
-// released asynchronously.
+// In OFF with EN low every flop's D equals its reset value, the first flops
+// of the REACQ and AGC_EN synchronisers aside, so RST_N may be released
+// asynchronously.
 
 `timescale 1ns/1ps
 

@@ -126,7 +126,7 @@ module begal_seq_tb;
 
   // Icarus 13 gives $isunknown of a concatenation as 1 whatever its bits
   function automatic bit outputs_unknown();
-    return (^{pd_n, int_rst, acq, ready}) === 1'bx;
+    return (^{pd_n, int_rst, acq, ready, agc_mode, agc_start}) === 1'bx;
   endfunction
 
   function automatic phase_t phase_now();
@@ -144,7 +144,10 @@ module begal_seq_tb;
   int  since_en_fall    = 1000;
   int  since_reacq_rise = 1000;
   int  since_release    = 1000;
+  int  since_agc_change = 1000;
   bit  reset_hit        = 1'b0;
+  logic agc_last        = 1'b0;   // AGC_EN now
+  logic agc_before      = 1'b0;   // AGC_EN before its last change
 
   always @(en) begin
     if (en === 1'b1) since_en_rise = 0;
@@ -152,6 +155,12 @@ module begal_seq_tb;
   end
 
   always @(reacq) if (reacq === 1'b1) since_reacq_rise = 0;
+
+  always @(agc_en) begin
+    agc_before       = agc_last;
+    agc_last         = agc_en;
+    since_agc_change = 0;
+  end
 
   always @(rst_n) begin
     if (rst_n === 1'b1) since_release = 0;
@@ -163,17 +172,26 @@ module begal_seq_tb;
     if (since_en_fall < 1000) since_en_fall++;
     if (since_reacq_rise < 1000) since_reacq_rise++;
     if (since_release < 1000) since_release++;
+    if (since_agc_change < 1000) since_agc_change++;
   end
+
+  // AGC_EN as the sequencer sees it once synchronised
+  function automatic logic agc_seen();
+    return (since_agc_change >= INPUT_EDGES) ? agc_en : agc_before;
+  endfunction
 
   // ==========================================================================
   // Monitor
   // ==========================================================================
   // Outputs decoded at every falling edge; each change of phase is checked
-  // against its cause and each finished run against its length.
+  // against its cause and each finished run against its length. A restart
+  // of ACQ by AGC_EN begins a new run.
   bit     monitor_on = 1'b0;
   phase_t previous   = OFF;
+  logic   previous_mode = 1'b0;
   int     run        = 0;
   int     run_limit_told = 0;
+  int     agc_starts = 0;
 
   always @(negedge clk) if (monitor_on) begin
     phase_t now;
@@ -191,8 +209,11 @@ module begal_seq_tb;
       else if (rst_n === 1'b0 && now != OFF)
         fail($sformatf("%s while RST_N is low", phase_name(now)));
 
-      if (now != previous) begin
-        check_change(previous, now);
+      if (now != BAD && previous != BAD) check_agc(previous, now);
+      if (agc_start === 1'b1) agc_starts++;
+
+      if (now != previous || (now == ACQ && agc_start === 1'b1)) begin
+        if (now != previous) check_change(previous, now);
         run = 1;
         run_limit_told = 0;
       end else begin
@@ -210,8 +231,9 @@ module begal_seq_tb;
         run_limit_told = 1;
       end
 
-      previous  = now;
-      reset_hit = (rst_n !== 1'b1);
+      previous      = now;
+      previous_mode = agc_mode;
+      reset_hit     = (rst_n !== 1'b1);
     end
   end
 
@@ -232,8 +254,9 @@ module begal_seq_tb;
           if (run != SETTLE_CLOCKS)
             fail($sformatf("SETTLE lasted %0d clocks, expected %0d", run, SETTLE_CLOCKS));
         end else if (from == HOLD) begin
-          if (since_reacq_rise != INPUT_EDGES)
-            fail($sformatf("%s not %0d clocks after a REACQ rise", change, INPUT_EDGES));
+          if (since_reacq_rise != INPUT_EDGES && since_agc_change != INPUT_EDGES)
+            fail($sformatf("%s not %0d clocks after a REACQ rise or an AGC_EN change",
+                           change, INPUT_EDGES));
         end else begin
           fail($sformatf("illegal change %s", change));
         end
@@ -244,6 +267,31 @@ module begal_seq_tb;
                          run, acq_length(acq_cycles), acq_cycles));
       default: ;
     endcase
+  endfunction
+
+  // AGC_MODE takes the synchronised AGC_EN in SETTLE and on the first clock of
+  // an ACQ only; a change seen in ACQ restarts it, one seen in HOLD starts it.
+  function automatic void check_agc(phase_t from, phase_t to);
+    bit changed = (since_agc_change == INPUT_EDGES) && (agc_en !== agc_before);
+    bit entry   = (to == ACQ) && (from != ACQ || changed);
+
+    if (agc_start !== entry)
+      fail(entry ? $sformatf("AGC_START %b on the first clock of ACQ", agc_start)
+                 : $sformatf("AGC_START %b in %s, not the first clock of ACQ",
+                             agc_start, phase_name(to)));
+
+    if (to == OFF) begin
+      if (agc_mode !== 1'b0) fail($sformatf("AGC_MODE %b in OFF", agc_mode));
+    end else if (agc_mode !== agc_seen()) begin
+      fail($sformatf("AGC_MODE %b in %s, synchronised AGC_EN %b",
+                     agc_mode, phase_name(to), agc_seen()));
+    end
+
+    if (agc_mode !== previous_mode && (to == HOLD || (to == ACQ && !entry)))
+      fail($sformatf("AGC_MODE changed %b -> %b in %s", previous_mode, agc_mode,
+                     to == HOLD ? "HOLD" : "ACQ after its first clock"));
+    if (from == HOLD && to == HOLD && changed)
+      fail("AGC_EN change in HOLD did not start ACQ");
   endfunction
 
   // ==========================================================================
@@ -358,6 +406,7 @@ module begal_seq_tb;
     // inputs unknown, clock stopped: the reset alone must set every output
     en         = 1'bx;
     reacq      = 1'bx;
+    agc_en     = 1'bx;
     acq_cycles = 8'bx;
     rst_n      = 1'b1;
     #3.3 rst_n = 1'b0;
@@ -372,6 +421,7 @@ module begal_seq_tb;
     // release off the grid with EN low
     en         = 1'b0;
     reacq      = 1'b0;
+    agc_en     = 1'b0;
     acq_cycles = 8'd30;
     off_grid();
     rst_n = 1'b1;
@@ -386,16 +436,22 @@ module begal_seq_tb;
     expect_known_after_reset(" from HOLD");
     en         = 1'bx;
     reacq      = 1'bx;
+    agc_en     = 1'bx;
     acq_cycles = 8'bx;
     clocks(6);
     en         = 1'b1;
     reacq      = 1'b0;
+    agc_en     = 1'b1;
     acq_cycles = 8'd30;
     off_grid();
     rst_n = 1'b1;
     expect_edges(SETTLE, INPUT_EDGES, "release with EN high");
     expect_edges(HOLD, SETTLE_CLOCKS + 30, "release with EN high, to HOLD");
+    if (agc_mode !== 1'b1) fail("release with EN and AGC_EN high: AGC_MODE low in HOLD");
     sleep("after the reset test");
+    off_grid();
+    agc_en = 1'b0;
+    clocks(4);
   endtask
 
   task automatic lengths_test();
@@ -547,6 +603,170 @@ module begal_seq_tb;
   endtask
 
   // ==========================================================================
+  // AGC_EN in every phase
+  // ==========================================================================
+  // rising edges until AGC_START shows, sampled at the falling edge
+  task automatic edges_until_start(int limit, output int edges);
+    edges = 0;
+    while (edges < limit) begin
+      @(posedge clk);
+      edges++;
+      @(negedge clk);
+      if (agc_start === 1'b1) return;
+    end
+    edges = -1;
+  endtask
+
+  task automatic expect_start(string what, int expected = INPUT_EDGES);
+    int edges;
+    edges_until_start(10, edges);
+    if (edges != expected)
+      fail($sformatf("%s: AGC_START after %0d clocks, expected %0d", what, edges, expected));
+    if (phase_now() != ACQ) fail({what, ": AGC_START outside ACQ"});
+    if (ready !== 1'b0) fail({what, ": READY high on the first clock of ACQ"});
+    if (agc_mode !== agc_en) fail({what, ": AGC_MODE not the new AGC_EN on the first clock of ACQ"});
+  endtask
+
+  task automatic agc_toggle(bit this_cycle = 1'b0);
+    off_grid(this_cycle);
+    agc_en = ~agc_en;
+  endtask
+
+  // AGC_EN set with EN low, a few clocks before the case starts
+  task automatic agc_from(logic level);
+    off_grid();
+    agc_en = level;
+    clocks(INPUT_EDGES + 1);
+  endtask
+
+  task automatic expect_starts(int first, int expected, string what);
+    clocks(2);
+    if (agc_starts - first != expected)
+      fail($sformatf("%s: %0d AGC_START pulses, expected %0d", what, agc_starts - first, expected));
+    if (phase_now() != HOLD) fail({what, ": not in HOLD at the end"});
+    if (agc_mode !== agc_en) fail({what, ": AGC_MODE not AGC_EN in HOLD"});
+  endtask
+
+  // Counts in SETTLE: a change seen by clock 16 of SETTLE is taken there, one
+  // seen later restarts ACQ. In ACQ (into, ACQ_CYCLES): restarts, the last
+  // clock of ACQ, the first of HOLD, and the one-clock ACQ.
+  task automatic agc_test();
+    int         settle_intos[6]  = '{0, 7, 12, 13, 14, 15};
+    int         settle_starts[6] = '{1, 1, 1, 1, 2, 2};
+    int         acq_intos[7]     = '{0, 15, 26, 27, 28, 0, 0};
+    logic [7:0] acq_counts[7]    = '{8'd30, 8'd30, 8'd30, 8'd30, 8'd30, 8'd1, 8'd0};
+    int         hold_intos[3]    = '{0, 10, 40};
+    int         first;
+    string      what;
+
+    for (int to_level = 1; to_level >= 0; to_level--) begin
+      // OFF, EN low: nothing moves; the next wake takes the new level
+      agc_from(~to_level[0]);
+      what  = $sformatf("AGC_EN to %0d in OFF", to_level);
+      first = agc_starts;
+      agc_toggle();
+      clocks(8);
+      expect_phase(OFF, what);
+      if (agc_mode !== 1'b0) fail({what, ": AGC_MODE high in OFF"});
+      wake(8'd30, what);
+      expect_starts(first, 1, what);
+      sleep(what);
+
+      // OFF, while EN passes the synchroniser
+      for (int into = 0; into < INPUT_EDGES; into++) begin
+        agc_from(~to_level[0]);
+        what  = $sformatf("AGC_EN to %0d %0d clocks after EN rose", to_level, into);
+        first = agc_starts;
+        wake_into(OFF, into, 8'd30);
+        agc_toggle(1'b1);
+        reach(HOLD, 120, what);
+        expect_starts(first, 1, what);
+        sleep(what);
+      end
+
+      // SETTLE
+      foreach (settle_intos[i]) begin
+        agc_from(~to_level[0]);
+        what  = $sformatf("AGC_EN to %0d in SETTLE after %0d clocks", to_level, settle_intos[i]);
+        first = agc_starts;
+        wake_into(SETTLE, settle_intos[i], 8'd30);
+        agc_toggle(1'b1);
+        reach(HOLD, 120, what);
+        expect_starts(first, settle_starts[i], what);
+        sleep(what);
+      end
+
+      // ACQ: restarted, ACQ_CYCLES clocks from the new first clock
+      foreach (acq_intos[i]) begin
+        agc_from(~to_level[0]);
+        what  = $sformatf("AGC_EN to %0d in ACQ after %0d clocks, ACQ_CYCLES %0d",
+                          to_level, acq_intos[i], acq_counts[i]);
+        first = agc_starts;
+        wake_into(ACQ, acq_intos[i], acq_counts[i]);
+        agc_toggle(1'b1);
+        expect_start(what);
+        expect_edges(HOLD, acq_length(acq_counts[i]), {what, ", restarted ACQ"});
+        expect_starts(first, 2, what);
+        sleep(what);
+      end
+
+      // HOLD: ACQ after the synchroniser, READY low, AGC_MODE kept till then
+      foreach (hold_intos[i]) begin
+        agc_from(~to_level[0]);
+        what  = $sformatf("AGC_EN to %0d in HOLD after %0d clocks", to_level, hold_intos[i]);
+        first = agc_starts;
+        wake_into(HOLD, hold_intos[i], 8'd30);
+        agc_toggle(1'b1);
+        for (int clock = 1; clock < INPUT_EDGES; clock++) begin
+          @(negedge clk);
+          if (phase_now() != HOLD || agc_mode !== ~to_level[0])
+            fail($sformatf("%s: %s, AGC_MODE %b, %0d clocks after the change",
+                           what, phase_name(phase_now()), agc_mode, clock));
+        end
+        expect_start(what, 1);
+        expect_edges(HOLD, 30, {what, ", ACQ"});
+        expect_starts(first, 2, what);
+
+        // then REACQ: one more ACQ, the mode kept
+        reacquire({what, ", then REACQ"});
+        expect_starts(first, 3, {what, ", then REACQ"});
+        sleep(what);
+      end
+    end
+
+    // REACQ and an AGC_EN change in the same clock: one ACQ
+    agc_from(1'b0);
+    what  = "REACQ with an AGC_EN change in HOLD";
+    first = agc_starts;
+    wake_into(HOLD, 5, 8'd30);
+    off_grid();
+    reacq  = 1'b1;
+    agc_en = 1'b1;
+    expect_start(what);
+    expect_edges(HOLD, 30, {what, ", ACQ"});
+    expect_starts(first, 2, what);
+    off_grid();
+    reacq = 1'b0;
+    sleep(what);
+
+    // two changes in one ACQ: three first clocks, the mode back where it was
+    agc_from(1'b0);
+    what  = "AGC_EN changed twice in ACQ";
+    first = agc_starts;
+    wake_into(ACQ, 5, 8'd30);
+    agc_toggle(1'b1);
+    expect_start({what, ", first change"});
+    clocks(6);
+    agc_toggle(1'b1);
+    expect_start({what, ", second change"});
+    expect_edges(HOLD, 30, {what, ", ACQ"});
+    expect_starts(first, 3, what);
+    if (agc_mode !== 1'b0) fail({what, ": AGC_MODE high at the end"});
+    sleep(what);
+    agc_from(1'b0);
+  endtask
+
+  // ==========================================================================
   // System sequences
   // ==========================================================================
   // input offset plus an optional tone for a time; the largest |vout| and
@@ -653,6 +873,7 @@ module begal_seq_tb;
     reacquire_test();
     enable_test();
     reset_anytime_test();
+    agc_test();
     system_test();
     clocks(4);
     $display("failures = %0d", failures);
