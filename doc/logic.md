@@ -25,16 +25,36 @@ the third rising CLK edge after EN or REACQ changes, 16 to 24 ns later. READY th
 (18 + ACQ_CYCLES) clocks after the first edge that samples EN: 384 to 392 ns after EN with
 the default count of 30. A REACQ rise in HOLD starts a new acquisition of ACQ_CYCLES clocks
 without power-down; REACQ edges in the other phases are ignored. RST_N clears every flop
-asynchronously. It may also be released asynchronously, because with the synchronisers
-cleared every flop's D input equals its reset value.
+asynchronously. It may also be released asynchronously, because in OFF with EN low every
+flop's D input equals its reset value, except the first flops of the REACQ and AGC_EN
+synchronisers, which are synchronisers.
+
+AGC_EN selects the source of VC (0: the VC pin, 1: the on-chip AGC loop) and passes a
+two-flop synchroniser of its own. AGC_MODE, the selection that the analog top receives, takes
+the synchronised AGC_EN on every clock of SETTLE and on the first clock of every ACQ, and is
+0 in OFF. It never changes in HOLD: a change of AGC_EN seen in HOLD starts ACQ, as a REACQ rise
+does, and one seen in ACQ restarts ACQ with a full count, so VC changes source only while both
+loops acquire. Both take effect on the third rising edge after AGC_EN changes, like EN and
+REACQ. AGC_START is high for exactly the first clock of every ACQ (after SETTLE, after REACQ
+and after a change of AGC_EN) and forces the AGC loop's start value.
+
+| output | OFF | SETTLE | ACQ | HOLD |
+|---|---|---|---|---|
+| AGC_MODE | 0 | synchronised AGC_EN | taken on the first clock, then held | held |
+| AGC_START | 0 | 0 | 1 on the first clock, then 0 | 0 |
 
 ## 2. Testbench
 
 `rtl/tb/begal_seq_tb.sv` runs in Icarus Verilog 13 (`make seq-rtl`, or the command bench
 `seq_rtl` of `signoff/begal.toml`). A monitor decodes the outputs at every falling CLK edge
 and fails on a code outside the table, on a phase other than OFF while RST_N is low, on a
-change of phase without its cause (EN, REACQ or the RST_N release three edges before, RST_N
-asserted, or a finished count) and on a SETTLE or ACQ run of the wrong length. Directed
+change of phase without its cause (EN, REACQ, AGC_EN or the RST_N release three edges
+before, RST_N asserted, or a finished count) and on a SETTLE or ACQ run of the wrong length.
+At every falling edge it also fails when AGC_START is not high on exactly the first clock of
+each ACQ (a restart by AGC_EN counts as a first clock and begins a new ACQ run), when
+AGC_MODE differs from AGC_EN as synchronised (three edges after its last change) outside
+OFF, is high in OFF, or changes in HOLD or after the first clock of ACQ, and when a change of
+AGC_EN seen in HOLD leaves the outputs in HOLD. Directed
 sequences drive the inputs at times off the clock grid from a fixed seed. They are listed
 below with what each one checks beyond the monitor:
 
@@ -44,6 +64,7 @@ below with what each one checks beyond the monitor:
 | REACQ | a rise in HOLD gives ACQ after three edges and HOLD after the count, at 0, 30 and 255; a REACQ held high starts one acquisition only; its fall changes nothing; pulses in OFF, SETTLE and ACQ change no length |
 | EN dropped | in OFF before the synchroniser has passed it (0, 1 or 2 edges), and in the first, a middle and the last clock of SETTLE, ACQ and HOLD: OFF within three edges, OFF held, then a full sequence; an EN pulse of 1.5 ns |
 | RST_N at any time | asserted in the same places and anywhere within the clock cycle, and 20 ps before and after a rising edge: OFF at once, held 0.3 ns, 2.5 ns or 21 ns with EN high, then SETTLE three edges after the release and a full sequence |
+| AGC_EN | changed to 1 and to 0 in OFF with EN low and while EN passes the synchroniser (0, 1, 2 edges); in SETTLE after 0, 7, 12, 13, 14 and 15 clocks (taken in SETTLE, on ACQ's first clock, or restarting ACQ: one or two AGC_START pulses); in ACQ after 0, 15, 26, 27 and 28 of 30 clocks and in the one-clock ACQ of ACQ_CYCLES 1 and 0 (AGC_START three edges after the change, READY low, then HOLD after a full count); in HOLD after 0, 10 and 40 clocks (HOLD and the old AGC_MODE for two edges, then ACQ with AGC_START, then a REACQ with the mode kept); REACQ and AGC_EN in the same clock (one ACQ); two changes in one ACQ (three AGC_START pulses, the mode back to 0) |
 | system | a second sequencer drives `model/begal_rnm.sv` (section 4) |
 
 The bench prints a FAIL line for each failure and ends with `failures = N` and
@@ -51,8 +72,9 @@ The bench prints a FAIL line for each failure and ends with `failures = N` and
 without both lines.
 
 What the bench does not cover: metastability (the RTL has none), a simulation of the routed
-netlist (not run), ACQ_CYCLES changed during an acquisition, REACQ pulses shorter than a clock
-(the synchroniser may miss them, as intended) and unknown inputs after the release of RST_N.
+netlist (not run), ACQ_CYCLES changed during an acquisition, REACQ and AGC_EN pulses shorter
+than a clock (the synchroniser may miss them, as intended), AGC_EN changes closer together
+than three edges and unknown inputs after the release of RST_N.
 
 ## 3. Reset test
 
@@ -60,8 +82,10 @@ The reset test is part of the same run. RST_N is asserted with the clock stopped
 input unknown, and the outputs are read 50 ps later. The clock then runs for six cycles with
 the inputs still unknown, RST_N is released off the grid with EN low, and the IP is woken. It
 is then reset from HOLD, the inputs are made unknown again under reset, and RST_N is released
-with EN high. From the first assertion on, every output sample (each falling edge, and 50 ps
-after every RST_N assertion of section 2) with an X or Z bit counts in `reset_unknowns`.
+with EN and AGC_EN high, after which AGC_MODE must be 1 in HOLD. AGC_EN is among the unknown
+inputs, and AGC_MODE and AGC_START among the outputs read. From the first assertion on, every
+output sample (each falling edge, and 50 ps after every RST_N assertion of section 2) with an
+X or Z bit on any of the six outputs counts in `reset_unknowns`.
 
 ## 4. System checks with the model
 
@@ -80,7 +104,7 @@ model runs with its own typical parameter set. The checks and their limits are:
 
 The model's output is the harness load behind the 100 pF coupling, which holds no DC, so the
 offset at READY is read at the model's pins (`model.v_pin`). In the run recorded in section 6
-READY came 389.0 ns after EN, the pins held 1.81 mV at READY and at most 1.79 mV over the
+READY came 388.0 ns after EN, the pins held 1.81 mV at READY and at most 1.79 mV over the
 next microsecond, the load 2.2 mV from 600 ns on, and the gain was 27.6 dB (model, typical
 set). The load read -24.4 mV at READY, from the coupling's recovery after the offset loop
 pulled the pins down during ACQ; it falls under 10 mV within about 70 ns.
@@ -90,8 +114,9 @@ pulled the pins down during ACQ; it falls under 10 mV within about 70 ns.
 `tests/faults/seq_release_early.patch` ends ACQ when the down-counter reaches 1 instead of 0,
 which releases the loop to hold one clock early. The [[fault]] `seq_release_early` of
 `signoff/begal.toml` applies it to a copy and expects spec:seq_bench to fail. Run on a copy
-with that fault alone, seq_bench failed with 85 failures (ACQ lasted 29 clocks of 30, 254 of
-255).
+with that fault alone (`patch -p1`, then `signoff sim signoff/begal.toml seq_rtl --corner
+typical`, commit c9a7966), seq_bench failed with 166 failures (ACQ lasted 29 clocks of 30,
+254 of 255, and the AGC_EN cases' ACQ ran one clock short).
 
 ## 6. Implementation
 
@@ -122,25 +147,25 @@ input delay on ACQ_CYCLES and of output delay on every output, and a sg13g2_buf_
 10 fF load at the ports. EN, REACQ and RST_N are asynchronous: their wires are bounded to 4 ns
 by set_max_delay -ignore_clock_latency and have no hold or removal check.
 
-The run `signoff sim signoff/begal.toml seq_flow --out build/s2` (2026-12-23, commit
-9e76394, flow from a clean build/flow, 1.6 minutes) gave these figures, from the routed and
-extracted block:
+The run `signoff sim signoff/begal.toml seq_flow --corner typical --out build/seq_flow`
+(commit c9a7966, with AGC_EN, AGC_MODE and AGC_START, flow from a clean build/flow, about
+5 minutes) gave these figures, from the routed and extracted block:
 
 | figure | slow | fast | worst | row |
 |---|---|---|---|---|
-| setup slack | 2.836 ns | 3.550 ns | 2.836 ns (RST_N recovery under its 4 ns bound) | at least 0 |
-| hold slack | 0.368 ns | 0.115 ns | 0.115 ns | at least 0 |
+| setup slack | 2.768 ns | 3.524 ns | 2.768 ns (RST_N recovery under its 4 ns bound) | at least 0 |
+| hold slack | 0.300 ns | 0.093 ns | 0.093 ns | at least 0 |
 | routing violations | | | 0 | 0 |
 
-The worst register-to-register and port setup path, ACQ_CYCLES into the counter, has 3.14 ns
-of slack at the slow corner. The block has 21 flops and 143 cells in 2324 um2 (core
-utilisation 56%), with 17 hold buffers; its clock skew is 0.13 ns. The flow's power report
-(default switching activity, not a row) gives 0.17 mW at the slow corner and 0.26 mW at the
+The worst register-to-register and port setup path, ACQ_CYCLES into the counter, has 3.09 ns
+of slack at the slow corner. The block has 25 flops and 195 cells in 2885 um2 (core
+utilisation 69%), with 16 hold buffers; its clock skew is 0.13 ns. The flow's power report
+(default switching activity, not a row) gives 0.21 mW at the slow corner and 0.33 mW at the
 fast one. The routed layout is shown below (`doc/plots/seq_layout.png`, written by
 `$PYTHON_EXE doc/plots/seq_layout.py` from the flow's GDS).
 
 ![Routed begal_seq](plots/seq_layout.png)
 
-The figures of sections 2 to 4 come from `signoff sim signoff/begal.toml seq_rtl --out
-build/s1` (2026-12-23, commit cce01cd, 31 seconds): failures = 0 and reset_unknowns = 0
-(RTL, and the model with its typical set).
+The figures of sections 2 to 4 come from `signoff sim signoff/begal.toml seq_rtl --corner
+typical --out build/seq_rtl` (commit c9a7966, 19 seconds): failures = 0 and
+reset_unknowns = 0 (RTL, and the model with its typical set).
