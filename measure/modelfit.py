@@ -9,6 +9,9 @@ Gain stage at VC (Kwon and Ryu, eq. (6), section II; tail, section III.2):
     gm1  = beta Vds / sqrt(1 + (Vds/vov)^2)     triode, limited at beta Vov
     gain = k gm1/beta / (1 + d max(a - VC, 0))  cascode divider gm3/(gm3 + gds1),
                                                 gds1 = beta (a - VC), d = beta/gm3
+Block response (magnitude, in band), one second-order section a block:
+    H(s) = (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2)     Q < 0.5: two real poles
+    fitted from the reference frequency up to the band's top; no zero: fz = 0
 Every failure is a ValueError.
 """
 import math
@@ -137,6 +140,76 @@ def pole_hz(freq, gain_db, reference_hz=REFERENCE_HZ):
     return float(math.exp(log_f[i - 1] + t * (log_f[i] - log_f[i - 1])))
 
 
+def section_db(section, freq):
+    """|H| in dB of a section {"f0", "q", "fz"} (Hz; fz = 0: no zero)."""
+    x = np.asarray(freq, dtype=float) / section["f0"]
+    zero = (np.asarray(freq, dtype=float) / section["fz"]) ** 2 if section["fz"] > 0 else 0.0
+    return 10 * np.log10((1.0 + zero) / ((1.0 - x * x) ** 2 + (x / section["q"]) ** 2))
+
+
+def _section_of(t1, t2, tz):
+    """Section from 1 + s t1 + s^2 t2^2 over 1 + s tz (seconds)."""
+    t2 = max(abs(t2), 1e-3 * t1)
+    return {"f0": 1.0 / (2 * math.pi * t2), "q": t2 / t1,
+            "fz": 1.0 / (2 * math.pi * abs(tz)) if abs(tz) > 1e-18 else 0.0}
+
+
+def fit_section(freq, gain_db, top_hz, reference_hz=REFERENCE_HZ):
+    """Second-order section through a block's response from reference_hz to top_hz.
+
+    The section is referred to the gain at reference_hz, so a block's gain
+    there stays its own. Returns (section, largest |error| in dB over the band).
+    """
+    freq, gain_db = np.asarray(freq, dtype=float), np.asarray(gain_db, dtype=float)
+    if freq.size != gain_db.size:
+        raise ValueError(f"{freq.size} frequencies but {gain_db.size} gains")
+    if not (np.isfinite(freq).all() and np.isfinite(gain_db).all()):
+        raise ValueError("NaN or inf in the response")
+    sweepfile.check_rising(freq, "frequency")
+    if not freq[0] <= reference_hz < top_hz <= freq[-1]:
+        raise ValueError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz misses the band "
+                         f"{reference_hz:g} to {top_hz:g} Hz")
+    band = (freq >= reference_hz) & (freq <= top_hz)
+    if np.count_nonzero(band) < FEWEST:
+        raise ValueError(f"{np.count_nonzero(band)} points in the band, at least {FEWEST} needed")
+    w = 2 * math.pi * freq[band]
+    w_ref = 2 * math.pi * reference_hz
+    relative = gain_db[band] - float(np.interp(math.log(reference_hz), np.log(freq), gain_db))
+
+    # time constants in ns, where the Jacobian's steps are sized
+    def magnitude_db(p, omega):
+        t1, t2, tz = np.asarray(p) * 1e-9
+        return 10 * np.log10((1 + (omega * tz) ** 2) / ((1 - (omega * t2) ** 2) ** 2 + (omega * t1) ** 2))
+
+    def residual(p):
+        return magnitude_db(p, w) - magnitude_db(p, w_ref) - relative
+
+    # linear start from 1/|H|^2 = (1 + c1 w^2 + c2 w^4) / (1 + z w^2)
+    inverse = 10 ** (-relative / 10)
+    design = np.column_stack([w ** 2, w ** 4, -w ** 2 * inverse])
+    (c1, c2, z), *_ = np.linalg.lstsq(design, inverse - 1, rcond=None)
+    t2 = math.sqrt(math.sqrt(max(c2, 0.0)))
+    t1 = math.sqrt(max(c1 + 2 * t2 * t2, 0.0)) or 1.0 / (2 * math.pi * top_hz)
+    starts = [[t1 * 1e9, t2 * 1e9, math.sqrt(max(z, 0.0)) * 1e9]]
+    for f0 in (0.3, 1.0, 3.0):
+        t = 1e9 / (2 * math.pi * f0 * top_hz)
+        starts += [[t, 0.3 * t, 0.0], [1.4 * t, t, 0.5 * t], [3 * t, t, 2 * t]]
+    best = None
+    for start in starts:
+        p, r = _levenberg_marquardt(residual, start)
+        error = float(np.abs(r).max()) if np.isfinite(r).all() else math.inf
+        if best is None or error < best[0]:
+            best = (error, p)
+    error, p = best
+    if not math.isfinite(error) or not p[0] > 0:
+        raise ValueError("section fit did not converge")
+    t1, t2, tz = np.asarray(p) * 1e-9
+    # a zero a hundred times above the band is no zero
+    if abs(tz) * 2 * math.pi * top_hz < 1e-2:
+        tz = 0.0
+    return _section_of(t1, t2, tz), error
+
+
 def pole_loss(pole, freq=REFERENCE_HZ):
     """|1 / (1 + j f/pole)|."""
     return 1.0 / math.sqrt(1.0 + (freq / pole) ** 2)
@@ -182,9 +255,86 @@ def time_constant(freq, gain_db):
     return 1.0 / (2 * math.pi * unity)
 
 
+def bias_settling(time, signal, enable, period, power=4):
+    """Bias delay and time constant from a signal's amplitude after power-up.
+
+    The model scales `power` blocks by bias = 1 - exp(-(t - t_en - delay)/tau),
+    so the amplitude over its final value is bias**power. The amplitude is the
+    peak-to-peak over one period of the pattern, dated at the window's centre;
+    its final value the mean over the last 40 ns; t_en the enable's rise
+    through half its final value. delay and tau put the model's amplitude
+    through the run's at half its final value and at -0.5 dB (last rising
+    crossing of each). Returns (delay, tau) in seconds.
+    """
+    time, signal, enable = (np.asarray(trace, dtype=float) for trace in (time, signal, enable))
+    if not time.size == signal.size == enable.size:
+        raise ValueError("traces of unequal length")
+    if time.size < 10 or not all(np.isfinite(trace).all() for trace in (time, signal, enable)):
+        raise ValueError("too few points, or NaN or inf in the traces")
+    sweepfile.check_rising(time, "time")
+    step = period / 200
+    grid = np.arange(time[0], time[-1], step)
+    values = np.interp(grid, time, signal)
+    width = 200
+    if grid.size < 4 * width:
+        raise ValueError("the run is shorter than four periods")
+    windows = np.lib.stride_tricks.sliding_window_view(values, width)
+    amplitude = windows.max(axis=1) - windows.min(axis=1)
+    centre = grid[:amplitude.size] + period / 2
+    final = amplitude[centre >= centre[-1] - 40e-9].mean()
+    if not final > 0:
+        raise ValueError("no signal at the end of the run")
+    level = np.interp(grid, time, enable)
+    half = level[-1] / 2
+    rising = np.flatnonzero((level[:-1] < half) & (level[1:] >= half))
+    if not level[-1] > 0 or not rising.size:
+        raise ValueError("the enable never rises")
+    start = grid[rising[0]]
+    ratio = amplitude / final
+    times = []
+    for target in (0.5, 10 ** (-0.5 / 20)):
+        below = np.flatnonzero((ratio[:-1] < target) & (ratio[1:] >= target))
+        if not below.size:
+            raise ValueError(f"the amplitude never rises through {target:.3f} of its final value")
+        i = int(below[-1])
+        share = (target - ratio[i]) / (ratio[i + 1] - ratio[i])
+        times.append(centre[i] + share * (centre[i + 1] - centre[i]))
+    depth = [-math.log(1 - target ** (1 / power)) for target in (0.5, 10 ** (-0.5 / 20))]
+    tau = (times[1] - times[0]) / (depth[1] - depth[0])
+    delay = times[0] - start - tau * depth[0]
+    if not tau > 0:
+        raise ValueError("the amplitude reaches -0.5 dB before half its final value")
+    return max(delay, 0.0), tau
+
+
+def acquisition_gain(a1, g1, a2, g2, feed_acq, feed_hold):
+    """Signal gain in ACQ over that in HOLD, from complex block responses at one frequency.
+
+    a1: followers' output per volt of source EMF; g1: per volt of ctl - ref;
+    a2: pins per volt of followers' output; g2: pins per volt of ctl - ref;
+    feed: ctl - ref per volt at the pins, in each mode. The loop through ctl
+    closes pins = a2 a1 e / (1 - feed (a2 g1 + g2)).
+    """
+    values = [complex(value) for value in (a1, g1, a2, g2, feed_acq, feed_hold)]
+    if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in values):
+        raise ValueError("NaN or inf in the block responses")
+    a1, g1, a2, g2, feed_acq, feed_hold = values
+    if a1 == 0 or a2 == 0:
+        raise ValueError("no forward gain")
+    back = a2 * g1 + g2
+    return abs(1 - feed_hold * back) / abs(1 - feed_acq * back)
+
+
 # ----------------------------------------------------------------------------
 # model against the transistors
 # ----------------------------------------------------------------------------
+def percent_error(model, transistors):
+    """|model - transistors| in percent of the transistors' figure."""
+    if not (math.isfinite(model) and math.isfinite(transistors)) or transistors == 0:
+        raise ValueError(f"figures {model!r} and {transistors!r}: no percentage")
+    return abs(model - transistors) / abs(transistors) * 100
+
+
 def model_error(model_vc, model_db, chain_vc, chain_db):
     """Largest |model - chain| in dB, the model interpolated at the chain's VC points."""
     model_vc, model_db = np.asarray(model_vc, dtype=float), np.asarray(model_db, dtype=float)

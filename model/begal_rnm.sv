@@ -47,12 +47,23 @@ module begal_rnm #(
     real pa_gain   = 3.237;      // post_amp
     real buf_gain  = 0.7404;     // buffer, band centre
 
-    // poles; the load's coupling high-pass
-    real s1_pole   = 1.264e9;    // Hz, source, R_IN and stage 1
-    real ls_pole   = 1.788e9;
-    real s2_pole   = 1.263e9;
-    real pa_pole   = 2.132e9;
-    real buf_pole  = 4.292e9;
+    // one second-order section a block, H(s) = (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2);
+    // Q < 0.5 is two real poles, fz = 0 no zero; the load's coupling high-pass
+    real s1_f0     = 1.076e9;    // Hz, source, R_IN and stage 1
+    real s1_q      = 0.6813;
+    real s1_fz     = 1.686e9;
+    real ls_f0     = 3.435e9;
+    real ls_q      = 0.3778;
+    real ls_fz     = 3.838e9;
+    real s2_f0     = 3.777e9;
+    real s2_q      = 0.3034;
+    real s2_fz     = 0.0;
+    real pa_f0     = 1.094e9;
+    real pa_q      = 0.4877;
+    real pa_fz     = 0.6008e9;
+    real buf_f0    = 2.147e12;
+    real buf_q     = 0.001;
+    real buf_fz    = 2.859e9;
     real load_hp   = 1.826e6;    // 100 pF into 1 k and the followers
 
     // offset loop
@@ -63,11 +74,14 @@ module begal_rnm #(
     real ctl_max   = 1.567;      // integrator output about ref, V
     real tau_acq   = 108.5e-9;   // s, R_acq C
     real tau_hold  = 6.004e-6;   // s, R_hold C
+    real acq_gain  = 1.0;        // signal gain in ACQ over that in HOLD, at the preamble
     real vos_in    = 0.0;        // input-referred offset, V (+begal_vos_in=)
     real vos_ota   = 0.0;        // OTA offset, the residual at the pins (+begal_vos_ota=)
 
-    // power-up, not fitted
-    real tau_bias  = 20e-9;      // bias lines after PD_N rises
+    // power-up: every biased block's gain follows bias, 0 until bias_delay
+    // after PD_N rises, then 1 - exp(-t/tau_bias)
+    real tau_bias  = 20e-9;      // s
+    real bias_delay = 0.0;       // s
 
     // control window, for reference
     real vc_min    = 1.17;
@@ -76,7 +90,7 @@ module begal_rnm #(
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
-    localparam int NAMES = 31;
+    localparam int NAMES = 43;
 
     // index of the name set, -1 if unknown
     function automatic int set_param(input string name, input real value);
@@ -96,11 +110,11 @@ module begal_rnm #(
         else if (name == "ls_gain")   begin ls_gain   = value; set_param = 12; end
         else if (name == "pa_gain")   begin pa_gain   = value; set_param = 13; end
         else if (name == "buf_gain")  begin buf_gain  = value; set_param = 14; end
-        else if (name == "s1_pole")   begin s1_pole   = value; set_param = 15; end
-        else if (name == "ls_pole")   begin ls_pole   = value; set_param = 16; end
-        else if (name == "s2_pole")   begin s2_pole   = value; set_param = 17; end
-        else if (name == "pa_pole")   begin pa_pole   = value; set_param = 18; end
-        else if (name == "buf_pole")  begin buf_pole  = value; set_param = 19; end
+        else if (name == "s1_f0")     begin s1_f0     = value; set_param = 15; end
+        else if (name == "ls_f0")     begin ls_f0     = value; set_param = 16; end
+        else if (name == "s2_f0")     begin s2_f0     = value; set_param = 17; end
+        else if (name == "pa_f0")     begin pa_f0     = value; set_param = 18; end
+        else if (name == "buf_f0")    begin buf_f0    = value; set_param = 19; end
         else if (name == "load_hp")   begin load_hp   = value; set_param = 20; end
         else if (name == "gm1_range") begin gm1_range = value; set_param = 21; end
         else if (name == "gm1_gain")  begin gm1_gain  = value; set_param = 22; end
@@ -112,6 +126,18 @@ module begal_rnm #(
         else if (name == "tau_bias")  begin tau_bias  = value; set_param = 28; end
         else if (name == "vc_min")    begin vc_min    = value; set_param = 29; end
         else if (name == "vc_max")    begin vc_max    = value; set_param = 30; end
+        else if (name == "s1_q")      begin s1_q      = value; set_param = 31; end
+        else if (name == "ls_q")      begin ls_q      = value; set_param = 32; end
+        else if (name == "s2_q")      begin s2_q      = value; set_param = 33; end
+        else if (name == "pa_q")      begin pa_q      = value; set_param = 34; end
+        else if (name == "buf_q")     begin buf_q     = value; set_param = 35; end
+        else if (name == "s1_fz")     begin s1_fz     = value; set_param = 36; end
+        else if (name == "ls_fz")     begin ls_fz     = value; set_param = 37; end
+        else if (name == "s2_fz")     begin s2_fz     = value; set_param = 38; end
+        else if (name == "pa_fz")     begin pa_fz     = value; set_param = 39; end
+        else if (name == "buf_fz")    begin buf_fz    = value; set_param = 40; end
+        else if (name == "acq_gain")  begin acq_gain  = value; set_param = 41; end
+        else if (name == "bias_delay") begin bias_delay = value; set_param = 42; end
     endfunction
 
     task automatic read_params(input string path);
@@ -164,6 +190,65 @@ module begal_rnm #(
         lag = 1.0 - $exp(-2.0 * PI * freq * STEP_PS * 1e-12);
     endfunction
 
+    // ------------------------------------------------------------------------
+    // Sections: x1' = x2, x2' = w0^2 (u - x1) - (w0/Q) x2, y = x1 + tz x2,
+    // stepped exactly for an input held over the step: x <- Phi x + Gamma u
+    // ------------------------------------------------------------------------
+    localparam int S1 = 0, LS = 1, S2 = 2, PA = 3, BUF = 4;
+
+    real phi11 [5], phi12 [5], phi21 [5], phi22 [5], gamma1 [5], gamma2 [5];
+    real tz [5], x1 [5], x2 [5];
+
+    task automatic section_setup(input int i, input real f0, input real q, input real fz);
+        real w0, alpha, root, h, e1, e2, l1, l2, m11, m12, m21, m22;
+        w0    = 2.0 * PI * f0;
+        alpha = w0 / (2.0 * q);
+        h     = STEP_PS * 1e-12;
+        // Phi = exp(A h) with A = [0 1; -w0^2 -2 alpha], by the eigenvalues
+        if (alpha > w0 * (1.0 + 1e-6)) begin
+            root = $sqrt(alpha * alpha - w0 * w0);
+            l1   = -alpha + root;
+            l2   = -alpha - root;
+            e1   = $exp(l1 * h);
+            e2   = $exp(l2 * h);
+            m11  = (e1 * (0.0 - l2) - e2 * (0.0 - l1)) / (l1 - l2);
+            m12  = (e1 - e2) / (l1 - l2);
+            m21  = -w0 * w0 * m12;
+            m22  = (e1 * (-2.0 * alpha - l2) - e2 * (-2.0 * alpha - l1)) / (l1 - l2);
+        end else if (alpha < w0 * (1.0 - 1e-6)) begin
+            root = $sqrt(w0 * w0 - alpha * alpha);
+            e1   = $exp(-alpha * h);
+            m12  = e1 * $sin(root * h) / root;
+            m11  = e1 * $cos(root * h) + alpha * m12;
+            m21  = -w0 * w0 * m12;
+            m22  = e1 * $cos(root * h) - alpha * m12;
+        end else begin
+            e1   = $exp(-alpha * h);
+            m12  = e1 * h;
+            m11  = e1 + alpha * m12;
+            m21  = -w0 * w0 * m12;
+            m22  = e1 - alpha * m12;
+        end
+        phi11[i]  = m11;
+        phi12[i]  = m12;
+        phi21[i]  = m21;
+        phi22[i]  = m22;
+        // Gamma = A^-1 (Phi - I) B, B = [0 w0^2]
+        gamma1[i] = -2.0 * alpha * m12 - (m22 - 1.0);
+        gamma2[i] = w0 * w0 * m12;
+        tz[i]     = (fz > 0.0) ? 1.0 / (2.0 * PI * fz) : 0.0;
+        x1[i]     = 0.0;
+        x2[i]     = 0.0;
+    endtask
+
+    task automatic section(input int i, input real u, output real y);
+        real next1;
+        next1 = phi11[i] * x1[i] + phi12[i] * x2[i] + gamma1[i] * u;
+        x2[i] = phi21[i] * x1[i] + phi22[i] * x2[i] + gamma2[i] * u;
+        x1[i] = next1;
+        y     = x1[i] + tz[i] * x2[i];
+    endtask
+
     function automatic real clip(input real x, input real limit);
         clip = (x > limit) ? limit : (x < -limit) ? -limit : x;
     endfunction
@@ -171,9 +256,9 @@ module begal_rnm #(
     // ------------------------------------------------------------------------
     // States
     // ------------------------------------------------------------------------
-    real a_s1, a_ls, a_s2, a_pa, a_buf, a_hp, a_bias;
+    real a_hp, a_bias;
     real v_s1, v_ls, v_s2, v_pa, v_pin, v_dc;
-    real ctl, bias, gate, corr1, corr2;
+    real ctl, bias, gate, corr1, corr2, pd_rise;
     real gain1, gain2, vc_now;
     real dt;
     string path;
@@ -183,17 +268,19 @@ module begal_rnm #(
         if (!$value$plusargs("begal_vos_in=%f", vos_in)) vos_in = 0.0;
         if (!$value$plusargs("begal_vos_ota=%f", vos_ota)) vos_ota = 0.0;
         dt     = STEP_PS * 1e-12;
-        a_s1   = lag(s1_pole);
-        a_ls   = lag(ls_pole);
-        a_s2   = lag(s2_pole);
-        a_pa   = lag(pa_pole);
-        a_buf  = lag(buf_pole);
+        section_setup(S1, s1_f0, s1_q, s1_fz);
+        section_setup(LS, ls_f0, ls_q, ls_fz);
+        section_setup(S2, s2_f0, s2_q, s2_fz);
+        section_setup(PA, pa_f0, pa_q, pa_fz);
+        section_setup(BUF, buf_f0, buf_q, buf_fz);
         a_hp   = lag(load_hp);
         a_bias = 1.0 - $exp(-dt / tau_bias);
         v_s1 = 0.0; v_ls = 0.0; v_s2 = 0.0; v_pa = 0.0; v_pin = 0.0; v_dc = 0.0;
-        ctl  = 0.0; bias = 0.0; vout = 0.0;
+        ctl  = 0.0; bias = 0.0; vout = 0.0; pd_rise = 0.0;
         gain1 = 0.0; gain2 = 0.0; vc_now = 0.0 / 0.0;
     end
+
+    always @(posedge pd_n) pd_rise = $realtime;
 
     always begin
         #(STEP_PS);
@@ -206,7 +293,10 @@ module begal_rnm #(
         end
 
         // bias lines
-        bias += ((pd_n === 1'b1 ? 1.0 : 0.0) - bias) * a_bias;
+        if (pd_n === 1'b1 && $realtime - pd_rise >= bias_delay * 1e12)
+            bias += (1.0 - bias) * a_bias;
+        else if (pd_n !== 1'b1)
+            bias += (0.0 - bias) * a_bias;
 
         // offset loop: the integrator senses the pins, reset holds it on ref
         if (int_rst !== 1'b0)
@@ -216,13 +306,13 @@ module begal_rnm #(
         corr1 = gm1_range * $tanh(gm1_gain * ctl / gm1_range);
         corr2 = gm2_range * $tanh(gm2_gain * ctl / gm2_range);
 
-        // signal path, differential
-        gate   = vin + vos_in - corr1;
-        v_s1  += (bias * gain1 * gate - v_s1) * a_s1;
-        v_ls  += (ls_gain * v_s1 - v_ls) * a_ls;
-        v_s2  += (bias * (gain2 * v_ls - corr2) - v_s2) * a_s2;
-        v_pa  += (bias * pa_gain * v_s2 - v_pa) * a_pa;
-        v_pin += (bias * buf_gain * v_pa - v_pin) * a_buf;
+        // signal path, differential; in ACQ the signal sees acq_gain
+        gate = (acq === 1'b1 ? acq_gain : 1.0) * vin + vos_in - corr1;
+        section(S1, bias * gain1 * gate, v_s1);
+        section(LS, ls_gain * v_s1, v_ls);
+        section(S2, bias * (gain2 * v_ls - corr2), v_s2);
+        section(PA, bias * pa_gain * v_s2, v_pa);
+        section(BUF, bias * buf_gain * v_pa, v_pin);
 
         // load: 100 pF coupling into 1 k
         v_dc  += (v_pin - v_dc) * a_hp;

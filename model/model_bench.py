@@ -4,12 +4,16 @@
 """Command bench `model` of signoff/begal.toml, one corner a run.
 
 Simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-(stage1_block.sp, stage2_block.sp, loop_block.sp), fits the model's
-parameters (measure/modelfit.py) and writes them to begal_rnm.params in
-$SIGNOFF_DIR, runs the model in Icarus over the control window
-(begal_rnm_gain_tb.sv) and the transistor chain (chain_gain.sp), and prints
-model_error_db, the largest |model - chain| gain difference in dB. Any failed
-simulation or fit exits non-zero.
+(stage1_block.sp, stage2_block.sp, loop_block.sp, bias_block.sp), fits the
+model's parameters (measure/modelfit.py) and writes them to begal_rnm.params
+in $SIGNOFF_DIR. It then runs the model in Icarus and the transistors in
+ngspice three times over: gain over the control window at 20 MHz
+(begal_rnm_gain_tb.sv, chain_gain.sp), response at VC_MAX
+(begal_rnm_ac_tb.sv, chain_ac.sp) and wake-up with the sequencer at VC_MAX
+(begal_rnm_wake_tb.sv, wake_chain.sp). It prints model_error_db, the largest
+|model - chain| gain difference in dB, bw_error_pct and wake_error_pct, the
+model's -3 dB bandwidth and t_wake against the transistors' in percent. Any
+failed simulation or fit exits non-zero.
 """
 import os
 import re
@@ -22,28 +26,36 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
+import bandwidth  # noqa: E402
 import modelfit   # noqa: E402
 import sweepfile  # noqa: E402
+import wake       # noqa: E402
 
 HERE = ROOT / "model"
 BLOCK_STEP = 0.005          # V, stage sweeps
 CHAIN_STEP = 0.004          # V, every other point of benches/gain.sp
 SPICE_MINUTES = 20
+BIT_RATE = 1.244e9          # preamble of the wakeup bench
+VOS_IN = 0.01               # V, its input offset
+BAND_TOP = 1.5              # sections fitted up to this times the blocks' own -3 dB
+MODEL_TOP_HZ = 3e9          # model's response computed up to here
+WAKE_STOP_NS = 1300
+BLOCKS = ("s1", "ls", "s2", "pa", "buf")
 
 
 class BenchError(Exception):
     pass
 
 
-def window():
+def window(names=("vc_min", "vc_max")):
     text = (ROOT / "benches" / "begal_params.sp").read_text()
     values = {}
-    for name in ("vc_min", "vc_max"):
+    for name in names:
         found = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
         if not found:
             raise BenchError(f"benches/begal_params.sp: no {name}")
         values[name] = float(found.group(1))
-    return values["vc_min"], values["vc_max"]
+    return tuple(values[name] for name in names)
 
 
 def top_subckt():
@@ -81,7 +93,16 @@ class Run:
         (self.dir / "stdcell.inc").write_text(
             f".include {pdk / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}\n")
         (self.dir / "begal_top.spice").write_text(top_subckt())
-        self.params = {"vc_step": BLOCK_STEP, "ls_cm": 1.4, "pin_cm": 1.0}
+        cosim = ROOT / "benches" / "seq_cosim.inc"
+        if not (ROOT / "build" / "cosim" / "begal_seq.vvp").is_file():
+            raise BenchError("build/cosim/begal_seq.vvp missing: run make cosim")
+        (self.dir / "seq_cosim_run.inc").write_text(cosim.read_text().replace("$ROOT", str(ROOT)))
+        self.params = {"vc_step": BLOCK_STEP, "ls_cm": 1.4, "pin_cm": 1.0, "f_pre": BIT_RATE / 2,
+                       "tbit": 1 / BIT_RATE, "vos_in": VOS_IN}
+
+    @staticmethod
+    def params_file_value(name):
+        return window((name,))[0]
 
     def spice(self, deck, **params):
         """Run model/DECK in the run folder with params.inc; its log's text."""
@@ -105,6 +126,9 @@ class Run:
         if result.returncode != 0 or bad:
             raise BenchError(f"{deck}: ngspice exit {result.returncode}; {bad[:3]} (see {log})")
         return result.stdout
+
+    def printed_complex(self, text, name, deck):
+        return complex(self.printed(text, f"{name}_re", deck), self.printed(text, f"{name}_im", deck))
 
     def printed(self, text, name, deck):
         found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -145,30 +169,47 @@ def fit_blocks(run):
 
     log = run.spice("stage1_block.sp")
     ls_cm = run.printed(log, "ls_cm", "stage1_block.sp")
-    rows = run.rows(run.dir / "stage1.txt", 3)
+    a1 = run.printed_complex(log, "a1", "stage1_block.sp")
+    g1 = run.printed_complex(log, "g1", "stage1_block.sp")
+    rows1 = run.rows(run.dir / "stage1.txt", 3)
     freq, (r_s1, r_ls) = run.ac("stage1_ac.txt", 2)
-    params["s1_pole"] = modelfit.pole_hz(freq, r_s1)
-    params["ls_pole"] = modelfit.pole_hz(freq, r_ls)
-    stage1 = (rows[:, 0], rows[:, 1] - 20 * np.log10(modelfit.pole_loss(params["s1_pole"], f)))
-    params["ls_gain"] = float(np.mean(10 ** (rows[:, 2] / 20))) / modelfit.pole_loss(params["ls_pole"], f)
     control, (gates,) = run.ac("gm1.txt", 1)
     params["gm1_range"], params["gm1_gain"] = modelfit.fit_steering(control, gates)
 
     log = run.spice("stage2_block.sp", ls_cm=ls_cm)
     pin_cm = run.printed(log, "pin_cm", "stage2_block.sp")
-    rows = run.rows(run.dir / "stage2.txt", 4)
-    freq, (r_s2, r_pa, r_buf, r_load) = run.ac("stage2_ac.txt", 4)
-    params["s2_pole"] = modelfit.pole_hz(freq, r_s2)
-    params["pa_pole"] = modelfit.pole_hz(freq, r_pa)
-    params["buf_pole"] = modelfit.pole_hz(freq, r_buf)
-    params["load_hp"] = modelfit.highpass_hz(-float(np.interp(np.log(f), np.log(freq), r_load)), f)
-    stage2 = (rows[:, 0], rows[:, 1] - 20 * np.log10(modelfit.pole_loss(params["s2_pole"], f)))
-    params["pa_gain"] = float(np.mean(10 ** (rows[:, 2] / 20))) / modelfit.pole_loss(params["pa_pole"], f)
-    hp_loss = 1.0 / np.sqrt(1.0 + (params["load_hp"] / f) ** 2)
-    params["buf_gain"] = (float(np.mean(10 ** (rows[:, 3] / 20))) / hp_loss
-                          / modelfit.pole_loss(params["buf_pole"], f))
+    a2 = run.printed_complex(log, "a2", "stage2_block.sp")
+    g2 = run.printed_complex(log, "g2", "stage2_block.sp")
+    rows2 = run.rows(run.dir / "stage2.txt", 4)
+    freq2, (r_s2, r_pa, r_buf, r_load) = run.ac("stage2_ac.txt", 4)
+    if freq2.size != freq.size or not np.allclose(freq2, freq, rtol=1e-9):
+        raise BenchError("stage1_ac.txt and stage2_ac.txt: different frequency points")
     control, (outputs,) = run.ac("gm2.txt", 1)
     params["gm2_range"], params["gm2_gain"] = modelfit.fit_steering(control, outputs)
+
+    # one second-order section a block, over the band that the blocks' own
+    # product sets
+    responses = {"s1": r_s1, "ls": r_ls, "s2": r_s2, "pa": r_pa, "buf": r_buf}
+    reach = freq <= 5e9
+    own = bandwidth.bandwidth(freq[reach], sum(responses.values())[reach] + r_load[reach])["bw_mhz"] * 1e6
+    losses = {}
+    for block, response in responses.items():
+        try:
+            section, error = modelfit.fit_section(freq, response, BAND_TOP * own)
+        except ValueError as fault:
+            raise BenchError(f"{block} section: {fault}") from None
+        params.update({f"{block}_{name}": value for name, value in section.items()})
+        losses[block] = 10 ** (modelfit.section_db(section, np.array([f]))[0] / 20)
+        figures[f"{block}_section_db"] = error
+    figures["blocks_bw_mhz"] = own / 1e6
+
+    params["ls_gain"] = float(np.mean(10 ** (rows1[:, 2] / 20))) / losses["ls"]
+    params["load_hp"] = modelfit.highpass_hz(-float(np.interp(np.log(f), np.log(freq), r_load)), f)
+    params["pa_gain"] = float(np.mean(10 ** (rows2[:, 2] / 20))) / losses["pa"]
+    hp_loss = 1.0 / np.sqrt(1.0 + (params["load_hp"] / f) ** 2)
+    params["buf_gain"] = float(np.mean(10 ** (rows2[:, 3] / 20))) / hp_loss / losses["buf"]
+    stage1 = (rows1[:, 0], rows1[:, 1] - 20 * np.log10(losses["s1"]))
+    stage2 = (rows2[:, 0], rows2[:, 1] - 20 * np.log10(losses["s2"]))
 
     log = run.spice("loop_block.sp", pin_cm=pin_cm)
     freq, (r_ctl,) = run.ac("loop_acq.txt", 1)
@@ -177,6 +218,15 @@ def fit_blocks(run):
     params["tau_hold"] = modelfit.time_constant(freq, r_ctl)
     params["ctl_max"] = min(abs(run.printed(log, "ctl_low", "loop_block.sp")),
                             abs(run.printed(log, "ctl_high", "loop_block.sp")))
+    params["acq_gain"] = modelfit.acquisition_gain(
+        a1, g1, a2, g2, run.printed_complex(log, "f_acq", "loop_block.sp"),
+        run.printed_complex(log, "f_hold", "loop_block.sp"))
+    figures["acq_gain_db"] = 20 * np.log10(params["acq_gain"])
+
+    run.spice("bias_block.sp")
+    time, (pins, enable) = run.ac("bias_wake.txt", 2)
+    params["bias_delay"], params["tau_bias"] = modelfit.bias_settling(time, pins, enable, 2 / BIT_RATE)
+    figures["bias_delay_ns"], figures["tau_bias_ns"] = params["bias_delay"] * 1e9, params["tau_bias"] * 1e9
 
     for prefix, (vc, gain_db) in (("s1", stage1), ("s2", stage2)):
         try:
@@ -185,7 +235,6 @@ def fit_blocks(run):
             raise BenchError(f"{prefix} fit: {fault}") from None
         params.update({f"{prefix}_{name}": stage[name] for name in modelfit.STAGE_NAMES})
         figures[f"{prefix}_fit_db"] = error
-    params["tau_bias"] = 20e-9
     params["vc_min"], params["vc_max"] = run.vc_min, run.vc_max
     figures["ls_cm_v"], figures["pin_cm_v"] = ls_cm, pin_cm
     return params, figures
@@ -198,23 +247,72 @@ def write_params(path, params, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(run, params_path, vc):
+def icarus(run, bench, sources, plusargs):
+    """Compile model/BENCH.sv with `sources` and run it with the plusargs."""
     build = run.dir / "rnm"
     build.mkdir(exist_ok=True)
-    (build / "vc.txt").write_text("".join(f"{v:.6f}\n" for v in vc))
-    binary = build / "gain_tb.vvp"
-    for command in (["iverilog", "-g2012", "-Wall", "-s", "begal_rnm_gain_tb", "-o", str(binary),
-                     str(HERE / "begal_rnm.sv"), str(HERE / "begal_rnm_gain_tb.sv")],
-                    ["vvp", "-n", str(binary), f"+begal_params={params_path}",
-                     f"+vc_file={build / 'vc.txt'}", f"+out_file={build / 'model.txt'}"]):
+    binary = build / f"{bench}.vvp"
+    for command in (["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(binary),
+                     *map(str, sources), str(HERE / f"{bench}.sv")],
+                    ["vvp", "-n", str(binary), *plusargs]):
         result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                 timeout=1800)
         if result.returncode != 0 or re.search(r"FATAL|ERROR|error:", result.stdout):
             raise BenchError(f"{command[0]} failed: {result.stdout.strip()[-500:]}")
+    return build
+
+
+def run_model(run, params_path, vc):
+    build = run.dir / "rnm"
+    build.mkdir(exist_ok=True)
+    (build / "vc.txt").write_text("".join(f"{v:.6f}\n" for v in vc))
+    icarus(run, "begal_rnm_gain_tb", [HERE / "begal_rnm.sv"],
+           [f"+begal_params={params_path}", f"+vc_file={build / 'vc.txt'}",
+            f"+out_file={build / 'model.txt'}"])
     rows = Run.rows(build / "model.txt", 2)
     if rows.shape[0] != len(vc):
         raise BenchError(f"model gave {rows.shape[0]} of {len(vc)} points")
     return rows[:, 0], rows[:, 1]
+
+
+def model_response(run, params_path, freq):
+    """The model's gain (dB) at VC_MAX at each frequency."""
+    build = run.dir / "rnm"
+    build.mkdir(exist_ok=True)
+    (build / "freq.txt").write_text("".join(f"{value:.9e}\n" for value in freq))
+    icarus(run, "begal_rnm_ac_tb", [HERE / "begal_rnm.sv"],
+           [f"+begal_params={params_path}", f"+freq_file={build / 'freq.txt'}",
+            f"+out_file={build / 'model_ac.txt'}", f"+vc={run.vc_max}"])
+    rows = Run.rows(build / "model_ac.txt", 2)
+    if rows.shape[0] != len(freq):
+        raise BenchError(f"model gave {rows.shape[0]} of {len(freq)} frequencies")
+    return rows[:, 0], rows[:, 1]
+
+
+def wake_figures(path):
+    """measure/wake.py's figures of a wrdata file of v_load, v_pins and v_en.
+
+    A transient can write one time twice around a breakpoint (the deck's
+    numdgt); the first of two equal times is dropped, nothing else.
+    """
+    table = Run.rows(path, 6)
+    if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
+        raise BenchError(f"{path}: the three time columns differ")
+    keep = np.concatenate([table[1:, 0] != table[:-1, 0], [True]])
+    try:
+        return wake.wake(table[keep, 0], table[keep, 1], table[keep, 3], table[keep, 5], rate=BIT_RATE)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def model_wake(run, params_path):
+    """The model's wake-up with the sequencer at VC_MAX: measure/wake.py's figures."""
+    acq_cycles = int(run.params_file_value("acq_cycles"))
+    build = icarus(run, "begal_rnm_wake_tb", [ROOT / "rtl" / "begal_seq.sv", HERE / "begal_rnm.sv"],
+                   [f"+begal_params={params_path}", f"+out_file={run.dir / 'rnm' / 'model_wake.txt'}",
+                    f"+vc={run.vc_max}", f"+begal_vos_in={VOS_IN}", f"+acq_cycles={acq_cycles}",
+                    f"+stop_ns={WAKE_STOP_NS}"])
+    return wake_figures(build / "model_wake.txt")
 
 
 def main():
@@ -232,6 +330,24 @@ def main():
         with open(run.dir / "model_vs_chain.txt", "w") as file:
             for v, m, c in zip(chain[:, 0], model_db, chain[:, 1]):
                 file.write(f"{v:.6f} {m:.6f} {c:.6f}\n")
+
+        # bandwidth at VC_MAX, both on the chain's frequency points
+        run.spice("chain_ac.sp")
+        freq, (gain_db,) = run.ac("chain_ac.txt", 1)
+        chain_bw = bandwidth.bandwidth(freq, gain_db)["bw_mhz"]
+        points = freq[(freq > modelfit.REFERENCE_HZ) & (freq <= MODEL_TOP_HZ)]
+        model_freq, model_gain = model_response(run, params_path,
+                                                np.concatenate([[modelfit.REFERENCE_HZ], points]))
+        model_bw = bandwidth.bandwidth(model_freq, model_gain)["bw_mhz"]
+        figures["bw_chain_mhz"], figures["bw_model_mhz"] = chain_bw, model_bw
+        figures["bw_error_pct"] = modelfit.percent_error(model_bw, chain_bw)
+
+        # wake-up at VC_MAX with the sequencer
+        run.spice("wake_chain.sp")
+        chain_wake = wake_figures(run.dir / "wake_chain.txt")["t_wake_ns"]
+        model_wake_ns = model_wake(run, params_path)["t_wake_ns"]
+        figures["t_wake_chain_ns"], figures["t_wake_model_ns"] = chain_wake, model_wake_ns
+        figures["wake_error_pct"] = modelfit.percent_error(model_wake_ns, chain_wake)
     except (BenchError, ValueError) as error:
         print(f"model_bench: failed: {error}", file=sys.stderr)
         return 1

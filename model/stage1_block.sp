@@ -5,7 +5,9 @@
 * Stage 1 from the 100 ohm source through offset_gm's R_IN, its output CM
 * held by cm_servo, the followers loaded by stage 2's gates: the chain up to
 * stage 2's input. The integrator output sits on ref, its hold value with no
-* offset. Run by model/model_bench.py in the sign-off run folder.
+* offset; at the preamble's fundamental (f_pre) the deck also gives the
+* followers' output per volt of ctl - ref, through the gm cell. Run by
+* model/model_bench.py in the sign-off run folder.
 
 .include header.spice
 .include cells.spice
@@ -32,6 +34,10 @@ rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
 rwstep wstep 0  1meg
 
+* the preamble's fundamental in GHz, read back in the control section
+vfpre  fpre  0  {f_pre/1e9}
+rfpre  fpre  0  1meg
+
 * 100 ohm differential source at 1.4 V CM, 1 V differential for AC
 vsp    srcp  0  dc 1.4 ac 0.5
 vsn    srcn  0  dc 1.4 ac -0.5
@@ -48,6 +54,8 @@ xs2    lsp lsn s2p s2n vc vbt vdda 0                  gain_stage2
 .control
 shell rm -f stage1.txt stage1_ac.txt gm1.txt
 op
+let fpre = v(fpre)*1e9
+set fpre = $&fpre
 let ls_cm = (v(lsp) + v(lsn))/2
 print ls_cm
 
@@ -80,12 +88,28 @@ echo "$vend $&g_s1 $&g_ls" >> stage1.txt
 destroy
 
 * responses at VC_MAX
-ac dec 20 1e6 20e9
+ac dec 50 1e6 20e9
 let s1 = v(s1p) - v(s1n)
 let r_s1 = real(db(s1))
 let r_ls = real(db((v(lsp) - v(lsn))/s1))
 wrdata stage1_ac.txt r_s1 r_ls
 destroy
+
+* at f_pre: followers' output per volt of source EMF, then per volt of ctl
+ac lin 1 $fpre $fpre
+let a1_re = real(v(lsp) - v(lsn))
+let a1_im = imag(v(lsp) - v(lsn))
+print a1_re a1_im
+destroy
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vctl[acmag] = 1
+ac lin 1 $fpre $fpre
+let g1_re = real(v(lsp) - v(lsn))
+let g1_im = imag(v(lsp) - v(lsn))
+print g1_re g1_im
+destroy
+alter @vctl[acmag] = 0
 
 * gm cell: gate difference against ctl - ref
 dc vctl -0.6 0.6 0.01

@@ -4,8 +4,10 @@
 * ============================================================================
 * Stage 2 driven at the followers' output CM that stage1_block.sp found
 * (ls_cm), loaded by offset_gm2 and post_amp, the buffer into the harness
-* load: the chain from stage 2's input to the load. The integrator output
-* sits on ref. Run by model/model_bench.py in the sign-off run folder.
+* load and the offset integrator's sense inputs in hold: the chain from stage
+* 2's input to the load. The gm cell's ctl sits on ref; at the preamble's
+* fundamental (f_pre) the deck also gives the pins per volt of ctl - ref.
+* Run by model/model_bench.py in the sign-off run folder.
 
 .include header.spice
 .include cells.spice
@@ -30,6 +32,10 @@ rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
 rwstep wstep 0  1meg
 
+* the preamble's fundamental in GHz, read back in the control section
+vfpre  fpre  0  {f_pre/1e9}
+rfpre  fpre  0  1meg
+
 * the followers' output, about 1/gm each
 vsp    srcp  0  dc {ls_cm} ac 0.5
 vsn    srcn  0  dc {ls_cm} ac -0.5
@@ -42,6 +48,15 @@ xgm2   s2p s2n ctl vref vbn vdda 0                    offset_gm2
 xpa    s2p s2n pap pan vbn vdda 0                     post_amp
 xbuf   pap pan outp outn vbn vdda 0                   out_buffer
 
+* the integrator's sense inputs load the pins, in hold; its own output
+* (ctli) drives nothing here
+vacq   acq   0     0
+vacqb  acqb  0     {vdd}
+vrst   rst   0     0
+vrstb  rstb  0     {vdd}
+xint   outp outn vm vp ctli vref acq acqb rst rstb vdda 0  offset_integrator
+xota   vp vm ctli vbp vdda 0                               offset_ota
+
 * harness load a side: 100 pF coupling, then 1 k || 100 fF
 ccp    outp  loadp 100p
 ccn    outn  loadn 100p
@@ -53,6 +68,8 @@ cln    loadn 0     100f
 .control
 shell rm -f stage2.txt stage2_ac.txt gm2.txt
 op
+let fpre = v(fpre)*1e9
+set fpre = $&fpre
 let pin_cm = (v(outp) + v(outn))/2
 print pin_cm
 
@@ -89,7 +106,7 @@ echo "$vend $&g_s2 $&g_pa $&g_buf" >> stage2.txt
 destroy
 
 * responses at VC_MAX; the pins' response is the buffer's own
-ac dec 20 1e6 20e9
+ac dec 50 1e6 20e9
 let s2 = v(s2p) - v(s2n)
 let pa = v(pap) - v(pan)
 let pins = v(outp) - v(outn)
@@ -99,6 +116,23 @@ let r_buf = real(db(pins/pa))
 let r_load = real(db((v(loadp) - v(loadn))/pins))
 wrdata stage2_ac.txt r_s2 r_pa r_buf r_load
 destroy
+
+* at f_pre: pins per volt at stage 2's input, then per volt of ctl
+ac lin 1 $fpre $fpre
+let a2 = (v(outp) - v(outn))/(v(lsp) - v(lsn))
+let a2_re = real(a2)
+let a2_im = imag(a2)
+print a2_re a2_im
+destroy
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vctl[acmag] = 1
+ac lin 1 $fpre $fpre
+let g2_re = real(v(outp) - v(outn))
+let g2_im = imag(v(outp) - v(outn))
+print g2_re g2_im
+destroy
+alter @vctl[acmag] = 0
 
 * second gm cell: stage 2's output difference against ctl - ref
 dc vctl -0.6 0.6 0.01

@@ -100,6 +100,104 @@ def test_pole_missing_fails():
         modelfit.pole_hz(FREQ[::-1], np.zeros(FREQ.size))
 
 
+# second-order sections: pole pair with Q (or two real poles), and a zero
+SECTIONS = [{"f0": 1.2e9, "q": 0.70, "fz": 0.9e9},     # post_amp's kind: zero under the pair
+            {"f0": 1.5e9, "q": 0.35, "fz": 0.0},       # two real poles, 0.64 and 3.5 GHz
+            {"f0": 2.0e9, "q": 1.10, "fz": 0.0}]       # peaking pair
+
+
+@pytest.mark.parametrize("known", SECTIONS, ids=["zero", "real_poles", "peaking"])
+def test_section_fits_back_to_its_poles(known):
+    gain = 12.0 + modelfit.section_db(known, FREQ)
+    section, error = modelfit.fit_section(FREQ, gain, 2.5e9)
+    assert error < 0.01
+    assert section["f0"] == pytest.approx(known["f0"], rel=0.03)
+    assert section["q"] == pytest.approx(known["q"], rel=0.03)
+    if known["fz"]:
+        assert section["fz"] == pytest.approx(known["fz"], rel=0.03)
+    else:
+        assert section["fz"] == 0.0
+
+
+def test_section_is_not_one_pole():
+    # a pair at 1.2 GHz, Q 0.7, read as one pole at its -3 dB point, is 2.5 dB
+    # off at twice that frequency; the section is not
+    known = SECTIONS[0] | {"fz": 0.0}
+    gain = modelfit.section_db(known, FREQ)
+    section, _ = modelfit.fit_section(FREQ, gain, 2.5e9)
+    pole = modelfit.pole_hz(FREQ, gain)
+    at = np.array([2 * pole])
+    one_pole = -10 * math.log10(1 + 4.0)
+    assert abs(modelfit.section_db(section, at)[0] - modelfit.section_db(known, at)[0]) < 0.01
+    assert abs(one_pole - modelfit.section_db(known, at)[0]) > 2.0
+
+
+@pytest.mark.parametrize("garble", ["nan", "backward", "sizes", "band", "short"])
+def test_garbled_response_fails(garble):
+    freq, gain = FREQ.copy(), modelfit.section_db(SECTIONS[0], FREQ)
+    top = 2.5e9
+    if garble == "nan":
+        gain[40] = np.nan
+    elif garble == "backward":
+        freq[30], freq[31] = freq[31], freq[30]
+    elif garble == "sizes":
+        gain = gain[:-1]
+    elif garble == "band":
+        top = 3e10
+    elif garble == "short":
+        top = 3e7
+    with pytest.raises(ValueError):
+        modelfit.fit_section(freq, gain, top)
+
+
+# wake-up: bias settling and the gain in acquisition
+def bias_run(delay, tau, enable_at=10e-9, power=4):
+    time = np.arange(0, 250e-9, 10e-12)
+    period = 2 / 1.244e9
+    pattern = np.where((time % period) < period / 2, 1.0, -1.0) * 0.2
+    after = np.clip(time - enable_at - delay, 0, None)
+    bias = np.where(time > enable_at + delay, 1 - np.exp(-after / tau), 0.0)
+    enable = np.where(time >= enable_at, 1.2, 0.0)
+    return time, pattern * bias ** power, enable, period
+
+
+@pytest.mark.parametrize("delay, tau", [(80e-9, 8e-9), (30e-9, 16e-9)])
+def test_bias_settling_recovered(delay, tau):
+    time, pins, enable, period = bias_run(delay, tau)
+    found_delay, found_tau = modelfit.bias_settling(time, pins, enable, period)
+    assert found_tau == pytest.approx(tau, rel=0.05)
+    assert found_delay == pytest.approx(delay, abs=1.5e-9)
+
+
+def test_bias_settling_without_a_rise_fails():
+    time, pins, enable, period = bias_run(80e-9, 8e-9)
+    with pytest.raises(ValueError, match="no signal"):
+        modelfit.bias_settling(time, np.zeros(time.size), enable, period)
+    with pytest.raises(ValueError, match="enable"):
+        modelfit.bias_settling(time, pins, np.zeros(time.size), period)
+    with pytest.raises(ValueError):
+        modelfit.bias_settling(time, pins[:-1], enable, period)
+
+
+def test_acquisition_gain_takes_the_loop_sign():
+    # a2 g1 + g2 = 1: a feedthrough of -0.25 returned negatively gives 1/1.25,
+    # one of +0.2 positively gives 1/0.8
+    assert modelfit.acquisition_gain(1, 0.5, 2, 0, -0.25, 0) == pytest.approx(0.8)
+    assert modelfit.acquisition_gain(1, 0.5, 2, 0, 0.2, 0) == pytest.approx(1.25)
+    assert modelfit.acquisition_gain(1, 0.5, 2, 0, -0.25, -0.25) == pytest.approx(1.0)
+    # a quarter turn of loop phase leaves the gain near its hold value
+    assert modelfit.acquisition_gain(1, 0.5, 2, 0, 0.1j, 0) == pytest.approx(1 / abs(1 - 0.1j))
+    with pytest.raises(ValueError):
+        modelfit.acquisition_gain(1, float("nan"), 2, 0, 0.1, 0)
+
+
+@pytest.mark.parametrize("model, transistors", [(105.0, 100.0), (95.0, 100.0)])
+def test_percent_error_either_side(model, transistors):
+    assert modelfit.percent_error(model, transistors) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        modelfit.percent_error(model, 0.0)
+
+
 def test_highpass_corner():
     corner = 1.8e6
     loss = 10 * math.log10(1 + (corner / 20e6) ** 2)
@@ -180,3 +278,32 @@ def test_top_wiring_is_taken_from_the_ip():
     assert top.splitlines()[0].split()[:2] == [".subckt", "begal"]
     assert top.rstrip().endswith(".ends begal")
     assert ".include" not in top
+
+
+def wake_file(path, times):
+    # 1010 at 1.244 Gb/s on the load, its amplitude doubling at 300 ns; EN at 20 ns
+    rows = []
+    for t in times:
+        level = (0.05 if t < 300e-9 else 0.1) * (1 if (t * 1.244e9) % 2 < 1 else -1)
+        rows.append(f"{t:.6e} {level:.6e} {t:.6e} 0 {t:.6e} {1.2 if t > 20e-9 else 0}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_wake_file_drops_a_repeated_time_only(tmp_path):
+    # a time written twice around a breakpoint is dropped; a file too short
+    # after EN still fails in measure/wake.py
+    path = tmp_path / "wake_chain.txt"
+    times = list(np.arange(0, 1.3e-6, 20e-12))
+    times.insert(500, times[500])
+    wake_file(path, times)
+    assert model_bench.wake_figures(path)["t_wake_ns"] == pytest.approx(280, abs=4)
+    wake_file(path, times[:30000])
+    with pytest.raises(model_bench.BenchError, match="after EN"):
+        model_bench.wake_figures(path)
+
+
+def test_wake_file_with_unequal_time_columns_fails(tmp_path):
+    path = tmp_path / "wake_chain.txt"
+    path.write_text("0 0 0 0 0 0\n1e-11 0 2e-11 0 1e-11 0\n")
+    with pytest.raises(model_bench.BenchError, match="time columns"):
+        model_bench.wake_figures(path)

@@ -27,10 +27,11 @@ def expected_db(p, vc):
     f = modelfit.REFERENCE_HZ
     stages = [modelfit.stage_gain({key: p[f"{prefix}_{key}"] for key in modelfit.STAGE_NAMES},
                                   vc, p["vc_max"]) for prefix in ("s1", "s2")]
-    gain = stages[0] * stages[1] * p["ls_gain"] * p["pa_gain"] * p["buf_gain"]
-    for pole in ("s1_pole", "ls_pole", "s2_pole", "pa_pole", "buf_pole"):
-        gain = gain * modelfit.pole_loss(p[pole], f)
-    return 20 * np.log10(gain / math.sqrt(1 + (p["load_hp"] / f) ** 2))
+    gain_db = 20 * np.log10(stages[0] * stages[1] * p["ls_gain"] * p["pa_gain"] * p["buf_gain"])
+    for block in ("s1", "ls", "s2", "pa", "buf"):
+        section = {key: p[f"{block}_{key}"] for key in ("f0", "q", "fz")}
+        gain_db = gain_db + modelfit.section_db(section, f)
+    return gain_db - 10 * np.log10(1 + (p["load_hp"] / f) ** 2)
 
 
 @pytest.fixture(scope="module")
@@ -127,3 +128,34 @@ def test_offset_loop_and_power_down(tmp_path):
     assert pins["acquired"][0] == pytest.approx(0.002, abs=2e-4)
     assert pins["held"][0] == pytest.approx(0.002, abs=2e-4)
     assert abs(pins["down"][0]) < 1e-3 and abs(pins["down"][1]) < 1e-3
+
+
+def response_db(p, freq):
+    """The model's gain against frequency at VC_MAX, from its equations."""
+    vc = np.array([p["vc_max"]])
+    stages = [modelfit.stage_gain({key: p[f"{prefix}_{key}"] for key in modelfit.STAGE_NAMES},
+                                  vc, p["vc_max"])[0] for prefix in ("s1", "s2")]
+    gain_db = 20 * math.log10(stages[0] * stages[1] * p["ls_gain"] * p["pa_gain"] * p["buf_gain"])
+    for block in ("s1", "ls", "s2", "pa", "buf"):
+        gain_db = gain_db + modelfit.section_db({key: p[f"{block}_{key}"] for key in ("f0", "q", "fz")},
+                                                freq)
+    return gain_db - 10 * np.log10(1 + (p["load_hp"] / freq) ** 2)
+
+
+def test_response_follows_the_sections(tmp_path):
+    # 0.5 and 1 GHz sit on the pair's fall; a one-pole model would miss them
+    freq = np.array([20e6, 500e6, 1e9, 2e9])
+    (tmp_path / "freq.txt").write_text("".join(f"{value}\n" for value in freq))
+    binary = tmp_path / "ac_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "begal_rnm_ac_tb", "-o", str(binary), str(MODEL),
+                    str(ROOT / "model" / "begal_rnm_ac_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+freq_file={tmp_path / 'freq.txt'}",
+                             f"+out_file={tmp_path / 'ac.txt'}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    rows = np.loadtxt(tmp_path / "ac.txt")
+    assert rows[:, 0] == pytest.approx(freq)
+    # the 10 ps steps add under 0.1 dB at 2 GHz
+    expected = response_db(defaults(), freq)
+    assert rows[:3, 1] == pytest.approx(expected[:3], abs=0.05)
+    assert rows[3, 1] == pytest.approx(expected[3], abs=0.1)
+    assert rows[2, 1] < rows[0, 1] - 1.0

@@ -273,6 +273,36 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
 - **Model gain 0.055 dB low after large VC steps (model test).** After a 0.13 V step the load's
   100 pF coupling (87 ns) was still settling one period later. Fix: the Icarus bench settles
   `+settle=N` periods; the model bench's 4 mV steps need one, the test's large steps 20.
+- **Model bandwidth 19 to 23% low (R32).** One real pole a block at its own -3 dB point gave
+  611 to 667 MHz against the bandwidth bench's 796 to 827 MHz: the blocks are second order and
+  flat in band, so one pole takes loss from the band that they do not have. Fix: one
+  second-order section a block (pole pair with Q, and a zero), fitted to the block's response.
+- **Section fit stopped at its start (fit test).** The first section fit worked in seconds, and
+  the Levenberg-Marquardt steps of its Jacobian (1e-6 of max(1, |p|)) were ten thousand times
+  the time constants, so every synthetic section came back as its starting guess. Fix: the
+  time constants in ns; the synthetic sections fit back within 1e-6 dB.
+- **Stage 1 is not a pole pair (model bench, typical).** Without a zero, stage 1's section
+  missed its response by 0.19 dB over the band (0.43 dB up to 2 GHz), with its +0.06 dB of
+  peaking at 300 MHz and a fall steeper than a pair's. Fix: every section may take one zero,
+  and the fit leaves it out (fz = 0) when it lands over a hundred times above the band; stage 1
+  then fits within 0.0013 dB, with its zero at 1.7 GHz.
+- **The blocks' product 1.5% above the chain's bandwidth (model bench, typical).** The
+  product of the five block responses gave 839.4 MHz against 826.7 MHz for the chain. Node
+  by node, the chain's buffer lost 0.18 dB more at 800 MHz than in its block run: the
+  integrator's sense switches (on in hold) and resistor ends load the pins. Fix: stage 2's
+  block run loads the pins with the integrator and its OTA in hold.
+- **Complex responses at f_pre read from the operating point (hand run).** `ac lin 1 {f_pre}
+  {f_pre}` in a control section does not expand the braces, the analysis did not run, and
+  `print` gave the operating point's real values with zero imaginary parts, without an error.
+  Fix: f_pre goes in through a source (in GHz) read back after `op`, as the window's ends do.
+- **Model wake-up 95 to 287 ns early (R33).** The model's bias time constant was a constant
+  (20 ns, no delay), and it had no gain step in acquisition. The bias run shows nothing at the
+  pins for about 80 ns after PD_N (the mirror lines charging from the 100 uA reference), then
+  a rise of about 11 ns. In acquisition, the integrator's 10.5 k resistor passes the pins'
+  signal to ctl at the data's frequencies (ctl over the pins -22.7 dB at 622 MHz against
+  -91 dB in hold), and the gm cells return it: the loop composed from the block runs gives
+  -1.09 dB at typical, the 1.07 dB that R38 found at the load. Fix: bias_delay and tau_bias
+  from the bias run, acq_gain from the composed loop.
 
 ## Datasheet records
 

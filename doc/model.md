@@ -7,17 +7,27 @@
 ## 1. Design
 
 `model/begal_rnm.sv` is a real-number SystemVerilog model of the analog IP for the link's
-system simulations (Icarus Verilog 13, `-g2012`). It carries the gain against VC, the poles
-that set the bandwidth, the offset loop and power-down. The sequencer is not inside it: a
-system bench instantiates `rtl/begal_seq.sv` and `begal_rnm` side by side and wires PD_N,
-INT_RST and ACQ.
+system simulations (Icarus Verilog 13, `-g2012`). It carries the gain against VC, each
+block's frequency response, the offset loop, the gain in acquisition and the wake-up from
+power-down. The sequencer is not inside it: a system bench instantiates `rtl/begal_seq.sv`
+and `begal_rnm` side by side and wires PD_N, INT_RST and ACQ. The AGC mode (AGC_MODE,
+AGC_START) is not modelled.
 
-The signal path is the chain of blocks, each a gain followed by one real pole, all updated
-every 10 ps (parameter STEP_PS):
+The signal path is the chain of blocks, each a gain followed by one second-order section, all
+updated every 10 ps (parameter STEP_PS):
 
-    gate = vin + vos_in - corr1(ctl)
-    s1   = G1(VC) gate          ls  = A_ls s1          s2 = G2(VC) ls - corr2(ctl)
-    pa   = A_pa s2              pin = A_buf pa         vout = pin through the load's high-pass
+    gate = a vin + vos_in - corr1(ctl)      a = acq_gain while ACQ is high, else 1
+    s1   = H_s1 G1(VC) gate     ls  = H_ls A_ls s1     s2 = H_s2 (G2(VC) ls - corr2(ctl))
+    pa   = H_pa A_pa s2         pin = H_buf A_buf pa   vout = pin through the load's high-pass
+
+Each section is
+
+    H(s) = (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2)
+
+with w0 = 2 pi f0 and wz = 2 pi fz (fz = 0: no zero); Q under 0.5 gives two real poles. The
+model steps each section's two states exactly for an input held over the step (the matrix
+exponential of the section's state equations, computed once at time 0). Against the
+continuous sections this adds under 0.02 dB up to 1 GHz and under 0.1 dB at 2 GHz.
 
 Each gain stage follows Kwon and Ryu, "An Inherently dB-linear All-CMOS Variable Gain
 Amplifier", eq. (6) of section II for the triode pair's Vds, with the tail's output resistance
@@ -30,9 +40,18 @@ of section III.2 and the cascode divider gm3/(gm3 + gds1):
 
 The offset loop integrates the pins' difference, less the OTA's offset, with the time
 constant of acquisition or hold, and feeds it back through the two gm cells, each
-range x tanh(gain x ctl / range); INT_RST holds the integrator on ref. PD_N low takes every
-gain to 0 through a first-order bias time constant, so vout decays to 0 through the poles and
-the load's coupling.
+range x tanh(gain x ctl / range); INT_RST holds the integrator on ref.
+
+In acquisition the integrator's short resistor lets the pins' signal through to ctl at the
+data's frequencies (the OTA cannot hold its output there), and the gm cells return it to the
+gates and to stage 2's outputs as negative feedback, so the signal is smaller while ACQ is
+high. The model scales its input signal by acq_gain during ACQ. The offset is not scaled,
+because the loop's own integrator takes it.
+
+Every biased block (both stages, post_amp and the buffer) scales its output by bias, which is
+0 until bias_delay after PD_N rises and then 1 - exp(-t/tau_bias), so the chain's amplitude
+wakes as bias^4. PD_N low takes bias back to 0 with the same time constant, and vout decays to
+0 through the sections and the load's coupling.
 
 ## 2. Ports
 
@@ -57,22 +76,26 @@ referred) and `+begal_vos_ota=V` (the OTA's, which the loop leaves at the pins).
 
 The model bench (`signoff sim signoff/begal.toml model --corner NAME`) writes the set of its
 corner to `begal_rnm.params` in its run folder, from block simulations at that corner
-(`model/stage1_block.sp`, `model/stage2_block.sp`, `model/loop_block.sp`), never from the chain
-sweep it is compared with. Stage 1 is simulated from the harness source through offset_gm, with
-cm_servo holding its output CM and stage 2's gates loading the followers; stage 2 is driven at
-the followers' output CM that the first run found, loaded by offset_gm2, post_amp, the buffer
-and the harness load; the integrator is driven at the pins' CM that the second run found.
+(`model/stage1_block.sp`, `model/stage2_block.sp`, `model/loop_block.sp`,
+`model/bias_block.sp`), never from the chain runs it is compared with. Stage 1 is simulated
+from the harness source through offset_gm, with cm_servo holding its output CM and stage 2's
+gates loading the followers; stage 2 is driven at the followers' output CM that the first run
+found, loaded by offset_gm2, post_amp, the buffer, the harness load and the integrator's sense
+inputs in hold; the integrator is driven at the pins' CM that the second run found. The bias
+run wakes the signal path alone from power-down, with PD_N through a kit buffer and the logic
+shifter.
 
 | parameters | from |
 |---|---|
-| s1_*, s2_* | least-squares fit of the law above to the stage's gain against VC at 20 MHz, 5 mV steps |
-| ls_gain, pa_gain, buf_gain | each block's gain at 20 MHz, mean over the VC sweep |
-| *_pole | each block's first -3 dB point above 20 MHz, at VC_MAX |
+| s1_*, s2_* | least-squares fit of the law above to the stage's gain against VC at 20 MHz, 5 mV steps, less the section's loss at 20 MHz |
+| ls_gain, pa_gain, buf_gain | each block's gain at 20 MHz, mean over the VC sweep, less its section's loss there |
+| *_f0, *_q, *_fz | least-squares fit of the section to the block's response at VC_MAX (50 points a decade), from 20 MHz to 1.5 times the -3 dB point of the product of the blocks' responses, referred to the gain at 20 MHz |
 | load_hp | the load's loss at 20 MHz, as a first-order high-pass |
 | gm1_*, gm2_* | DC sweep of ctl - ref: slope at 0 and the tanh range |
 | tau_acq, tau_hold | unity-gain frequency of the integrator's ctl against the pins' difference |
 | ctl_max | the OTA's output about ref with the loop open at DC |
-| tau_bias | 20 ns, not fitted |
+| acq_gain | at the preamble's fundamental (622 MHz), the loop through ctl closed from four complex block responses and the integrator's feedthrough in each mode: 1/(1 - F (a2 g1 + g2)) in acquisition over the same in hold |
+| bias_delay, tau_bias | the pins' amplitude (1010 preamble, no offset, no offset loop) after PD_N rises, in `model/bias_block.sp`: the law bias^4 put through the run's amplitude at half its final value and at -0.5 dB |
 
 The fit is `measure/modelfit.py`, tested in `tests/test_model_fit.py`; `tests/test_model_rnm.py`
 checks the model in Icarus against the same equations and the reading of the file.
