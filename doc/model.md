@@ -102,21 +102,38 @@ checks the model in Icarus against the same equations and the reading of the fil
 
 ## 4. Agreement with the transistors
 
-The bench runs the model in Icarus (`model/begal_rnm_gain_tb.sv`, 20 MHz, in hold) and the
-whole IP (`model/chain_gain.sp`, the circuit and measure of `benches/gain.sp`, with the top's
-wiring read from `ip/begal.spice`) over the window in 4 mV steps, and prints model_error_db,
-the largest |model - chain| in dB. The chain simulates stage 1 extracted from its layout
-(capacitance only) and every other block as a schematic.
+The bench compares the model with the transistors three times, each time with a transistor
+run of its own, made in the same bench at the same corner. The transistor runs simulate stage
+1 extracted from its layout (capacitance only) and every other block as a schematic.
 
-The table below gives the figures of `signoff sim signoff/begal.toml model --corner
-typical,slow_cold,fast_hot -j 2` (`make model`) on the committed circuit; each corner's run took
-about 2.5 minutes on one core after the extraction.
-
-| corner | model_error_db | stage 1 fit | stage 2 fit |
+| figure | model | transistors | printed |
 |---|---|---|---|
-| typical | 0.087 | 0.006 | 0.087 |
-| slow_cold | 0.100 | 0.006 | 0.092 |
-| fast_hot | 0.065 | 0.004 | 0.064 |
+| gain against VC, 20 MHz, in hold, window in 4 mV steps | `model/begal_rnm_gain_tb.sv` | `model/chain_gain.sp` (the circuit and measure of `benches/gain.sp`) | model_error_db, the largest difference in dB |
+| -3 dB bandwidth at VC_MAX, in hold, referred to 20 MHz | `model/begal_rnm_ac_tb.sv` at the chain's frequency points up to 3 GHz | `model/chain_ac.sp` (the circuit and sweep of `benches/bandwidth.sp`) | bw_error_pct, the difference in percent of the transistors' |
+| wake-up at VC_MAX with the sequencer, 1.3 us | `model/begal_rnm_wake_tb.sv` with `rtl/begal_seq.sv` | `model/wake_chain.sp` (the stimulus and VC_MAX copy of `benches/wakeup.sp`) | wake_error_pct, the difference in percent of the transistors' |
+
+Both bandwidths go through `measure/bandwidth.py` and both wake-up runs through
+`measure/wake.py`; a time that the transient writes twice around a breakpoint is dropped
+first. The top's wiring is read from `ip/begal.spice`.
+
+The table below gives the figures of `signoff sim signoff/begal.toml model --corner NAME
+--out build/model_NAME` on commit e8f9d1b, one corner a run (model, against schematic and
+extracted transistor runs). The fast_hot run took 5.8 CPU-minutes; the transistor wake-up is
+about 4 of them.
+
+| corner | model_error_db | bw model / chain (MHz) | bw_error_pct | t_wake model / chain (ns) | wake_error_pct | acq_gain | bias_delay, tau_bias |
+|---|---|---|---|---|---|---|---|
+| typical | 0.091 | 835.1 / 826.7 | 1.01 | 388.9 / 394.0 | 1.30 | -1.09 dB | 81.8 ns, 11.4 ns |
+| slow_cold | 0.104 | 804.7 / 795.6 | 1.14 | 388.9 / 394.1 | 1.30 | -1.72 dB | 88.7 ns, 10.7 ns |
+| fast_hot | 0.069 | 830.7 / 823.0 | 0.93 | 388.1 / 394.0 | 1.49 | -0.58 dB | 73.3 ns, 12.0 ns |
+
+Each section meets its block's response within 0.06 dB over its band at every corner, stage 1
+within 0.0013 dB with its zero. At VC_MAX both wake-ups end at the release of the offset loop
+(READY 388 ns after EN with ACQ_CYCLES 30), because the signal sits acq_gain low while ACQ is
+high and steps up at release; the model's t_wake is about 5 ns under the transistors'. A
+circuit without the step would move
+both figures to the offset loop's acquisition, which the model takes from the integrator's
+block run and the gm cells' steering.
 
 At every corner the law meets each stage alone within 0.25 dB, so no per-corner table is
 used. The fit leaves the divider term d at 0 for both stages at typical and fast_hot and uses
@@ -126,10 +143,7 @@ section Model).
 
 The model's planted fault, `tests/faults/stage2_tail_on_mirror_line.patch`, wires stage 2's
 tail to the mirror line vbn in `ip/begal.spice`. The block runs wire stage 2 themselves and do
-not see it; the chain does, and on a patched copy the bench printed model_error_db = 4.70 at
-typical (row missed), against 0.087 on the clean tree.
-
-The model's bandwidth is the product of its five poles; it is not compared with the bandwidth
-bench. The offset loop's time constants come from the integrator alone, so the model's
-acquisition speed at a given VC follows from its gains; it is not compared with the wakeup
-bench either.
+not see it; the chain does, and on a patched copy of commit e8f9d1b the bench printed
+model_error_db = 4.70 at typical (row missed), against 0.091 on the clean tree. The two new
+rows stayed met on that copy (bw_error_pct 0.20, wake_error_pct 1.30): the fault moves the gain
+curve, not the bandwidth or the wake-up at VC_MAX.
