@@ -77,7 +77,9 @@ class Run:
             raise BenchError(f"{missing.args[0]} not set: run through signoff") from None
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.vc_min, self.vc_max = window()
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT not set: the kit is reached through it")
+        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
         self.dir.mkdir(parents=True, exist_ok=True)
         for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
             if not source.is_file():
