@@ -14,6 +14,9 @@
 *   CM servo     its level-shifter senses, common mode (equal both sides);
 *                the servo closes no differential loop (an inverted n-side
 *                injection reads -66 to -94 dB, hand run at typical)
+* The offset loop in acquisition is also read at VC = 1.25 V, the lowest VC
+* at which the AGC settles, where offset_gm2's share sets its crossing; its
+* time constant 1/(2 pi f) is printed with it.
 * Each loop's last 0 dB crossing, margin and peaking are printed; each measure is
 * cleared before it runs, and a loop without a crossing ends the run with
 * an error and no pm_min_deg.
@@ -44,10 +47,13 @@ vagcs  agc_start_s 0  0
 xbagm  agc_mode  agc_mode_s  vddl 0 sg13g2_buf_1
 xbags  agc_start agc_start_s vddl 0 sg13g2_buf_1
 
+.param vc_agc_low = 1.25
 vwmin  wmin  0  {vc_min}
 vwmax  wmax  0  {vc_max}
+vwagc  wagc  0  {vc_agc_low}
 rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
+rwagc  wagc  0  1meg
 
 * copy a
 iref_a  0 iref_a 100u
@@ -103,22 +109,24 @@ icn_b   0 lsx_n_b dc 0 ac 0
 op
 let vlow = v(wmin)
 let vhigh = v(wmax)
+let vagc = v(wagc)
 let vhi = v(vddl)
 set vcmin = $&vlow
 set vcmax = $&vhigh
+set vcagc = $&vagc
 set high = $&vhi
 set worst = 360
 set missing = 0
 
 * loops: 1 offset, 2 OTA, 3 CM servo; ACQ 1 acquisition, 0 hold;
-* VC 1 VC_MAX, 0 VC_MIN; the crossing printed in MHz or kHz
-set names = ( offset_acq_max offset_acq_min offset_hold_max offset_hold_min ota_acq_max ota_acq_min ota_hold_max ota_hold_min servo_max servo_min )
-set loops = ( 1 1 1 1 2 2 2 2 3 3 )
-set acqs  = ( 1 1 0 0 1 1 0 0 0 0 )
-set vcs   = ( 1 0 1 0 1 0 1 0 1 0 )
-set ugfs  = ( ugf_offset_acq_max_mhz ugf_offset_acq_min_mhz ugf_offset_hold_max_khz ugf_offset_hold_min_khz ugf_ota_acq_max_mhz ugf_ota_acq_min_mhz ugf_ota_hold_max_mhz ugf_ota_hold_min_mhz ugf_servo_max_mhz ugf_servo_min_mhz )
-set scales = ( 1e6 1e6 1e3 1e3 1e6 1e6 1e6 1e6 1e6 1e6 )
-foreach k 1 2 3 4 5 6 7 8 9 10
+* VC 1 VC_MAX, 0 VC_MIN, 2 vc_agc_low; the crossing printed in MHz or kHz
+set names = ( offset_acq_max offset_acq_min offset_hold_max offset_hold_min ota_acq_max ota_acq_min ota_hold_max ota_hold_min servo_max servo_min offset_acq_agc )
+set loops = ( 1 1 1 1 2 2 2 2 3 3 1 )
+set acqs  = ( 1 1 0 0 1 1 0 0 0 0 1 )
+set vcs   = ( 1 0 1 0 1 0 1 0 1 0 2 )
+set ugfs  = ( ugf_offset_acq_max_mhz ugf_offset_acq_min_mhz ugf_offset_hold_max_khz ugf_offset_hold_min_khz ugf_ota_acq_max_mhz ugf_ota_acq_min_mhz ugf_ota_hold_max_mhz ugf_ota_hold_min_mhz ugf_servo_max_mhz ugf_servo_min_mhz ugf_offset_acq_agc_mhz )
+set scales = ( 1e6 1e6 1e3 1e3 1e6 1e6 1e6 1e6 1e6 1e6 1e6 )
+foreach k 1 2 3 4 5 6 7 8 9 10 11
   set name = $names[$k]
   set loop = $loops[$k]
   set acqon = $acqs[$k]
@@ -132,6 +140,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10
   alter vvc dc = $vcmin
   if $vcon = 1
     alter vvc dc = $vcmax
+  end
+  if $vcon = 2
+    alter vvc dc = $vcagc
   end
 
   * injections on, one AC run, injections off
@@ -195,6 +206,10 @@ foreach k 1 2 3 4 5 6 7 8 9 10
     let crossing = ugf/$scale
     echo "pm_$name = $&margin"
     echo "$ugfname = $&crossing"
+    if $vcon = 2
+      let tau = 1e9/(2*pi*ugf)
+      echo "tau_offset_acq_agc_ns = $&tau"
+    end
     if margin < $worst
       set worst = $&margin
     end

@@ -73,15 +73,18 @@ xdut_min  inp_min inn_min outp_min outn_min vc_min iref_min pd_n int_rst acq agc
 
 .control
 shell rm -f wake_max.txt wake_min.txt
-save v(loadp_max) v(loadn_max) v(outp_max) v(outn_max) v(loadp_min) v(loadn_min) v(outp_min) v(outn_min) v(en) v(xdut_max.ctl) v(xdut_max.vref) v(xdut_min.ctl) v(xdut_min.vref)
+save v(loadp_max) v(loadn_max) v(outp_max) v(outn_max) v(loadp_min) v(loadn_min) v(outp_min) v(outn_min) v(en) v(acq) v(xdut_max.ctl) v(xdut_max.vref) v(xdut_min.ctl) v(xdut_min.vref)
 tran 20p 3.0u 0 40p
 let ven = v(en)
+let vacq = v(acq)
 let vload = v(loadp_max) - v(loadn_max)
 let vpins = v(outp_max) - v(outn_max)
-wrdata wake_max.txt vload vpins ven
+let vcm = (v(loadp_max) + v(loadn_max))/2
+wrdata wake_max.txt vload vpins ven vcm vacq
 let vload = v(loadp_min) - v(loadn_min)
 let vpins = v(outp_min) - v(outn_min)
-wrdata wake_min.txt vload vpins ven
+let vcm = (v(loadp_min) + v(loadn_min))/2
+wrdata wake_min.txt vload vpins ven vcm vacq
 let excursion_max = v(xdut_max.ctl) - v(xdut_max.vref)
 let excursion_min = v(xdut_min.ctl) - v(xdut_min.vref)
 meas tran ctl_high_max max excursion_max from=1000n to=3.0u

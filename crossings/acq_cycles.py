@@ -128,7 +128,7 @@ def figures_of(point, cycles):
         if not path.exists():
             raise NotRun(f"{path}: missing")
         try:
-            figures = sweepfile.measured(str(path), 3, wake.wake)
+            figures = sweepfile.measured(str(path), 5, wake.wake)
         except ValueError as error:
             raise NotRun(str(error)) from None
         t_wake.append(figures["t_wake_ns"])

@@ -9,16 +9,17 @@
 
 .subckt offset_gm2 outp outn ctl ref vbn vdda vss
 
-* tail, 80 uA (5 uA/um): +-72 mV across stage 2's 0.9 k loads at full
-* steering, about 4 sigma of stage 2's and the fixed-gain stage's offset
-* there at VC_MIN
-xmt     s    vbn   vss  vss  sg13_hv_nmos w=16u l=1u ng=2
+* tail, 160 uA (5 uA/um): +-144 mV across stage 2's 0.9 k loads at full
+* steering. Its share sets the offset loop's acquisition crossing at low
+* gain, where offset_gm's path is attenuated: about 2 MHz (74 to 86 ns) at
+* VC 1.25 V
+xmt     s    vbn   vss  vss  sg13_hv_nmos w=32u l=1u ng=2
 
-* steering pair, 81% of the reach at ctl - ref = -0.33 V in a hand run;
-* L = 0.6u because ctl can reach VDDA. The tail's 40 uA a side adds 36 mV
-* to stage 2's drop, equally on both sides.
-xmpa    outp ref   s    vss  sg13_hv_nmos w=4u  l=0.6u ng=1
-xmpb    outn ctl   s    vss  sg13_hv_nmos w=4u  l=0.6u ng=1
+* steering pair, 16u for gm at 80 uA a side; L = 0.6u because ctl
+* can reach VDDA. The tail's 80 uA a side adds 72 mV to stage 2's drop,
+* equally on both sides.
+xmpa    outp ref   s    vss  sg13_hv_nmos w=16u l=0.6u ng=2
+xmpb    outn ctl   s    vss  sg13_hv_nmos w=16u l=0.6u ng=2
 
 * wire estimates
 cw_s    s    vss  2f

@@ -22,10 +22,10 @@ xm4     x    d    vss  vss  sg13_hv_nmos w=12u l=2.4u ng=1
 xm6     out  x    vss  vss  sg13_hv_nmos w=20u l=1u ng=2
 xm7     out  vb   vdda vdda sg13_hv_pmos w=40u l=1u ng=4
 
-* Miller compensation, 0.75 pF; 4 k (about 2/gm6) puts the zero in the
+* Miller compensation, 1.0 pF; 4 k (about 2/gm6) puts the zero in the
 * left half-plane
 xrz     x    z    vss  rppd w=0.5u l=7.5u
-xcc     z    out  cap_cmim w=22.4u l=22.4u
+xcc     z    out  cap_cmim w=25.8u l=25.8u
 
 * wire estimates
 cw_x    x    vss  3f

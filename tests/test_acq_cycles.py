@@ -75,13 +75,15 @@ def test_worst_offset_either_order():
 
 # run folders
 def wake_file(path, offset, release=300e-9, en=20e-9, end=1.3e-6):
-    """1010 preamble of 300 mVpp from EN, pins offset stepping to `offset` at release."""
+    """1010 preamble of 300 mVpp from EN, pins offset stepping to `offset` at release (ACQ's fall)."""
     time = np.arange(0, end, 20e-12)
     phase = (time / (2 * BIT)) % 1
     wave = 0.15 * np.clip(10 * (1 - 4 * np.abs(phase - 0.5)), -1, 1) * (time > en)
     pins = wave + np.where(time > release, offset, 0.1)
     enable = np.where(time > en, 1.2, 0.0)
-    rows = np.column_stack([time, wave, time, pins, time, enable])
+    common = np.zeros(time.size)
+    acq = np.where((time > en + 128e-9) & (time <= release), 1.2, 0.0)
+    rows = np.column_stack([time, wave, time, pins, time, enable, time, common, time, acq])
     np.savetxt(path, rows, fmt="%.6e")
 
 

@@ -41,15 +41,25 @@ def corners(end):
     return (starts[:, None] + period * np.array([0.225, 0.275, 0.725, 0.775])).ravel()
 
 
-def traces(envelope, offset, end=END, enable=None, seed=1):
-    """time, v_load (peak-to-peak = envelope), v_pins (half the signal plus offset), v_en."""
+def acquisition(start, stop):
+    """ACQ high from start to stop, 50 ps edges."""
+    return lambda t: 1.2 * (np.clip((t - start) / 50e-12, 0, 1) - np.clip((t - stop) / 50e-12, 0, 1))
+
+
+ACQ = acquisition(EN_AT + 150 * ns, EN_AT + 400 * ns)
+RELEASE = EN_AT + 400 * ns + 25e-12
+
+
+def traces(envelope, offset, end=END, enable=None, seed=1, common=None, acq=ACQ):
+    """time, v_load (peak-to-peak = envelope), v_pins (half the signal plus offset), v_en, v_cm, v_acq."""
     rng = np.random.default_rng(seed)
     time = np.concatenate([[0.0, end], corners(end), rng.uniform(0, end, int(end / 25e-12))])
     time = np.unique(time[time <= end])
     load = envelope(time) / 2 * square(time)
     pins = load / 2 + offset(time)
     en = 1.2 * np.clip((time - EN_AT) / ns + 0.5, 0, 1) if enable is None else enable(time)
-    return time, load, pins, en
+    cm = np.zeros(time.size) if common is None else common(time)
+    return time, load, pins, en, cm, acq(time)
 
 
 def last_exit(inside, low, high):
@@ -141,8 +151,73 @@ def test_second_enable_after_sleep():
     amplitude = lambda t: np.where(t < 700 * ns, AMPLITUDE(t), rising(950 * ns, 40 * ns)(t))
     end = 2.0e-6
     expected = last_exit(lambda t: amplitude(t) >= 0.3 / BAND, 950 * ns, end)
-    figures = wake.wake(*traces(amplitude, OFFSET, end=end, enable=enable))
+    figures = wake.wake(*traces(amplitude, OFFSET, end=end, enable=enable,
+                                acq=acquisition(again + 150 * ns, again + 400 * ns)))
     assert figures["t_wake_ns"] == pytest.approx((expected - again) / ns, abs=1.0)
+
+
+def cm_step(size, start=EN_AT + 20 * ns, tau=100 * ns, before=0.0):
+    """Load CM: `before` until EN (1 ns before its crossing), then a step of `size` at start decaying over tau."""
+    step = lambda t: np.where(t < start, 0.0, size * np.exp(-np.maximum(t - start, 0) / tau))
+    return lambda t: np.where(t < EN_AT - ns, before, step(t))
+
+
+@pytest.mark.parametrize("size", [-0.120, 0.045], ids=["down", "up"])
+def test_load_cm_step(size):
+    figures = wake.wake(*traces(AMPLITUDE, OFFSET, common=cm_step(size)))
+    assert figures["load_cm_mv"] == pytest.approx(abs(size) * 1e3, abs=0.5)
+
+
+def test_load_cm_before_enable_ignored():
+    # 0.9 V on the load before EN, as in power-down, then 30 mV after it
+    figures = wake.wake(*traces(AMPLITUDE, OFFSET, common=cm_step(0.030, before=0.9)))
+    assert figures["load_cm_mv"] == pytest.approx(30, abs=0.5)
+
+
+def step_at_release(ratio_db):
+    """Amplitude settled at 0.3 V in ACQ, ratio_db higher from ACQ's release on (5 ns edge)."""
+    return lambda t: AMPLITUDE(t) * 10 ** (ratio_db / 20 * np.clip((t - RELEASE) / (5 * ns), 0, 1))
+
+
+@pytest.mark.parametrize("ratio_db", [1.07, -0.6], ids=["up", "down"])
+def test_release_step_known(ratio_db):
+    figures = wake.wake(*traces(step_at_release(ratio_db), OFFSET))
+    assert figures["release_step_db"] == pytest.approx(abs(ratio_db), abs=0.01)
+
+
+def test_release_step_after_late_release():
+    # the step sits at ACQ's release, not at a fixed time: ACQ 200 ns longer
+    late = RELEASE + 200 * ns
+    amplitude = lambda t: AMPLITUDE(t) * 10 ** (0.8 / 20 * (t > late))
+    figures = wake.wake(*traces(amplitude, OFFSET, acq=acquisition(EN_AT + 150 * ns, EN_AT + 600 * ns)))
+    assert figures["release_step_db"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_worst_cm_and_step_either_order(tmp_path):
+    small = write(tmp_path / "small.dat", traces(step_at_release(0.2), OFFSET, common=cm_step(-0.02)))
+    large = write(tmp_path / "large.dat", traces(step_at_release(-0.9), OFFSET, common=cm_step(0.07), seed=2))
+    for order in ([small, large], [large, small]):
+        figures = wake.measure(order)
+        assert figures["load_cm_mv"] == pytest.approx(70, abs=0.5)
+        assert figures["release_step_db"] == pytest.approx(0.9, abs=0.01)
+    forward = wake.measure([small, large])
+    assert forward["load_cm_mv_1"] == pytest.approx(20, abs=0.5)
+    assert forward["release_step_db_1"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_acq_never_falls_fails():
+    with pytest.raises(ValueError, match="ACQ never falls"):
+        wake.wake(*traces(AMPLITUDE, OFFSET, acq=lambda t: np.zeros(t.size)))
+
+
+def test_release_before_enable_fails():
+    with pytest.raises(ValueError, match="ACQ never falls"):
+        wake.wake(*traces(AMPLITUDE, OFFSET, acq=acquisition(10 * ns, 50 * ns)))
+
+
+def test_run_ending_soon_after_release_fails():
+    with pytest.raises(ValueError, match="after ACQ falls"):
+        wake.wake(*traces(AMPLITUDE, OFFSET, acq=acquisition(EN_AT + 150 * ns, END - 120 * ns)))
 
 
 def test_short_run_fails():
@@ -155,16 +230,18 @@ def test_no_signal_fails():
         wake.wake(*traces(lambda t: 0 * t, OFFSET))
 
 
-ROW = " 0.0e+00 0.0 0.0e+00 0.0 0.0e+00 0.0\n"
+ROW = " 0.0e+00 0.0 0.0e+00 0.0 0.0e+00 0.0 0.0e+00 0.0 0.0e+00 0.0\n"
 GARBLED = {
-    "text": ROW + " 1.0e-12 0.0 1.0e-12 O.1 1.0e-12 0.0\n",
-    "nan": ROW + " 1.0e-12 0.0 1.0e-12 nan 1.0e-12 0.0\n",
-    "inf": ROW + " 1.0e-12 inf 1.0e-12 0.0 1.0e-12 0.0\n",
-    "scale differs": ROW + " 1.0e-12 0.0 1.0e-12 0.0 2.0e-12 0.0\n",
-    "missing column": ROW + " 1.0e-12 0.0 1.0e-12 0.0 1.0e-12\n",
-    "duplicate time": ROW + " 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n" * 2,
-    "backward time": ROW + " 2.0e-12 0.0 2.0e-12 0.0 2.0e-12 0.0\n 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
-    "too few": ROW + " 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
+    "text": ROW + " 1.0e-12 0.0 1.0e-12 O.1 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
+    "nan": ROW + " 1.0e-12 0.0 1.0e-12 nan 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
+    "inf": ROW + " 1.0e-12 inf 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
+    "scale differs": ROW + " 1.0e-12 0.0 1.0e-12 0.0 2.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
+    "missing column": ROW + " 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12\n",
+    "three columns": " 0.0e+00 0.0 0.0e+00 0.0 0.0e+00 0.0\n 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
+    "duplicate time": ROW + " 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n" * 2,
+    "backward time": ROW + " 2.0e-12 0.0 2.0e-12 0.0 2.0e-12 0.0 2.0e-12 0.0 2.0e-12 0.0\n"
+                           " 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
+    "too few": ROW + " 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0 1.0e-12 0.0\n",
     "empty": "",
 }
 
@@ -187,12 +264,16 @@ def test_one_bad_file_fails_all(tmp_path, capsys):
 
 def test_program_on_case():
     # case: EN at 20 ns; amplitude rising from 40 ns (tau 40 ns) as a triangle through the
-    # preamble's peaks; offset 50 mV falling from 20 ns (tau 150 ns), settling last
+    # preamble's peaks; offset 50 mV falling from 20 ns (tau 150 ns), settling last; load CM
+    # -80 mV at 150 ns; ACQ from 150 to 390 ns, with the amplitude settled across its release
     done = subprocess.run([sys.executable, "measure/wake.py", "tests/cases/wake_preamble.dat"],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-    assert set(figures) == {"t_wake_ns_1", "t_wake_ns", "amp_final_mv", "offset_final_mv"}
+    assert set(figures) == {"t_wake_ns_1", "t_wake_ns", "amp_final_mv", "offset_final_mv", "load_cm_mv_1",
+                            "load_cm_mv", "release_step_db_1", "release_step_db"}
+    assert figures["load_cm_mv"] == pytest.approx(80, abs=1)
+    assert figures["release_step_db"] < 0.01
     offset = falling(20 * ns, 150 * ns, 0.05)
     expected = last_exit(lambda t: offset(t) - final(offset, 1.1e-6) <= 0.01, 20 * ns, 1e-6) - 20 * ns
     assert figures["t_wake_ns"] == pytest.approx(expected / ns, abs=1.0)

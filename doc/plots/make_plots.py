@@ -208,7 +208,7 @@ def thd(run, out, sweep_folder=None, map_file=None):
 
 
 def wakeup(run, out):
-    time, (load, pins, enable) = sweepfile.read(str(run / "spec" / "wakeup" / "typical" / "wake_max.txt"), 3)
+    time, (load, pins, enable, _, _) = sweepfile.read(str(run / "spec" / "wakeup" / "typical" / "wake_max.txt"), 5)
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     axes[0].plot(time * 1e9, load * 1e3, linewidth=0.4)
     axes[0].set_ylabel("load [mV]")

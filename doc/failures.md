@@ -94,6 +94,33 @@
   comes from a 2 x 2.4 k divider (1.2 k, with 2.4 pF) that stays stiff at the loop's
   crossing: 0.003 mV at 1.5 us, and 73 deg of margin in acquisition at typical.
 
+- **Load amplitude about 1.1 dB low throughout acquisition (R38).** AC from the input to the
+  load with ACQ high against ACQ low (hand runs, schematic, typical) read -1.11 dB at 622 MHz
+  at VC_MAX and -0.32 dB at VC 1.25 V, the figures of the wake-up waveforms. The offset loop's
+  gain in acquisition did not keep falling above its 3.9 MHz crossing: it sat at -14 dB from
+  50 to 320 MHz and at -19.4 dB at 622 MHz, where the chain's delay had turned its phase to
+  about -360 deg. Past the OTA's bandwidth the pins' signal went through R_acq into vm, across
+  the 10 pF onto ctl (5.6% of the pins' differential swing at 622 MHz) and back into the chain
+  through offset_gm2 and offset_gm. A second, smaller part was the acquisition switches'
+  channel capacitance on the pins (-0.65 dB at 1866 MHz, the preamble's third harmonic).
+  Fix: the acquisition resistors come first at the pins, as two 5.1 k halves with 1 pF to VSS
+  between them, so the switches sit behind them and the midpoint shunts the feedthrough: the
+  loop's gain at 622 MHz falls to -44 dB, and ACQ high against low reads +0.006 dB at 622 MHz
+  and VC_MAX, -0.045 dB at VC_MIN, under 0.25 dB at 1866 MHz (hand runs, schematic, three
+  corners). The OTA loop in acquisition at VC_MAX lost 8 deg with the midpoint load (78.8 to
+  70.5 deg, typical); its Miller capacitor went from 0.75 to 1.0 pF.
+- **Acquisition time constant about 200 ns at low gain (R40).** At VC 1.25 V, the lowest VC at
+  which the AGC settles, the offset loop in acquisition crossed at 0.76 to 0.89 MHz: 180 ns
+  at slow_cold, 189 ns at typical, 209 ns at fast_hot (hand runs of the stability bench's
+  probe, schematic). There offset_gm's path is attenuated by the VGA stages and offset_gm2
+  carries the loop. Raising R_acq's share or C would move every VC alike, and the crossing at
+  VC_MAX, slow_cold, was already 6.3 MHz. Fix: offset_gm2's pair from 4u to 16u and its tail
+  from 80 to 160 uA, which adds the same loop gain at every VC: 74.6 / 78.5 / 86.6 ns
+  (slow_cold / typical / fast_hot) at VC 1.25 V, the crossing at VC_MAX 8.5 MHz at slow_cold,
+  least margin 66.9 deg (stability bench, `signoff sim ... stability --corner C`, stage 1
+  extracted, runs build/r1_stab_*). The offset loop's peaking in acquisition at VC_MAX, which
+  gates nothing, rose from 2.8 to 4.0 dB at slow_cold (near 23 MHz).
+
 ## Power-down
 
 - **8 to 14 uA in power-down at typical.** The output followers' gates rise to VDDA when the
