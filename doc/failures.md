@@ -132,6 +132,24 @@
   2.5 us. The pdown bench now reads the current from 28 to 30 us, once the tail is under
   0.3 uA: 0.20 uA at typical.
 
+- **Pins float up in power-down, and every wake-up drives the load's common mode below ground
+  (R24); not repaired.** In power-down post_amp's loads pull the output followers' gates to
+  VDDA and the pins rise towards VDDA - Vth, charging the 100 pF couplings. The wakeup bench
+  starts from that operating point, so at wake-up the load's common mode swings by the
+  difference to the enabled pins' CM: wake_load_cm reads 962 mV at typical (wakeup bench,
+  stage 1 extracted, run build/r1_wake_typ) against 50 mV. Pins that are only made
+  high-impedance would leave their level after a long power-down to leakage, which is what
+  the bench's operating point shows, so they must be held at the enabled CM. VDDA minus that
+  CM is 2.21 / 2.15 / 2.07 V at slow_cold / typical / fast_hot (operating points, schematic):
+  the followers' Vgs at 1.25 mA is 1.20 to 1.22 V at every corner, and post_amp's drop, 0.87
+  to 1.00 V, follows rppd at a current set by IREF. A hold therefore needs a replica of that
+  drop carried by an IREF-derived current (a current from a resistor would follow VDDA
+  instead), a replica follower at the followers' current per square, about 1 uA from VDDA
+  for a 925 k rppd replica load, and the followers' drains opened in power-down. That adds a
+  power-down input to out_buffer and a hold bias line to bias, whose ports the model's block
+  decks (model/*_block.sp) use as they are, so the repair goes in with those decks. Not built;
+  the row stands in `signoff/pending`.
+
 ## Distortion
 
 - **THD -23 dBc at typical against -35 (thd bench, schematic).** At mid-range gain each stage's
