@@ -108,7 +108,14 @@
   loop's gain at 622 MHz falls to -44 dB, and ACQ high against low reads +0.006 dB at 622 MHz
   and VC_MAX, -0.045 dB at VC_MIN, under 0.25 dB at 1866 MHz (hand runs, schematic, three
   corners). The OTA loop in acquisition at VC_MAX lost 8 deg with the midpoint load (78.8 to
-  70.5 deg, typical); its Miller capacitor went from 0.75 to 1.0 pF.
+  70.5 deg, typical); its Miller capacitor went from 0.75 to 1.0 pF. Wakeup bench (stage 1
+  extracted, runs build/r1_wake_*): release_step_db 0.032 / 0.114 dB (VC_MAX / VC_MIN) at
+  typical, 0.024 / 0.105 at slow_cold, 0.022 / 0.014 at fast_hot, against 1.07 / 0.34 dB at
+  typical before; t_wake_ns 402 / 402 / 399.
+- **Rows rerun with both repairs (stage 1 extracted, `signoff sim ... --corner C`, runs
+  build/r1_*).** Bandwidth 811 / 784 / 825 MHz (typical / slow_cold / fast_hot; 828 / 796 /
+  825 before, offset_gm2's wider pair on stage 2's outputs), gain error 0.75 / 0.68 dB, range
+  39.5 / 41.4 dB, max gain 25.4 / 28.6 dB (typical / slow_cold), power 31.0 mW at typical.
 - **Acquisition time constant about 200 ns at low gain (R40).** At VC 1.25 V, the lowest VC at
   which the AGC settles, the offset loop in acquisition crossed at 0.76 to 0.89 MHz: 180 ns
   at slow_cold, 189 ns at typical, 209 ns at fast_hot (hand runs of the stability bench's
@@ -136,8 +143,8 @@
   (R24); not repaired.** In power-down post_amp's loads pull the output followers' gates to
   VDDA and the pins rise towards VDDA - Vth, charging the 100 pF couplings. The wakeup bench
   starts from that operating point, so at wake-up the load's common mode swings by the
-  difference to the enabled pins' CM: wake_load_cm reads 962 mV at typical (wakeup bench,
-  stage 1 extracted, run build/r1_wake_typ) against 50 mV. Pins that are only made
+  difference to the enabled pins' CM: wake_load_cm reads 962 / 951 / 941 mV at typical /
+  slow_cold / fast_hot (wakeup bench, stage 1 extracted, runs build/r1_wake_*) against 50 mV. Pins that are only made
   high-impedance would leave their level after a long power-down to leakage, which is what
   the bench's operating point shows, so they must be held at the enabled CM. VDDA minus that
   CM is 2.21 / 2.15 / 2.07 V at slow_cold / typical / fast_hot (operating points, schematic):
