@@ -25,6 +25,11 @@ vacq   acq_s     0  0
 xbpd   pd_n      pd_n_s    vddl 0 sg13g2_buf_1
 xbrst  int_rst   int_rst_s vddl 0 sg13g2_buf_1
 xbacq  acq       acq_s     vddl 0 sg13g2_buf_1
+* manual VC: AGC_MODE and AGC_START low
+vagcm  agc_mode_s  0  0
+vagcs  agc_start_s 0  0
+xbagm  agc_mode  agc_mode_s  vddl 0 sg13g2_buf_1
+xbags  agc_start agc_start_s vddl 0 sg13g2_buf_1
 
 .control
 * the pins float up to VDDA - Vth through the followers in subthreshold,

@@ -114,8 +114,8 @@
   typical before; t_wake_ns 402 / 402 / 399.
 - **Rows rerun with both repairs (stage 1 extracted, `signoff sim ... --corner C`, runs
   build/r1_*).** Bandwidth 811 / 784 / 825 MHz (typical / slow_cold / fast_hot; 828 / 796 /
-  825 before, offset_gm2's wider pair on stage 2's outputs), gain error 0.75 / 0.68 dB, range
-  39.5 / 41.4 dB, max gain 25.4 / 28.6 dB (typical / slow_cold), power 31.0 mW at typical.
+  825 before, offset_gm2's wider pair on stage 2's outputs), gain error 0.75 / 0.68 / 0.83 dB,
+  range 39.5 / 41.4 / 37.6 dB, max gain 25.4 / 28.6 / 21.4 dB, power 31.0 mW at typical.
 - **Acquisition time constant about 200 ns at low gain (R40).** At VC 1.25 V, the lowest VC at
   which the AGC settles, the offset loop in acquisition crossed at 0.76 to 0.89 MHz: 180 ns
   at slow_cold, 189 ns at typical, 209 ns at fast_hot (hand runs of the stability bench's
@@ -156,6 +156,11 @@
   power-down input to out_buffer and a hold bias line to bias, whose ports the model's block
   decks (model/*_block.sp) use as they are, so the repair goes in with those decks. Not built;
   the row stands in `signoff/pending`.
+
+- **Power-down current 147 uA at fast_hot (pdown bench).** The bench did not drive the two new
+  control inputs, AGC_MODE and AGC_START, so their logic shifters sat on floating inputs: 60 uA
+  from VDDL and 87 uA from VDDA (run build/r1_pdown). Fix: both tied low through kit buffers,
+  as in every other deck; 0.28 uA (run build/r2_pdown).
 
 ## Distortion
 
