@@ -115,7 +115,9 @@
 - **Rows rerun with both repairs (stage 1 extracted, `signoff sim ... --corner C`, runs
   build/r1_*).** Bandwidth 811 / 784 / 825 MHz (typical / slow_cold / fast_hot; 828 / 796 /
   825 before, offset_gm2's wider pair on stage 2's outputs), gain error 0.75 / 0.68 / 0.83 dB,
-  range 39.5 / 41.4 / 37.6 dB, max gain 25.4 / 28.6 / 21.4 dB, power 31.0 mW at typical.
+  range 39.5 / 41.4 / 37.6 dB, max gain 25.4 / 28.6 / 21.4 dB, power 31.0 mW at typical,
+  offset 0.90 mV at typical on the nominal run alone (`--samples 0`); the offset row's 30
+  mismatch samples were not run with these changes.
 - **Acquisition time constant about 200 ns at low gain (R40).** At VC 1.25 V, the lowest VC at
   which the AGC settles, the offset loop in acquisition crossed at 0.76 to 0.89 MHz: 180 ns
   at slow_cold, 189 ns at typical, 209 ns at fast_hot (hand runs of the stability bench's
