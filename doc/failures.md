@@ -94,6 +94,42 @@
   comes from a 2 x 2.4 k divider (1.2 k, with 2.4 pF) that stays stiff at the loop's
   crossing: 0.003 mV at 1.5 us, and 73 deg of margin in acquisition at typical.
 
+- **Load amplitude about 1.1 dB low throughout acquisition (R38).** AC from the input to the
+  load with ACQ high against ACQ low (hand runs, schematic, typical) read -1.11 dB at 622 MHz
+  at VC_MAX and -0.32 dB at VC 1.25 V, the figures of the wake-up waveforms. The offset loop's
+  gain in acquisition did not keep falling above its 3.9 MHz crossing: it sat at -14 dB from
+  50 to 320 MHz and at -19.4 dB at 622 MHz, where the chain's delay had turned its phase to
+  about -360 deg. Past the OTA's bandwidth the pins' signal went through R_acq into vm, across
+  the 10 pF onto ctl (5.6% of the pins' differential swing at 622 MHz) and back into the chain
+  through offset_gm2 and offset_gm. A second, smaller part was the acquisition switches'
+  channel capacitance on the pins (-0.65 dB at 1866 MHz, the preamble's third harmonic).
+  Fix: the acquisition resistors come first at the pins, as two 5.1 k halves with 1 pF to VSS
+  between them, so the switches sit behind them and the midpoint shunts the feedthrough: the
+  loop's gain at 622 MHz falls to -44 dB, and ACQ high against low reads +0.006 dB at 622 MHz
+  and VC_MAX, -0.045 dB at VC_MIN, under 0.25 dB at 1866 MHz (hand runs, schematic, three
+  corners). The OTA loop in acquisition at VC_MAX lost 8 deg with the midpoint load (78.8 to
+  70.5 deg, typical); its Miller capacitor went from 0.75 to 1.0 pF. Wakeup bench (stage 1
+  extracted, runs build/r1_wake_*): release_step_db 0.032 / 0.114 dB (VC_MAX / VC_MIN) at
+  typical, 0.024 / 0.105 at slow_cold, 0.022 / 0.014 at fast_hot, against 1.07 / 0.34 dB at
+  typical before; t_wake_ns 402 / 402 / 399.
+- **Rows rerun with both repairs (stage 1 extracted, `signoff sim ... --corner C`, runs
+  build/r1_*).** Bandwidth 811 / 784 / 825 MHz (typical / slow_cold / fast_hot; 828 / 796 /
+  825 before, offset_gm2's wider pair on stage 2's outputs), gain error 0.75 / 0.68 / 0.83 dB,
+  range 39.5 / 41.4 / 37.6 dB, max gain 25.4 / 28.6 / 21.4 dB, power 31.0 mW at typical,
+  offset 0.90 mV at typical on the nominal run alone (`--samples 0`); the offset row's 30
+  mismatch samples were not run with these changes.
+- **Acquisition time constant about 200 ns at low gain (R40).** At VC 1.25 V, the lowest VC at
+  which the AGC settles, the offset loop in acquisition crossed at 0.76 to 0.89 MHz: 180 ns
+  at slow_cold, 189 ns at typical, 209 ns at fast_hot (hand runs of the stability bench's
+  probe, schematic). There offset_gm's path is attenuated by the VGA stages and offset_gm2
+  carries the loop. Raising R_acq's share or C would move every VC alike, and the crossing at
+  VC_MAX, slow_cold, was already 6.3 MHz. Fix: offset_gm2's pair from 4u to 16u and its tail
+  from 80 to 160 uA, which adds the same loop gain at every VC: 74.6 / 78.5 / 86.6 ns
+  (slow_cold / typical / fast_hot) at VC 1.25 V, the crossing at VC_MAX 8.5 MHz at slow_cold,
+  least margin 66.9 deg (stability bench, `signoff sim ... stability --corner C`, stage 1
+  extracted, runs build/r1_stab_*). The offset loop's peaking in acquisition at VC_MAX, which
+  gates nothing, rose from 2.8 to 4.0 dB at slow_cold (near 23 MHz).
+
 ## Power-down
 
 - **8 to 14 uA in power-down at typical.** The output followers' gates rise to VDDA when the
@@ -104,6 +140,29 @@
   the load's 100 pF coupling capacitors in subthreshold for tens of microseconds: 3 uA at
   2.5 us. The pdown bench now reads the current from 28 to 30 us, once the tail is under
   0.3 uA: 0.20 uA at typical.
+
+- **Pins float up in power-down, and every wake-up drives the load's common mode below ground
+  (R24); not repaired.** In power-down post_amp's loads pull the output followers' gates to
+  VDDA and the pins rise towards VDDA - Vth, charging the 100 pF couplings. The wakeup bench
+  starts from that operating point, so at wake-up the load's common mode swings by the
+  difference to the enabled pins' CM: wake_load_cm reads 962 / 951 / 941 mV at typical /
+  slow_cold / fast_hot (wakeup bench, stage 1 extracted, runs build/r1_wake_*) against 50 mV. Pins that are only made
+  high-impedance would leave their level after a long power-down to leakage, which is what
+  the bench's operating point shows, so they must be held at the enabled CM. VDDA minus that
+  CM is 2.21 / 2.15 / 2.07 V at slow_cold / typical / fast_hot (operating points, schematic):
+  the followers' Vgs at 1.25 mA is 1.20 to 1.22 V at every corner, and post_amp's drop, 0.87
+  to 1.00 V, follows rppd at a current set by IREF. A hold therefore needs a replica of that
+  drop carried by an IREF-derived current (a current from a resistor would follow VDDA
+  instead), a replica follower at the followers' current per square, about 1 uA from VDDA
+  for a 925 k rppd replica load, and the followers' drains opened in power-down. That adds a
+  power-down input to out_buffer and a hold bias line to bias, whose ports the model's block
+  decks (model/*_block.sp) use as they are, so the repair goes in with those decks. Not built;
+  the row stands in `signoff/pending`.
+
+- **Power-down current 147 uA at fast_hot (pdown bench).** The bench did not drive the two new
+  control inputs, AGC_MODE and AGC_START, so their logic shifters sat on floating inputs: 60 uA
+  from VDDL and 87 uA from VDDA (run build/r1_pdown). Fix: both tied low through kit buffers,
+  as in every other deck; 0.28 uA (run build/r2_pdown).
 
 ## Distortion
 
