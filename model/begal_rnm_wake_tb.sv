@@ -73,8 +73,10 @@ module begal_rnm_wake_tb;
     always begin
         #(STEP_PS);
         vin = preamble($realtime);
-        $fdisplay(out_file, "%.5e %.6e %.5e %.6e %.5e %.3f", $realtime * 1e-12, vout,
-                  $realtime * 1e-12, dut.v_pin, $realtime * 1e-12, en ? VDDL : 0.0);
+        // the model has no common mode at the load: v_cm is 0
+        $fdisplay(out_file, "%.5e %.6e %.5e %.6e %.5e %.3f %.5e %.1f %.5e %.3f", $realtime * 1e-12, vout,
+                  $realtime * 1e-12, dut.v_pin, $realtime * 1e-12, en ? VDDL : 0.0,
+                  $realtime * 1e-12, 0.0, $realtime * 1e-12, acq ? VDDL : 0.0);
         if ($realtime >= stop_ns * 1e3) begin
             $fclose(out_file);
             $finish;

@@ -292,17 +292,17 @@ def model_response(run, params_path, freq):
 
 
 def wake_figures(path):
-    """measure/wake.py's figures of a wrdata file of v_load, v_pins and v_en.
+    """measure/wake.py's figures of a wrdata file of v_load, v_pins, v_en, v_cm and v_acq.
 
     A transient can write one time twice around a breakpoint (the deck's
     numdgt); the first of two equal times is dropped, nothing else.
     """
-    table = Run.rows(path, 6)
-    if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
-        raise BenchError(f"{path}: the three time columns differ")
+    table = Run.rows(path, 10)
+    if not all(np.array_equal(table[:, 0], table[:, column]) for column in (2, 4, 6, 8)):
+        raise BenchError(f"{path}: the five time columns differ")
     keep = np.concatenate([table[1:, 0] != table[:-1, 0], [True]])
     try:
-        return wake.wake(table[keep, 0], table[keep, 1], table[keep, 3], table[keep, 5], rate=BIT_RATE)
+        return wake.wake(*(table[keep, column] for column in (0, 1, 3, 5, 7, 9)), rate=BIT_RATE)
     except ValueError as error:
         raise BenchError(f"{path}: {error}") from None
 

@@ -49,11 +49,13 @@ xdut   inp inn outp outn vc iref pd_n int_rst acq agc_mode agc_start vdda vddl 0
 
 .control
 shell rm -f wake_chain.txt
-save v(loadp) v(loadn) v(outp) v(outn) v(en)
+save v(loadp) v(loadn) v(outp) v(outn) v(en) v(acq)
 tran 20p 1.3u 0 40p
 let ven = v(en)
 let vload = v(loadp) - v(loadn)
 let vpins = v(outp) - v(outn)
-wrdata wake_chain.txt vload vpins ven
+let vcm = (v(loadp) + v(loadn))/2
+let vacq = v(acq)
+wrdata wake_chain.txt vload vpins ven vcm vacq
 .endc
 .end

@@ -281,11 +281,13 @@ def test_top_wiring_is_taken_from_the_ip():
 
 
 def wake_file(path, times):
-    # 1010 at 1.244 Gb/s on the load, its amplitude doubling at 300 ns; EN at 20 ns
+    # 1010 at 1.244 Gb/s on the load, its amplitude doubling at 300 ns; EN at 20 ns;
+    # ACQ from 170 to 410 ns
     rows = []
     for t in times:
         level = (0.05 if t < 300e-9 else 0.1) * (1 if (t * 1.244e9) % 2 < 1 else -1)
-        rows.append(f"{t:.6e} {level:.6e} {t:.6e} 0 {t:.6e} {1.2 if t > 20e-9 else 0}")
+        acq = 1.2 if 170e-9 < t < 410e-9 else 0
+        rows.append(f"{t:.6e} {level:.6e} {t:.6e} 0 {t:.6e} {1.2 if t > 20e-9 else 0} {t:.6e} 0 {t:.6e} {acq}")
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -304,6 +306,6 @@ def test_wake_file_drops_a_repeated_time_only(tmp_path):
 
 def test_wake_file_with_unequal_time_columns_fails(tmp_path):
     path = tmp_path / "wake_chain.txt"
-    path.write_text("0 0 0 0 0 0\n1e-11 0 2e-11 0 1e-11 0\n")
+    path.write_text("0 0 0 0 0 0 0 0 0 0\n1e-11 0 2e-11 0 1e-11 0 1e-11 0 1e-11 0\n")
     with pytest.raises(model_bench.BenchError, match="time columns"):
         model_bench.wake_figures(path)
