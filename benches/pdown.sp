@@ -32,9 +32,9 @@ xbagm  agc_mode  agc_mode_s  vddl 0 sg13g2_buf_1
 xbags  agc_start agc_start_s vddl 0 sg13g2_buf_1
 
 .control
-* the pins float up to VDDA - Vth through the followers in subthreshold,
-* charging the 100 pF coupling capacitors for tens of us; the static
-* current is read once that tail is below ~0.3 uA
+* the pins are open in power-down; the followers' sources float up towards
+* VDDA - Vth in subthreshold, and the current is read late, from 28 us, so
+* that no such tail is counted
 tran 2n 30u 0 50n
 meas tran ia_on avg i(vdda) from=200n to=300n
 meas tran ia avg i(vdda) from=28u to=30u

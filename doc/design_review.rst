@@ -208,8 +208,8 @@ are kept in ``doc/review_runs.md``.
    * - R24
      - Every wake-up drives the load's CM about 1 V below ground: in power-down the pins float up and charge the couplings
      - Medium-high
-     - Pins held in power-down so the couplings keep their charge
-     - wakeup bench, figure load_cm_mv, row wake_load_cm (<= 50 mV, every corner)
+     - Pins high-impedance in power-down and SETTLE (switches between the output followers and the pins), so the couplings keep their charge; the first power-up after the supply still charges them
+     - sleep_wake bench, figure load_cm_mv after a 10 us sleep, row wake_load_cm (<= 50 mV, every corner); the wakeup bench prints the first power-up's figure
    * - R25
      - The CM servo's sinks give 46% of the output noise and burn 5.9 mW at fast_hot
      - Medium

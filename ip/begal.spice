@@ -34,10 +34,10 @@ xls     s1p s1n lsp lsn vbn vdda vss                     level_shifter
 xs2     lsp lsn s2p s2n vc vbt vdda vss                  gain_stage2
 xgm2    s2p s2n ctl vref vbn vdda vss                    offset_gm2
 xpa     s2p s2n pap pan vbn vdda vss                     post_amp
-xbuf    pap pan outp outn vbn vdda vss                   out_buffer
+xbuf    pap pan outp outn folp foln vbn rstb vdda vss    out_buffer
 
 * offset loop
-xint    outp outn vm vp ctl vref acqh acqb rst rstb vdda vss  offset_integrator
+xint    folp foln vm vp ctl vref acqh acqb rst rstb vdda vss  offset_integrator
 xota    vp vm ctl vbp vdda vss                           offset_ota
 
 * wire estimates: VC runs to both stages' cascodes

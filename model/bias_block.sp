@@ -6,8 +6,9 @@
 * without an input offset, the 1010 preamble of the wakeup bench at the
 * input. PD_N rises at 10 ns through a kit buffer and the logic shifter, as
 * the sequencer drives it. The pins' amplitude against time gives the
-* model's bias delay and time constant. Run by model/model_bench.py in the
-* sign-off run folder.
+* model's bias delay and time constant; the buffer's pin switches stay
+* closed (en on VDDA), so the pins show the bias settling alone. Run by
+* model/model_bench.py in the sign-off run folder.
 
 .include header.spice
 .include cells.spice
@@ -43,7 +44,7 @@ xls    s1p s1n lsp lsn vbn vdda 0                     level_shifter
 xs2    lsp lsn s2p s2n vc vbt vdda 0                  gain_stage2
 xgm2   s2p s2n ctl vref vbn vdda 0                    offset_gm2
 xpa    s2p s2n pap pan vbn vdda 0                     post_amp
-xbuf   pap pan outp outn vbn vdda 0                   out_buffer
+xbuf   pap pan outp outn folp foln vbn vdda vdda 0    out_buffer
 
 * harness load a side: 100 pF coupling, then 1 k || 100 fF
 ccp    outp  loadp 100p

@@ -46,15 +46,16 @@ vctl   ctl   vref  dc 0
 xs2    lsp lsn s2p s2n vc vbt vdda 0                  gain_stage2
 xgm2   s2p s2n ctl vref vbn vdda 0                    offset_gm2
 xpa    s2p s2n pap pan vbn vdda 0                     post_amp
-xbuf   pap pan outp outn vbn vdda 0                   out_buffer
+xbuf   pap pan outp outn folp foln vbn vdda vdda 0    out_buffer
 
-* the integrator's sense inputs load the pins, in hold; its own output
-* (ctli) drives nothing here
+* the integrator's sense inputs load the followers' sources, in hold, as in
+* the top; its own output (ctli) drives nothing here. The pin switches are
+* closed (en on VDDA).
 vacq   acq   0     0
 vacqb  acqb  0     {vdd}
 vrst   rst   0     0
 vrstb  rstb  0     {vdd}
-xint   outp outn vm vp ctli vref acq acqb rst rstb vdda 0  offset_integrator
+xint   folp foln vm vp ctli vref acq acqb rst rstb vdda 0  offset_integrator
 xota   vp vm ctli vbp vdda 0                               offset_ota
 
 * harness load a side: 100 pF coupling, then 1 k || 100 fF

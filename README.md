@@ -122,7 +122,7 @@ One hand-written subcircuit a file in `ip/`; `ip/begal.spice` only wires them.
 | post_amp | inp inn outp outn vbn vdda vss | fixed +11 dB: NMOS pair 24/0.45, 0.5 mA a side, 210 ohm degeneration with 1.35 pF across it, 1.85 k loads |
 | level_shifter | inp inn outp outn vbn vdda vss | NMOS followers, 0.8 mA a side, set stage 2's input CM |
 | cm_servo | gp gn lsp lsn s1p s1n vbn pd pdb vdda vss | holds the level shifter's output CM on stage 1's gate CM with sinks at stage 1's outputs |
-| out_buffer | inp inn outp outn vbn vdda vss | NMOS followers, 1.25 mA a side, drive the pins |
+| out_buffer | inp inn outp outn senp senn vbn en vdda vss | NMOS followers, 1.25 mA a side, drive the pins through switches that open while en (INT_RST's complement) is low, so the pins are high-impedance in power-down and SETTLE; senp and senn, the followers' sources, go to the offset loop |
 | offset_gm | pinp pinn gp gn ctl ref vbn vbp vdda vss | R_IN (100 ohm a side) and the pair that steers the correction into the gates |
 | offset_gm2 | outp outn ctl ref vbn vdda vss | the loop's second injection, 80 uA steered into stage 2's outputs, for offsets behind the VGA stages |
 | offset_integrator | senp senn vm vp out ref acq acqb rst rstb vdda vss | switched-R active-RC network around the OTA, 10 pF, 105 ns acquisition and 6 us hold |
@@ -130,10 +130,11 @@ One hand-written subcircuit a file in `ip/`; `ip/begal.spice` only wires them.
 | bias | iref vbn vbp vbt vref pd pdb vdda vss | mirror lines from IREF (vbt at a third of vbn's density, for the stages' tails), VDDA/2 reference, power-down switches |
 | logic_shifter | in out outb vddl vdda vss | 1.2 V to 3.3 V, lv inverter and hv latch |
 
-These ports differ from the plan's in three places. The bias block gives one NMOS line, one
+These ports differ from the plan's in four places. The bias block gives one NMOS line, one
 PMOS line and one tail line (vbt, to both gain stages' vbn port) in place of a line for each
 block, and adds vref, the offset loop's reference. cm_servo takes pdb as well as pd, because its error amplifier's PMOS tail line has
-its own power-down switch. The sequencer has a REACQ input. Two cells came after the first
+its own power-down switch. out_buffer takes en and gives the offset loop its followers'
+sources, because its pins open in power-down. The sequencer has a REACQ input. Two cells came after the first
 circuit, with the distortion repair: post_amp and offset_gm2.
 
 ## 5. Files

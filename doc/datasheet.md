@@ -253,6 +253,20 @@ is the row "Supply power" at typical. The IP wakes from power-down through the s
 (section 5). The wake-up row of section 4 and the burst rows start every block from
 power-down.
 
+The pins are high-impedance in power-down and through SETTLE. Switches between the output
+followers and the pins open while INT_RST is high. From the start of ACQ they begin to conduct
+after about 40 ns and are within 10% of their final resistance after about 150 ns, so the 100 pF couplings of the load keep the charge that the enabled pins gave them and
+a wake-up finds the pins where they were left. The sleep_wake bench (`benches/sleep_wake.sp`)
+sleeps for 10 us between two wake-ups. The load's common mode after the second wake-up is the
+row wake_load_cm (at most 50 mV), 2.8 to 4.1 mV over the three corners, and the pins' common
+mode drifts by at most 1.8e-5 mV/us during the sleep (fast_hot), so a sleep would have to
+last about 3 s to use the 50 mV. That drift is mostly the simulator's 1e12 ohm shunt, and the devices' leakage
+in the kit's models is below it. At sleep entry the switches' channel charge pulls the load's
+common mode down by about 0.1 V for about a nanosecond (figure sleep_cm_mv). The first
+power-up after the supply comes up charges the couplings, so the load's common mode then
+reaches about -0.95 V (the wakeup bench's figure load_cm_mv, which has no row). These figures
+are from schematic runs with stage 1 extracted (runs build/r_sw_* and build/r_wake_typ).
+
 ## 8. Process ratings
 
 The process specification (HV-NMOS and HV-PMOS sections) rates the gate-source voltage of the

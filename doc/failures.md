@@ -142,22 +142,49 @@
   0.3 uA: 0.20 uA at typical.
 
 - **Pins float up in power-down, and every wake-up drives the load's common mode below ground
-  (R24); not repaired.** In power-down post_amp's loads pull the output followers' gates to
-  VDDA and the pins rise towards VDDA - Vth, charging the 100 pF couplings. The wakeup bench
-  starts from that operating point, so at wake-up the load's common mode swings by the
-  difference to the enabled pins' CM: wake_load_cm reads 962 / 951 / 941 mV at typical /
-  slow_cold / fast_hot (wakeup bench, stage 1 extracted, runs build/r1_wake_*) against 50 mV. Pins that are only made
-  high-impedance would leave their level after a long power-down to leakage, which is what
-  the bench's operating point shows, so they must be held at the enabled CM. VDDA minus that
-  CM is 2.21 / 2.15 / 2.07 V at slow_cold / typical / fast_hot (operating points, schematic):
-  the followers' Vgs at 1.25 mA is 1.20 to 1.22 V at every corner, and post_amp's drop, 0.87
-  to 1.00 V, follows rppd at a current set by IREF. A hold therefore needs a replica of that
-  drop carried by an IREF-derived current (a current from a resistor would follow VDDA
-  instead), a replica follower at the followers' current per square, about 1 uA from VDDA
-  for a 925 k rppd replica load, and the followers' drains opened in power-down. That adds a
-  power-down input to out_buffer and a hold bias line to bias, whose ports the model's block
-  decks (model/*_block.sp) use as they are, so the repair goes in with those decks. Not built;
-  the row stands in `signoff/pending`.
+  (R24).** In power-down post_amp's loads pull the output followers' gates to VDDA and the pins
+  rise towards VDDA - Vth, charging the 100 pF couplings; at wake-up the load's common mode
+  swings by the difference to the enabled pins' CM: 962 / 951 / 941 mV at typical / slow_cold /
+  fast_hot (wakeup bench, stage 1 extracted, runs build/r1_wake_*), and 829 mV after a 10 us
+  sleep at typical (sleep_wake bench, run build/sw0_typ). Holding the pins at the enabled CM
+  (VDDA - 2.07 to 2.21 V over the corners) would need a replica of post_amp's drop inside the
+  power-down current, about 1 uA from VDDA into a 925 k rppd replica load. The repair makes the
+  pins high-impedance instead, so the couplings keep the charge of the enabled pins; the first
+  power-up after the supply comes up still charges them (wakeup bench, load_cm_mv 953 mV at
+  typical, run build/r_wake_typ). Three attempts, all schematic except stage 1 (extracted),
+  sleep_wake bench:
+  1. An NMOS header on the followers' drains and switches in the sinks' drains, both on
+     INT_RST's complement, so the pins open in OFF and SETTLE. The pins held through the sleep,
+     but the second wake-up read 516 mV at typical (run build/sw1_typ). Closing the switches
+     took the sinks' drains from 0 V to the pins' level, which kicked vbn up 47 mV through the
+     sinks' gate-drain capacitance; post_amp's tails share vbn, so its outputs fell 0.4 V and
+     the followers took the pins down with them. Fix: the followers and sinks run whenever the
+     bias does, and switches in series between the followers' sources and the pins open the
+     pins.
+  2. Series switches 160u/0.6u with a 30 ns slow-on driver: 32.5 mV at typical (run
+     build/sw2_typ). At the start of ACQ the integrator's sense switches close, and 47 uA of
+     sense current (its inputs sit at vref, the pins about 0.5 V lower) went into the 1 k loads
+     before the pin switches conducted. Fix: the integrator senses the followers' sources,
+     which carry the pins' DC (no DC flows through the switches), so that current goes into
+     the followers.
+  3. With that, 11.7 / 24.7 / 13.7 mV at typical / slow_cold / fast_hot (runs build/sw3_*), but
+     the bandwidth at typical fell from 811 to 724 MHz (bandwidth bench; 811 MHz on commit
+     aea9ee1, before the repair, run build/base/build/bw): the switches' channel and junction
+     capacitance load the followers. Fix: 80u switches (32 to 50 ohm), 778 MHz. The 30 ns driver
+     then read 62.5 mV at slow_cold (run build/x_sw_48_slow_cold): the switches began to conduct
+     about 15 ns into ACQ, in the offset loop's differential kick at the start of ACQ (about
+     +-0.23 V at the followers' sources at slow_cold), and the lower side conducted first. Fix:
+     50 k rppd into 0.5 pF cmim and the gates (about 40 ns).
+
+  Result: 3.7 / 4.1 / 2.8 mV at typical / slow_cold / fast_hot (runs build/r_sw_typical,
+  build/r_sw_slow_cold, build/r_sw_fast_hot), row wake_load_cm met at every corner. During
+  the sleep the pins' CM drifts by -1.2e-5 / -0.8e-5 / -1.8e-5 mV/us, and most of that is the
+  simulator's 1e12 shunt (1.5 pA on a pin at 1.53 V, fast_hot); the devices' own leakage is
+  below it. The switches' channel charge at turn-off pulls the load's CM down by 96 / 98 / 107
+  mV for about a nanosecond at sleep entry (figure sleep_cm_mv) and leaves about 2 mV on the
+  couplings. The switches cost 0.3 to 0.4 dB of gain at VC_MAX and 27 to 41 MHz of bandwidth:
+  757 MHz at slow_cold against 784 MHz on commit aea9ee1 (runs build/r_bw_slow_cold and
+  build/base/build/bw_slow_cold).
 
 - **Power-down current 147 uA at fast_hot (pdown bench).** The bench did not drive the two new
   control inputs, AGC_MODE and AGC_START, so their logic shifters sat on floating inputs: 60 uA
