@@ -263,8 +263,8 @@ mode drifts by at most 1.8e-5 mV/us during the sleep (fast_hot), so a sleep woul
 last about 3 s to use the 50 mV. That drift is mostly the simulator's 1e12 ohm shunt, and the devices' leakage
 in the kit's models is below it. At sleep entry the switches' channel charge pulls the load's
 common mode down by about 0.1 V for about a nanosecond (figure sleep_cm_mv). The first
-power-up after the supply comes up charges the couplings, so the load's common mode then
-reaches about -0.95 V (the wakeup bench's figure load_cm_mv, which has no row). These figures
+power-up after the supply comes up charges the couplings early in ACQ, so the load's common
+mode then reaches about -0.95 V (the wakeup bench's figure load_cm_mv, which has no row). These figures
 are from schematic runs with stage 1 extracted (runs build/r_sw_* and build/r_wake_typ).
 
 ## 8. Process ratings

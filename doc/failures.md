@@ -185,6 +185,14 @@
   couplings. The switches cost 0.3 to 0.4 dB of gain at VC_MAX and 27 to 41 MHz of bandwidth:
   757 MHz at slow_cold against 784 MHz on commit aea9ee1 (runs build/r_bw_slow_cold and
   build/base/build/bw_slow_cold).
+  The first power-up after the supply comes up now charges the couplings from the start of ACQ
+  rather than in SETTLE: in the wakeup bench at typical the load's CM reaches -0.95 V about 60
+  ns into ACQ, and the release step grows from 0.03 / 0.11 dB to 0.17 / 0.27 dB (VC_MAX /
+  VC_MIN copies) with t_wake unchanged at 394 / 402 ns (runs build/base/build/wake_typ on
+  aea9ee1 and build/r_wake_typ). Closing the switches from PD_N instead, with 1 pF on the
+  driver, keeps that charge in SETTLE but reads 18 / 13 / 26 mV on wake_load_cm at typical /
+  slow_cold / fast_hot (runs build/y_pdb_25.8_*), because the switches then close while the
+  bias is still settling; the switches stay on INT_RST.
 
 - **Power-down current 147 uA at fast_hot (pdown bench).** The bench did not drive the two new
   control inputs, AGC_MODE and AGC_START, so their logic shifters sat on floating inputs: 60 uA
