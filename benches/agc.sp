@@ -86,16 +86,8 @@ xdut_b inp_b inn_b outp_b outn_b vc_b iref_b pd_n int_rst acq agc_mode agc_start
 .control
 shell rm -f agc_a.txt agc_b.txt
 save v(loadp_a) v(loadn_a) v(outp_a) v(outn_a) v(loadp_b) v(loadn_b) v(outp_b) v(outn_b)
-+    v(acq) v(reacq) v(xdut_a.vci) v(xdut_b.vci)
++    v(acq) v(reacq) v(xdut_a.vci) v(xdut_b.vci) v(xdut_a.xagc.vst) v(xdut_b.xagc.vst)
 tran 20p 2.22u 0 40p
-let vacq = v(acq)
-let vreq = v(reacq)
-let vload = v(loadp_a) - v(loadn_a)
-let vpins = v(outp_a) - v(outn_a)
-wrdata agc_a.txt vload vpins vacq vreq
-let vload = v(loadp_b) - v(loadn_b)
-let vpins = v(outp_b) - v(outn_b)
-wrdata agc_b.txt vload vpins vacq vreq
 
 * VC inside each copy at the end of each ACQ, for the record
 let vc_a_1 = -1
@@ -110,5 +102,97 @@ meas tran vc_a_3 find v(xdut_a.vci) at=2060n
 meas tran vc_b_1 find v(xdut_b.vci) at=676n
 meas tran vc_b_2 find v(xdut_b.vci) at=1372n
 meas tran vc_b_3 find v(xdut_b.vci) at=2060n
+
+* VC 100 ns after each release: its move against the ACQ-end value
+* separates the loop's hold step from the chain's own gain step (R38)
+let vc_a_1r = -1
+let vc_a_2r = -1
+let vc_a_3r = -1
+let vc_b_1r = -1
+let vc_b_2r = -1
+let vc_b_3r = -1
+meas tran vc_a_1r find v(xdut_a.vci) at=780n
+meas tran vc_a_2r find v(xdut_a.vci) at=1476n
+meas tran vc_a_3r find v(xdut_a.vci) at=2164n
+meas tran vc_b_1r find v(xdut_b.vci) at=780n
+meas tran vc_b_2r find v(xdut_b.vci) at=1476n
+meas tran vc_b_3r find v(xdut_b.vci) at=2164n
+let vc_release_mv = 1000*abs(vc_a_1r - vc_a_1)
+if 1000*abs(vc_a_2r - vc_a_2) > vc_release_mv
+  let vc_release_mv = 1000*abs(vc_a_2r - vc_a_2)
+end
+if 1000*abs(vc_a_3r - vc_a_3) > vc_release_mv
+  let vc_release_mv = 1000*abs(vc_a_3r - vc_a_3)
+end
+if 1000*abs(vc_b_1r - vc_b_1) > vc_release_mv
+  let vc_release_mv = 1000*abs(vc_b_1r - vc_b_1)
+end
+if 1000*abs(vc_b_2r - vc_b_2) > vc_release_mv
+  let vc_release_mv = 1000*abs(vc_b_2r - vc_b_2)
+end
+if 1000*abs(vc_b_3r - vc_b_3) > vc_release_mv
+  let vc_release_mv = 1000*abs(vc_b_3r - vc_b_3)
+end
+echo "vc_release_mv = $&vc_release_mv"
+
+* how close AGC_START's one clock takes VC to the start value: VC and vst
+* at the end of each burst's first clock of ACQ (ACQ rises at 168, 864 and
+* 1552 ns)
+let start_gap_mv = 0
+let vc_k = -1
+let vst_k = -1
+meas tran vc_k find v(xdut_a.vci) at=176n
+meas tran vst_k find v(xdut_a.xagc.vst) at=176n
+if 1000*abs(vc_k - vst_k) > start_gap_mv
+  let start_gap_mv = 1000*abs(vc_k - vst_k)
+end
+let vc_k = -1
+let vst_k = -1
+meas tran vc_k find v(xdut_b.vci) at=176n
+meas tran vst_k find v(xdut_b.xagc.vst) at=176n
+if 1000*abs(vc_k - vst_k) > start_gap_mv
+  let start_gap_mv = 1000*abs(vc_k - vst_k)
+end
+let vc_k = -1
+let vst_k = -1
+meas tran vc_k find v(xdut_a.vci) at=872n
+meas tran vst_k find v(xdut_a.xagc.vst) at=872n
+if 1000*abs(vc_k - vst_k) > start_gap_mv
+  let start_gap_mv = 1000*abs(vc_k - vst_k)
+end
+let vc_k = -1
+let vst_k = -1
+meas tran vc_k find v(xdut_b.vci) at=872n
+meas tran vst_k find v(xdut_b.xagc.vst) at=872n
+if 1000*abs(vc_k - vst_k) > start_gap_mv
+  let start_gap_mv = 1000*abs(vc_k - vst_k)
+end
+let vc_k = -1
+let vst_k = -1
+meas tran vc_k find v(xdut_a.vci) at=1560n
+meas tran vst_k find v(xdut_a.xagc.vst) at=1560n
+if 1000*abs(vc_k - vst_k) > start_gap_mv
+  let start_gap_mv = 1000*abs(vc_k - vst_k)
+end
+let vc_k = -1
+let vst_k = -1
+meas tran vc_k find v(xdut_b.vci) at=1560n
+meas tran vst_k find v(xdut_b.xagc.vst) at=1560n
+if 1000*abs(vc_k - vst_k) > start_gap_mv
+  let start_gap_mv = 1000*abs(vc_k - vst_k)
+end
+echo "start_gap_mv = $&start_gap_mv"
+
+* traces on a 20 ps grid: the solver's own steps can fall closer together
+* than wrdata prints, and the measure wants a strictly rising time
+let vacq = v(acq)
+let vreq = v(reacq)
+let vload_a = v(loadp_a) - v(loadn_a)
+let vpins_a = v(outp_a) - v(outn_a)
+let vload_b = v(loadp_b) - v(loadn_b)
+let vpins_b = v(outp_b) - v(outn_b)
+linearize vload_a vpins_a vload_b vpins_b vacq vreq
+wrdata agc_a.txt vload_a vpins_a vacq vreq
+wrdata agc_b.txt vload_b vpins_b vacq vreq
 .endc
 .end
