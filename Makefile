@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots layout-picture thd-vc vc-step-hold clean
+.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots layout-picture thd-vc vc-step-hold agc-samples clean
 
 all: cosim
 
@@ -130,3 +130,13 @@ vc-step-hold: install cosim layout
 	  --title "Offset after a VC step in HOLD, manual mode, 30 mismatch samples at slow_cold" \
 	  --command "make vc-step-hold" \
 	  --about "benches/vc_step_hold.sp: whole IP and sequencer, quiet input, woken and held at VC_MIN, VC stepped to VC_MAX at 600 ns with no REACQ; the pins' differential offset before the step, 100 ns and 1 us after it. Stage 1 extracted from its layout (capacitance only), every other block schematic."
+
+# the AGC's settling, level and target over 10 mismatch samples at typical
+# (about 15 CPU-minutes a sample), recorded in doc/
+agc-samples: install cosim layout
+	-signoff sim crossings/crossings.toml agc --corner typical -j 4 --out build/records/agc_samples
+	$(PYTHON) crossings/record.py build/records/agc_samples agc --out doc/agc_samples.md \
+	  --figures agc_settle_ns,agc_level_db,agc_target_db,agc_release_db \
+	  --title "AGC settling over 10 mismatch samples at typical" \
+	  --command "make agc-samples" \
+	  --about "benches/agc.sp through measure/agc.py: two chains of bursts (32, 320, 32 and 100, 1000, 100 mVppd, 1010 preamble, 20 mV input offset, REACQ at each burst, ACQ_CYCLES 64). Stage 1 extracted from its layout (capacitance only), every other block schematic."
