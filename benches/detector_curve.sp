@@ -45,8 +45,9 @@ foreach a 0.001 0.14 0.2 0.28
   alterparam amp = $a
   reset
   tran 20p 400n 0 40p
+  let err_diff = v(errp) - v(errn)
   let e_mv = -1
-  meas tran e_mv avg v(errp,errn) from=300n to=400n
+  meas tran e_mv avg err_diff from=300n to=400n
   let e_mv = 1000*e_mv
   echo "amplitude $a V: err $&e_mv mV"
   set err_list = ( $err_list $&e_mv )

@@ -258,6 +258,44 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   "not printed". Fix: the names of the present bench (pm_offset_acq_max, ... pm_servo_min, and
   the peaking peak_db_*), and the crossings run again.
 
+## AGC mode
+
+Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVppd) at typical
+(one copy each, 1.5 us), then `signoff sim ... agc` runs.
+
+- **Detector gates pulled 1.5 V low at wake-up.** The first cut biased the coupled gates from
+  an NMOS diode fed by a 10 uA mirror. In power-down the pins float near 2.7 V; at wake-up they
+  fall about 1.5 V and the two 2 pF couplings pull the gates and vg with them, which the
+  mirror recharges at 10 uA. rect started at 0 V and needed about 1 us to reach its level, the
+  error read -170 mV throughout the first ACQ and the loop drove vci to 0.68 V. Fix: vg from an
+  NMOS follower, and the gates held on vg while INT_RST is high, so the couplings take the
+  pins' move during SETTLE.
+- **The pins' common-mode drift read as amplitude.** With the replica's gates around vg, the
+  error sat at -9 to -15 mV for 150 ns after ACQ began with only 34 mVppd at the load, and the
+  loop moved VC the wrong way by 0.18 V. The pins' CM still falls from 1.31 V to 1.16 V over
+  300 ns after wake-up; behind the couplings a CM move reaches both gates, and a min-selector
+  passes it at unit gain. Fix: the replica's gates ride on the gates' own CM (cmg, 20 k from
+  each gate), so rect and repl move together.
+- **Climb from VC_MIN too slow (attempt 1 of the start value).** Below the target the error is
+  at most the detector's full scale, 20 to 26 mV, so the loop climbed from 0.78 V to 1.17 V in
+  280 ns (2.2 V/us on 2.4 pF). From above the error grows with the amplitude and the OTA runs
+  at its 30 uA limit.
+- **VC_MAX start kicked the offset loop (attempt 2 of the start value).** Starting at 1.69 V,
+  VC settled within 100 ns, but in the first burst's first clocks the 20 mV input offset at
+  full gain put 0.52 V at the pins (chain a), and the offset was still 4.7 mV off at 500 ns.
+  Fix: the start value at mid-window (1.42 V at typical), so the climb from below is at most
+  about 0.15 V and the kick is that of about +8 dB of gain.
+- **Target 0.8 dB off twice.** 365 mVppd at the load with R_t/2 of 40 um (replica on vg), 437
+  mVppd with 44 um once the replica moved onto cmg. Fix: 40 um, 402 to 414 mVppd at typical.
+- **Hold droop figure dominated by the simulator.** With vforce on vci, the current read at
+  rshunt = 1e12 was -18.2 pA at 1.4 V, of which V(vci)/1e12 is only 1.4 pA: rshunt also sits
+  on every internal node tied to vci through a gate or plate resistor (11 of them). Fix:
+  benches/agc_hold.sp reads the current at rshunt = 1e15 and 2e15 and extrapolates to none;
+  the devices give -15 fA at fast_hot.
+- **agc.sp's traces refused by the measure.** Two solver steps 1e-14 s apart printed as one
+  time, and measure/agc.py rejects a repeated time. Fix: the bench linearizes its traces onto
+  the 20 ps grid before wrdata.
+
 ## Model
 
 - **Stage law 0.38 and 0.41 dB from the stages (model fit, typical).** Eq. (6) with the cascode
