@@ -110,6 +110,7 @@ its d_cosim (Icarus Verilog 13) and Python 3 with numpy, pytest and matplotlib.
 | ACQ_CYCLES[7:0] | acquisition length in clocks (default bench value 30, 240 ns) |
 | REACQ | a rising edge in HOLD returns to acquisition without power-down, READY low meanwhile; pulse it after raising VC, because an offset acquired at low gain reappears amplified at high gain |
 | VC | control voltage; the window VC_MIN..VC_MAX (1.17 to 1.62 V) is in `benches/begal_params.sp` |
+| AGC_EN | 1 = VC from the AGC loop (the pin is switched off), 0 = VC from its pin; a change while enabled starts ACQ (`doc/agc.md`) |
 
 ## 4. Blocks
 
@@ -129,6 +130,8 @@ One hand-written subcircuit a file in `ip/`; `ip/begal.spice` only wires them.
 | offset_ota | inp inn out vb vdda vss | two-stage Miller OTA, PMOS input |
 | bias | iref vbn vbp vbt vref pd pdb vdda vss | mirror lines from IREF (vbt at a third of vbn's density, for the stages' tails), VDDA/2 reference, power-down switches |
 | logic_shifter | in out outb vddl vdda vss | 1.2 V to 3.3 V, lv inverter and hv latch |
+| detector | inp inn err_p err_n vbn vbp rst vdda vss | AGC error: PMOS min-selector on the AC-coupled pins against a replica at the target, both in weak inversion (`doc/agc.md`) |
+| agc_loop | err_p err_n vci vc_pin modeh modeb starth acqh pd vbn vbp vdda vss | AGC integrator onto vci (the stages' VC), its T-switches guarded by a follower of vci, the pin switch of manual mode and the mid-window start value |
 
 These ports differ from the plan's in three places. The bias block gives one NMOS line, one
 PMOS line and one tail line (vbt, to both gain stages' vbn port) in place of a line for each

@@ -135,7 +135,8 @@ sequencer, stage 1 extracted from its layout, every other block schematic.
 ### 5.1 The agc bench
 
 `benches/agc.sp` at the three corners (run folders build/agc_typ, build/agc_sc,
-build/agc_fh). At every corner measure/agc.py stops at its steadiness check. The offset at
+build/agc_fh; the typical run was made before the pin switch on vci was widened from 4 to
+8 um, a switch that is off in AGC mode). At every corner measure/agc.py stops at its steadiness check. The offset at
 the pins still moves by more than 2 mV over ACQ's last 100 ns of the 320 mVppd burst (chain
 a, burst 2; fast_hot chain a, burst 1): 3.82 mV at typical, 3.93 mV at slow_cold, 2.07 mV at
 fast_hot. The amplitude over the same span moves by 0.006 to 0.012 dB. The offset loop's
@@ -179,3 +180,12 @@ loop takes over from there within the band's 100 ns.
 The mode change's figure at typical is vci still settling onto the VC pin after wake-up in
 manual mode (1.168 V against the pin's 1.17 V when AGC_EN rises). The AGC's cells add about
 0.23 mA at typical (detector 70 uA, loop 160 uA), 0.74 mW against the release's 30.76 mW.
+
+### 5.3 Loop range
+
+`benches/agc_range.sp` holds err_p - err_n at +60 mV and -60 mV on agc_loop alone (bias cell,
+AGC mode, ACQ high) and reads vci at the operating point (run folders
+build/q_agc_range_CORNER). The integrator reaches 3.21 V and 0.06 V at typical, 2.93 V and
+0.00 V at slow_cold, 3.49 V and 0.08 V at fast_hot, against the rows' 1.75 V and 1.12 V. These
+are DC limits. Near 0.9 V the PMOS on vci conducts weakly, and the first hand run, whose
+detector fault drove vci down, took 500 ns to fall from 1.0 V to 0.7 V.
