@@ -188,4 +188,29 @@ AGC mode, ACQ high) and reads vci at the operating point (run folders
 build/q_agc_range_CORNER). The integrator reaches 3.21 V and 0.06 V at typical, 2.93 V and
 0.00 V at slow_cold, 3.49 V and 0.08 V at fast_hot, against the rows' 1.75 V and 1.12 V. These
 are DC limits. Near 0.9 V the PMOS on vci conducts weakly, and the first hand run, whose
-detector fault drove vci down, took 500 ns to fall from 1.0 V to 0.7 V.
+detector fault drove vci down, took about 360 ns to fall from 0.97 V to 0.70 V.
+
+### 5.4 Manual mode
+
+With AGC_MODE low the locked rows were run on the circuit with the AGC cells (run folders
+build/man_BENCH_CORNER and build/q_BENCH_CORNER). The release's figures are those of the
+datasheet's generated table (whole sign-off run of commit d2989f3) and, for the bandwidth at
+each corner, of doc/review_runs_record.md.
+
+| Figure | Corner | With the AGC cells | Release | Limit |
+|---|---|---|---|---|
+| gain error | typical / slow_cold / fast_hot | 0.759 / 0.678 / 0.808 dB | 0.678 to 0.808 dB | at most 1 dB |
+| dB-linear range | typical / slow_cold / fast_hot | 39.55 / 41.39 / 37.53 dB | 37.53 to 41.39 dB | at least 36 dB |
+| maximum gain | typical / slow_cold / fast_hot | 25.49 / 28.72 / 21.41 dB | 21.47 to 28.78 dB | at least 16 dB |
+| -3 dB bandwidth | typical / slow_cold / fast_hot | 798.3 / 772.7 / 783.6 MHz | 826.7 / 795.6 / 823.0 MHz | at least 600 MHz |
+| noise at 100 MHz | typical | 7.66 nV/rtHz | 5.57 to 10.23 nV/rtHz | at most 15 (stretch) |
+| THD, mid-range gain | typical | -44.94 dBc | -47.8 to -42.86 dBc | at most -35 dBc |
+| supply power | typical | 31.50 mW | 30.76 mW | at most 38 mW |
+| power-down current | fast_hot | 0.283 uA | 0.265 uA | at most 2 uA |
+| offset, 30 samples | typical | 5.27 mV (sample 9) | 4.64 mV | at most 15 mV |
+| wake-up | typical | 397.3 ns | 397.3 to 399.7 ns | at most 600 ns |
+| least phase margin | typical | 74.2 deg | 72.3 to 80 deg | at least 60 deg |
+
+Every row is met. The bandwidth falls by 23 to 39 MHz: the detector's couplings (2 pF in
+series with the min-selector's gates) load the pins. THD, noise, offset, wake-up and
+stability were run at typical only.
