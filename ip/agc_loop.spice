@@ -2,13 +2,13 @@
 * agc_loop.spice : AGC integrator, hold node vci and its T-switches
 * ============================================================================
 * The error OTA integrates err_p - err_n onto vci, the stages' VC inside the
-* IP, while ACQ is high in AGC mode. Every device on vci is a PMOS whose
+* IP, while ACQ is high in AGC mode. Every switch on vci is a PMOS whose
 * well and far side sit on g, the guard follower's copy of vci, so in hold
 * none of them sees more than the follower's offset.
 
 .subckt agc_loop err_p err_n vci vc_pin modeh modeb starth acqh pd vbn vbp vdda vss
 
-* ---- switch control on VDDA; L = 0.6u, the gates swing the full supply ----
+* switch control on VDDA; L = 0.6u, the gates swing the full supply
 * n1 low (a1 high): loop on vci, AGC mode and ACQ
 xl1pa n1    modeh vdda  vdda  sg13_hv_pmos w=1u   l=0.6u  ng=1
 xl1pb n1    acqh  vdda  vdda  sg13_hv_pmos w=1u   l=0.6u  ng=1
@@ -25,13 +25,13 @@ xl3nb x3    starth vss  vss   sg13_hv_nmos w=1u   l=0.6u  ng=1
 xl3ip a3    n3    vdda  vdda  sg13_hv_pmos w=2u   l=0.6u  ng=1
 xl3in a3    n3    vss   vss   sg13_hv_nmos w=1u   l=0.6u  ng=1
 
-* ---- error OTA: symmetrical, B = 1, +-30 uA into io ----
+* error OTA: symmetrical, B = 1, +-30 uA into io
 * err_p above err_n (amplitude under target) pushes io up
 xet   et    vbn   vss   vss   sg13_hv_nmos w=6u   l=1u    ng=1
 * pair: 100/2 for 0.7 mV pair sigma, weak inversion at 15 uA, gm ~0.4 mS
 xe1   da    err_p et    vss   sg13_hv_nmos w=100u l=2u    ng=10
 xe2   db    err_n et    vss   sg13_hv_nmos w=100u l=2u    ng=10
-* loads and mirrors: L = 2u, 4u for mismatch; their poles stay above 90 MHz
+* loads and mirrors: L = 2u, 4u for mismatch; poles near 100 MHz by hand
 xe3   da    da    vdda  vdda  sg13_hv_pmos w=8u   l=2u    ng=1
 xe4   db    db    vdda  vdda  sg13_hv_pmos w=8u   l=2u    ng=1
 xe5   io    da    vdda  vdda  sg13_hv_pmos w=8u   l=2u    ng=1
@@ -39,7 +39,7 @@ xe6   dn    db    vdda  vdda  sg13_hv_pmos w=8u   l=2u    ng=1
 xe7   dn    dn    vss   vss   sg13_hv_nmos w=8u   l=4u    ng=1
 xe8   io    dn    vss   vss   sg13_hv_nmos w=8u   l=4u    ng=1
 
-* ---- hold node ----
+* hold node
 * 1.5 pF plus ~0.36 pF of cascode gates: 10 mV in 125 us allows 150 pA,
 * far above the switches' fA, so the size is set by the loop's speed
 * against the switches' charge at the end of ACQ
@@ -54,8 +54,7 @@ xs1c  m1    a1    g     g     sg13_hv_pmos w=2u   l=0.6u  ng=1
 * half-size dummy on a1 takes back xs1b's channel and overlap charge
 xs1d  vci   a1    vci   g     sg13_hv_pmos w=1u   l=0.6u  ng=1
 
-* pin to vci, manual mode: ~5 k at VC_MIN, slow_cold, so vci follows the
-* pin within 10 ns
+* pin to vci, manual mode: 8u on vci for a few k at VC_MIN, slow_cold
 xs2an vc_pin modeb m2   vss   sg13_hv_nmos w=8u   l=0.6u  ng=1
 xs2ap vc_pin modeh m2   vdda  sg13_hv_pmos w=16u  l=0.6u  ng=2
 xs2b  m2    modeh vci   g     sg13_hv_pmos w=8u   l=0.6u  ng=1
@@ -67,7 +66,7 @@ xs3ap vst   n3    m3    vdda  sg13_hv_pmos w=20u  l=0.6u  ng=2
 xs3b  m3    n3    vci   g     sg13_hv_pmos w=12u  l=0.6u  ng=2
 xs3c  m3    a3    g     g     sg13_hv_pmos w=2u   l=0.6u  ng=1
 
-* ---- guard follower: g = vci ----
+* guard follower: g = vci
 * two-stage, NMOS input (vci 1.12 V leaves the tail 0.3 V at slow_cold);
 * the second stage runs at the mirror's current density, so gx sits at
 * gd's voltage and the systematic offset stays under 1 mV. Its PMOS output
@@ -82,10 +81,10 @@ xg6   g     vbn   vss   vss   sg13_hv_nmos w=4u   l=1u    ng=1
 xgrz  gx    gz    vss   rppd w=0.5u l=14u
 xgcc  gz    g     cap_cmim w=25.8u l=25.8u
 
-* ---- start value vst ~1.42 V, mid-window ----
-* From above the loop is fast (the error grows with the amplitude); from
-* below the error is at most the detector's 26 mV. A VC_MAX start kicked the
-* offset loop with 0.5 V at the pins for the 20 mV input offset.
+* start value vst ~1.42 V, mid-window
+* From above the loop is fast (the error grows with the amplitude), from
+* below slow (at most 30 to 37 mV of error), and a start at full gain kicks
+* the offset loop with the input offset; so the start sits mid-window.
 * A VDDA divider and IREF x rppd, half each: the first rises with VDDA and
 * the second falls with rppd, and fast_hot raises one and lowers the other
 xssw  vtop  pd    vdda  vdda  sg13_hv_pmos w=4u   l=0.6u  ng=1
@@ -94,8 +93,8 @@ xsr2  sr    vss   vss   rppd w=0.5u l=168u
 xssi  sr    vbp   vdda  vdda  sg13_hv_pmos w=5u   l=1u    ng=1
 xscs  sr    vss   cap_cmim w=10u l=10u
 
-* follower as the guard's; its PMOS output lifts vci to vst in one clock,
-* and its 40 uA sink pulls 0.12 V off vci's 1.9 pF in 6 ns
+* follower as the guard's; its PMOS output lifts vci toward vst within the
+* clock, and its 40 uA sink pulls 0.12 V off vci's 1.9 pF in 6 ns
 xvt   vt    vbn   vss   vss   sg13_hv_nmos w=4u   l=2u    ng=1
 xv1   vd    vst   vt    vss   sg13_hv_nmos w=40u  l=2u    ng=4
 xv2   vx    sr    vt    vss   sg13_hv_nmos w=40u  l=2u    ng=4
