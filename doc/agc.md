@@ -52,7 +52,7 @@ come from two NAND gates on VDDA (AGC_MODE with ACQ, AGC_MODE with AGC_START), s
 loop nor the start value reaches vci in manual mode.
 
 The start value is mid-window. Below the target the error is at most the detector's full
-scale (20 to 26 mV), so a climb is slow; above it the error grows with the amplitude and the
+scale (30 to 37 mV, section 4.1), so a climb is slow; above it the error grows with the amplitude and the
 OTA runs at its current limit. A start at VC_MIN took 280 ns to climb 0.4 V, and a start at
 VC_MAX put 0.52 V of offset at the pins (the 20 mV input offset at full gain), which the
 offset loop then had to remove (`doc/failures.md`, AGC mode).
