@@ -44,3 +44,14 @@ def test_unknown_cell_fails():
 
 def test_project_total_is_positive():
     assert area_estimate.main(["--top", str(ROOT / "ip" / "begal.spice")]) == 0
+
+
+def test_datasheet_block_rewritten_once(tmp_path):
+    found = {"gain_stage": (1, 2589.0), "logic_shifter": (5, 1187.4)}
+    block = area_estimate.table(found)
+    assert "| logic_shifter | 5 | 1187 | estimate |" in block
+    assert "| total | | 3776 (about 0.004 mm2) | estimate |" in block
+    text = f"top\n{area_estimate.BEGIN}\nold\n{area_estimate.END}\nbottom"
+    assert area_estimate.rewrite(text, block) == f"top\n{block}\nbottom"
+    with pytest.raises(ValueError, match="not exactly one"):
+        area_estimate.rewrite("top\nbottom", block)

@@ -23,7 +23,9 @@ narrow hold bandwidth.
 The signal path uses sg13_hv devices on a 3.3 V analog supply, rppd resistors and cap_cmim
 capacitors. A sequencer in SystemVerilog (`rtl/begal_seq.sv`), clocked at 125 MHz from the
 1.2 V logic supply, powers the IP up, holds the offset loop in acquisition for ACQ_CYCLES
-clocks and then releases it to hold.
+clocks and then releases it to hold. In AGC mode an amplitude detector on the pins and an
+integrator onto the stages' VC set the gain of each burst during the same acquisition, and
+hold it until the next (section 6).
 
 The block diagram below shows the chain, the offset loop and the controls.
 
@@ -38,8 +40,10 @@ The block diagram below shows the chain, the offset loop and the controls.
                                  offset_ota + offset_integrator <--------------------------------+
                                   (R switched: acquisition / hold; C reset)
 
- bias (IREF 100 uA, NMOS, PMOS and tail lines, vref, power-down) <-- logic_shifter x3 <-- PD_N, INT_RST, ACQ
- begal_seq (CLK, RST_N, EN, REACQ, ACQ_CYCLES[7:0]) --> PD_N, INT_RST, ACQ, READY
+ AGC mode: OUTP/OUTN --> detector --> agc_loop --> vci (the stages' VC); the VC pin reaches vci in manual mode
+
+ bias (IREF 100 uA, NMOS, PMOS and tail lines, vref, power-down) <-- logic_shifter x5 <-- PD_N, INT_RST, ACQ, AGC_MODE, AGC_START
+ begal_seq (CLK, RST_N, EN, REACQ, AGC_EN, ACQ_CYCLES[7:0]) --> PD_N, INT_RST, ACQ, READY, AGC_MODE, AGC_START
 ```
 
 ## 2. Pins
@@ -50,13 +54,15 @@ The analog top is the subcircuit `begal` in `ip/begal.spice`. Its pins are liste
 |---|---|---|---|
 | INP, INN | input | 1.4 V common mode, driven from 100 ohm differential | signal input, from the TIA |
 | OUTP, OUTN | output | source-follower outputs, AC-coupled load of 1 kohm and 100 fF a side after 100 pF | signal output |
-| VC | input | VC_MIN 1.17 V to VC_MAX 1.62 V (`benches/begal_params.sp`) | gain control, gain rises with VC |
+| VC | input | VC_MIN 1.17 V to VC_MAX 1.62 V (`benches/begal_params.sp`) | gain control in manual mode, gain rises with VC; isolated in AGC mode |
 | IREF | input | 100 uA into the pin | bias reference |
 | PD_N | input, VDDL logic | 0 = powered down | from begal_seq |
 | INT_RST | input, VDDL logic | 1 = integrator capacitor shorted | from begal_seq |
 | ACQ | input, VDDL logic | 1 = acquisition, 0 = hold | from begal_seq |
+| AGC_MODE | input, VDDL logic | 1 = AGC mode, 0 = manual (VC from its pin) | from begal_seq |
+| AGC_START | input, VDDL logic | 1 = the AGC's start value forced onto the stages' VC | from begal_seq, first clock of every ACQ |
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
-| VDDL | supply | 1.08 to 1.32 V | logic supply, feeds the three logic shifters |
+| VDDL | supply | 1.08 to 1.32 V | logic supply, feeds the five logic shifters |
 | VSS | ground | 0 V | common ground |
 
 The sequencer `begal_seq` is a separate module placed beside the analog top. Its ports are
@@ -68,8 +74,9 @@ listed below. All are VDDL logic levels.
 | RST_N | input | asynchronous reset, active low; may be released asynchronously |
 | EN | input | enable, asynchronous, synchronised by two flops |
 | REACQ | input | a rising edge in HOLD starts a new acquisition without power-down |
+| AGC_EN | input | 1 = AGC mode; asynchronous, synchronised by two flops; a change while enabled starts ACQ |
 | ACQ_CYCLES[7:0] | input | acquisition length in clocks (0 acts as 1) |
-| PD_N, INT_RST, ACQ | output | to the analog top's pins of the same name |
+| PD_N, INT_RST, ACQ, AGC_MODE, AGC_START | output | to the analog top's pins of the same name |
 | READY | output | high in HOLD: the output is settled and usable |
 
 ## 3. Operating conditions
@@ -98,9 +105,10 @@ shortest bench is run there by `make crossings`.
 | fs_cold_high | fs | typical | 3.6 V | 1.32 V | -20 C |
 
 `make crossings` ran each block's shortest bench (gain, thd, bandwidth, ratings, stability,
-pdown, shifter_cross) at every case on the present circuit (`doc/crossings.md`, generated, stage
-1 extracted and the rest schematic). No row of the specification is missed at any case. The
-least room is listed below, from that record.
+pdown, shifter_cross) at every case on the release circuit, before the AGC mode and its repairs
+(`doc/crossings.md`, generated, stage 1 extracted and the rest schematic). No row of the
+specification was missed at any case. The least room is listed below, from that record; the
+crossings have not been run again on the present circuit.
 
 | Figure | Worst over the crossings | Case | Limit |
 |---|---|---|---|
@@ -212,12 +220,60 @@ synchronised and edge-detected as well. Its edges outside HOLD are ignored. An o
 acquired at low gain reappears amplified at high gain, so REACQ should be pulsed after VC is
 raised. The reacquisition row of section 4 covers VC_MIN to VC_MAX followed by a REACQ pulse.
 
+AGC_EN has a two-flop synchroniser of its own. AGC_MODE takes the synchronised AGC_EN on
+entering SETTLE and on every entry to ACQ, and is 0 in OFF. It never changes in HOLD: a change
+of AGC_EN seen in HOLD starts ACQ, as REACQ does, and one seen in ACQ restarts its count, so the
+stages' VC changes source only while both loops acquire. AGC_START is high for exactly the first
+clock of every ACQ, whether it follows SETTLE, REACQ or a change of AGC_EN. The testbench
+(`rtl/tb/begal_seq_tb.sv`, section 4's sequencer rows) changes AGC_EN in every state and checks
+both outputs at every clock.
+
 The wake-up with the default count is shown below. It starts from power-down, with a 1010
 preamble of 14 mVppd and a 10 mV input offset.
 
 ![Wake-up](plots/wakeup.png)
 
-## 6. Shortest acquisition count
+## 6. AGC mode
+
+With AGC_EN high the IP sets its own gain for each burst. A detector on the pins compares the
+rectified output with a replica rectifier whose inputs sit a target voltage apart (IREF into an
+rppd), and an error amplifier integrates the difference onto vci, the node that drives both
+stages' cascode gates. The loop acquires only while ACQ is high and is frozen in HOLD, so VC
+never moves while the offset loop holds. The VC pin is switched off in this mode. Every device
+on vci sees no more than a guard follower's offset in HOLD, so the held VC droops only by the
+devices' leakage (row agc_hold). The cells and their budget are described in `doc/agc.md`.
+
+A burst starts with a REACQ pulse from the MAC, which puts both loops into acquisition for
+ACQ_CYCLES clocks; the offset loop keeps its value across REACQ. On the first clock of every ACQ,
+AGC_START forces vci to a start value in the middle of the window (about 1.42 V): from there
+the loop climbs at most about 0.15 V for the lowest input, and a 20 mV input offset does not
+reach the pins at full gain. The AGC rows of section 4 are measured by the agc bench
+(`benches/agc.sp`): two chains of bursts of a 1.244 Gb/s 1010 preamble (32, 320, 32 and
+100, 1000, 100 mVppd, 20 mV of input offset), REACQ at each burst and ACQ_CYCLES = 64. Each
+settling figure is taken inside ACQ against the value at its end, and a burst whose last 100 ns
+of ACQ are not steady (0.2 dB, 2 mV) fails the run.
+
+| Row (section 4) | Figure | Limit |
+|---|---|---|
+| agc_settle | REACQ to amplitude within 1 dB and offset within 10 mV of their ACQ-end values, worst burst | at most 400 ns |
+| agc_level | spread of the ACQ-end amplitudes over the inputs | at most 1 dB |
+| agc_target | ACQ-end amplitude at the load against 400 mVppd | within +-1.5 dB |
+| agc_release | amplitude step from the end of ACQ to 100 ns after release | at most 0.5 dB |
+| agc_hold | droop of the held VC over a 125 us burst, device leakage (fast_hot) | at most 10 mV |
+| agc_mode_change | move of VC between an AGC_EN edge in HOLD and the next ACQ | at most 5 mV |
+| wakeup_agc | enable to settled, AGC mode, 32 mVppd with 20 mV input offset | at most 600 ns |
+
+Use. REACQ must come at the start of each burst's preamble, and ACQ must end inside it. The
+detector reads a PRBS payload about 1.9 dB above the 1010 preamble of the same amplitude, so an
+acquisition that runs into the payload settles up to 1.9 dB low. With ACQ_CYCLES = 64 the
+preamble must last at least about 540 ns after the REACQ edge (two synchroniser clocks and 64
+clocks of acquisition). The target follows the rppd sheet resistance (+-10% over the kit's
+corners, about +-0.8 dB). In manual mode VC comes from its pin, and REACQ after a change of VC
+stays the rule: with one sigma of stage-2 cascode mismatch, an offset nulled at VC_MIN
+reappears at the pins when VC steps to VC_MAX in HOLD (`make vc-step-hold`,
+`doc/vc_step_hold.md`).
+
+## 7. Shortest acquisition count
 
 ACQ_CYCLES trades wake-up time against the residual offset. A count meets when the wake-up
 bench settles within 600 ns of EN and the final offset at the pins is within 15 mV, the
@@ -240,11 +296,14 @@ The fast_hot corner sets the bound. At 13 clocks its final offset, 14.8 mV, lies
 the limit, so 13 is the shortest count for the IP as a whole and leaves no margin. In hold the
 offset keeps falling, quickly when it is small at release and over microseconds when it is
 large, so a count that releases more than about 20 mV misses on the time or the offset. These
-runs carry no device mismatch. With the default of 30 clocks the offset row over 30 mismatch
-samples reaches 4.6 mV (section 4), and the shortest count has not been run over mismatch
-samples. ACQ_CYCLES = 30, the default of the benches, is the recommended setting.
+runs carry no device mismatch. With the default of 30 clocks the offset row is run over 30
+mismatch samples (section 4), and the shortest count has not been run over mismatch
+samples. ACQ_CYCLES = 30, the default of the benches, is the recommended setting in manual
+mode. These runs were made on the release circuit, before the offset loop's repairs of the AGC
+mode (a faster acquisition at low gain and no gain step at release), and have not been run
+again; the AGC mode's benches use ACQ_CYCLES = 64.
 
-## 7. Power-down
+## 8. Power-down
 
 With PD_N low the NMOS bias lines and IREF are pulled to VSS, the PMOS line to VDDA, the
 VDDA/2 reference divider is switched off and the integrator's capacitor is shorted. The supply current in power-down, IREF excluded, is the row "Power-down
@@ -267,7 +326,7 @@ power-up after the supply comes up charges the couplings early in ACQ, so the lo
 mode then reaches about -0.95 V (the wakeup bench's figure load_cm_mv, which has no row). These figures
 are from schematic runs with stage 1 extracted (runs build/r_sw_* and build/r_wake_typ).
 
-## 8. Process ratings
+## 9. Process ratings
 
 The process specification (HV-NMOS and HV-PMOS sections) rates the gate-source voltage of the
 hv devices to 3.3 V for gate lengths of at least 0.6 um. The supply reaches 3.6 V at fast_hot,
@@ -296,7 +355,7 @@ logic shifter's latch overshoots the rail: at VDDA 3.6 V and slow_cold its worst
 3.84 V, settling to 3.60 V (shifter_cross bench, whole sign-off run of 2026-12-23). This is
 inherent to the latch and stated, not a limit of the specification.
 
-## 9. Area
+## 10. Area
 
 Stage 1 is drawn (`layout/gain_stage.py`, `make layout`): 39.86 um by 64.96 um, 2589 um2, with
 DRC and LVS passing in its configuration's last run. Its layout is shown below.
@@ -310,25 +369,32 @@ the cap_cmim plates at 1.2 times their area. Top-level wiring, guard rings betwe
 pads are not included. The sequencer is placed and routed by its flow (`flow/`, `doc/logic.md`):
 21 flops and 143 cells in a block of 2324 um2, not part of the total below.
 
-The areas of `python3 doc/area_estimate.py` (stage 1 at its drawn 2589 um2) are listed below.
+The areas of `python3 doc/area_estimate.py --datasheet doc/datasheet.md` (stage 1 at its drawn
+2589 um2), which writes the table, are listed below.
+
+<!-- generated by doc/area_estimate.py; do not edit by hand -->
 
 | Cell | Instances | Area (um2) | Source |
 |---|---|---|---|
-| offset_integrator | 1 | 22719 | estimate |
+| offset_integrator | 1 | 24317 | estimate |
+| agc_loop | 1 | 10327 | estimate |
+| detector | 1 | 6800 | estimate |
 | gain_stage2 | 1 | 6469 | estimate |
+| out_buffer | 1 | 4021 | estimate |
 | bias | 1 | 3158 | estimate |
 | cm_servo | 1 | 3018 | estimate |
-| out_buffer | 1 | 2840 | estimate |
 | post_amp | 1 | 2589 | estimate |
 | gain_stage | 1 | 2589 | drawn, layout run |
 | level_shifter | 1 | 2230 | estimate |
-| offset_ota | 1 | 1839 | estimate |
+| offset_ota | 1 | 2036 | estimate |
+| logic_shifter | 5 | 1187 | estimate |
 | offset_gm | 1 | 771 | estimate |
-| logic_shifter | 3 | 712 | estimate |
-| offset_gm2 | 1 | 108 | estimate |
-| total | | 49045 (about 0.049 mm2) | estimate |
+| offset_gm2 | 1 | 267 | estimate |
+| total | | 69780 (about 0.070 mm2) | estimate |
 
-## 10. Using the model in a system simulation
+<!-- end of generated areas -->
+
+## 11. Using the model in a system simulation
 
 A real-number SystemVerilog model, `model/begal_rnm.sv`, stands for the analog top in link
 simulations. It runs in Icarus Verilog 13 with `-g2012`. Its ports are listed below.
