@@ -278,7 +278,7 @@ are kept in ``doc/review_runs.md``.
    * - R38
      - The output sits about 1 dB low through acquisition and steps up at release
      - Medium
-     - Cause found and removed (doc/failures.md)
+     - Cause: in acquisition the pins' signal passed the integrator's resistor and capacitor onto ctl and back through both gm cells (-19 dB of loop gain at 622 MHz). The acquisition resistors now come first at the sense inputs, split by 1 pF to VSS, so the switches sit behind them (doc/failures.md)
      - wakeup bench's release_step_db; row agc_release
    * - R39
      - The lowest input is out of reach at fast_hot; the loop's slope spread is 18 to 119 dB/V
@@ -288,13 +288,13 @@ are kept in ``doc/review_runs.md``.
    * - R40
      - agc_settle as first written could not fail, and hid a 200 ns offset loop
      - High
-     - Every settling figure measured inside a long ACQ against its end value, with a steadiness check; the offset loop's acquisition time constant at the lowest settled VC brought to 60 to 100 ns
-     - measure/agc.py and tests/test_agc.py; row agc_settle
+     - Every settling figure measured inside a long ACQ against its end value, with a steadiness check; the offset loop's acquisition time constant at VC 1.25 V brought from 180 to 209 ns to 75 to 87 ns by doubling offset_gm2, whose path does not fall with VC
+     - measure/agc.py and tests/test_agc.py; row agc_settle; stability bench's case at VC 1.25 V
    * - R41
      - The droop limit was below the simulator's shunt and one switch's leakage
      - Medium
-     - A leakage budget; T-switches keep <= 0.1 V across every device on VC; the figure from device currents with the shunt excluded
-     - row agc_hold (fast_hot)
+     - A leakage budget; T-switches keep <= 0.1 V across every device on VC; the figure from device currents with the shunt excluded. At build the budget's arithmetic was found 1000 times too small: C x 10 mV / 125 us is 0.8 nA for 10 pF, not 0.8 pA, so leakage does not size the hold capacitor; the simulator's shunt also sits on 11 internal nodes tied to VC, so the bench extrapolates it out from two shunt values
+     - row agc_hold (fast_hot): the devices give about -20 fA
    * - R42
      - AGC_EN bypassed the sequencer, so a mode change moved VC in HOLD
      - High
@@ -323,8 +323,8 @@ are kept in ``doc/review_runs.md``.
    * - V4
      - A hold-safe start switch cannot pull the VC capacitor to the start value within the one clock of AGC_START, and an I x R reference has about 100 k of source resistance
      - Medium
-     - Start reference from a follower, the switch's width away from the VC node, the VC capacitor sized with the leakage budget; how far VC gets in one clock shown by the agc bench
-     - agc bench at slow_cold
+     - Start reference buffered by a follower, the switch's width on the side away from the VC node, and the start value moved to mid-window (about 1.42 V): a VC_MIN start climbed too slowly (280 ns), a VC_MAX start put 0.52 V of offset at the pins (doc/failures.md)
+     - agc bench (vc_k and vst_k at each start)
    * - V5
      - Hold leakage per device: an off 20u/0.4u hv PMOS leaks 82 fA at 10 mV from its guard (ff, 85 C), over a per-device share of about 50 fA
      - Medium
