@@ -82,8 +82,9 @@ if $fixed > 0
 end
 alter vvc dc = $vmid
 
-* amplitude for the output swing: small-signal first, then five more times
-* from the fundamental the transient gives, since the stages are not linear
+* amplitude for the output swing: small-signal first, then again from the
+* fundamental the transient gives, since the stages are not linear, until
+* the fundamental is within 0.2% of the target (0.02 dB), at most six runs
 let x = $target/2/10^($gmid/20)
 set amp = $&x
 repeat 6
@@ -104,7 +105,11 @@ repeat 6
   let s1 = 2*mean(vout*sin(w))
   let h1 = sqrt(c1^2 + s1^2)
   let x = $amp * $target/h1
+  let miss = abs(h1/$target - 1)
   set amp = $&x
+  if miss < 0.002
+    break
+  end
 end
 
 * THD of the last run: harmonics 2 to 9 against the fundamental, over the

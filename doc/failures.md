@@ -305,6 +305,26 @@
   transient (VC_MIN) ran with no sequencer. Fix: one transient with two copies of the IP, at
   VC_MAX and VC_MIN, woken by the same sequencer.
 
+- **Power-down bench drew 147 uA (pd_current, fast_hot).** The analog top gained AGC_MODE and
+  AGC_START, and benches/pdown.sp, which drives its controls itself rather than through
+  benches/hold.inc, left them floating: the two new logic shifters' input inverters sat
+  half-on. Fix: the bench drives both low through kit buffers, as every other deck; 0.28 uA
+  (`signoff sim signoff/begal.toml pdown --corner fast_hot`, schematic).
+- **Stage 1's own bandwidth bench without its real loads (R27).** benches/stage1_alone.sp
+  loaded the stage with the level shifter only. Loaded as in the chain (the servo's sinks and
+  senses, the level shifter driving stage 2), the extracted stage gives 1273 MHz at typical,
+  1200 at slow_cold and 1330 at fast_hot against the row's 1400 (`signoff sim
+  signoff/gain_stage.toml stage1 --corner C`). Not mended in this revision: the row stands in
+  signoff/pending with its figure, and the chain's own bandwidth row holds.
+- **AGC rows unmeasured on the branch without the offset loop's repairs.** The AGC circuits
+  were first tuned on a tree with the offset loop's 170 to 200 ns acquisition at low gain:
+  the pins' offset still moved 2.1 to 3.9 mV over ACQ's last 100 ns, the agc measure's
+  steadiness check stopped every run, and the release step (R38) read 0.69 to 0.76 dB. With the
+  repairs of R38 and R40 merged (75 to 87 ns, no gain step), the same bench gives at typical
+  agc_settle 255 ns, agc_level 0.21 dB, agc_target +0.32 dB and agc_release 0.08 dB
+  (`signoff sim signoff/begal.toml agc --corner typical`, stage 1 extracted, the rest
+  schematic).
+
 ## Layout
 
 Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
