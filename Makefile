@@ -47,11 +47,14 @@ signoff: cosim layout
 	signoff run signoff/gain_stage.toml
 	signoff run signoff/begal.toml
 
-# what CI runs: every configuration in signoff/, then the open items
+# what CI runs: every configuration in signoff/, then the open items; stage 1's
+# configuration (a few single-threaded checks) runs beside the whole IP's
 check: install cosim layout test
 	status=0; \
-	signoff run signoff/gain_stage.toml || status=$$?; \
+	signoff run signoff/gain_stage.toml > build/gain_stage_signoff.log 2>&1 & stage=$$!; \
 	signoff run signoff/begal.toml || status=$$?; \
+	wait $$stage || status=$$?; \
+	echo "---- signoff run signoff/gain_stage.toml ----"; cat build/gain_stage_signoff.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # the whole IP waking and passing a short burst at the typical corner, all
