@@ -124,10 +124,13 @@ thd-vc: cosim layout
 	-signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --samples 0 --out $(THD_RUN) --at thd_vc=$(THD_VC)
 	test $$(grep -l '^thd_dbc = ' $(THD_RUN)/spec/thd/*/run.log | wc -l) -eq $(THD_POINTS)
 
+# simulations at a time for the mismatch records
+JOBS ?= 4
+
 # R22: the pins' offset after VC_MIN to VC_MAX in HOLD, manual mode, over 30
 # mismatch samples at slow_cold (about 4 CPU-minutes a sample), recorded in doc/
 vc-step-hold: install cosim layout
-	-signoff sim crossings/crossings.toml vc_step_hold --corner slow_cold -j 4 --out build/records/vc_step_hold
+	-signoff sim crossings/crossings.toml vc_step_hold --corner slow_cold -j $(JOBS) --out build/records/vc_step_hold
 	$(PYTHON) crossings/record.py build/records/vc_step_hold vc_step_hold --out doc/vc_step_hold.md \
 	  --figures offset_before_mv,offset_100ns_mv,offset_1us_mv \
 	  --title "Offset after a VC step in HOLD, manual mode, 30 mismatch samples at slow_cold" \
@@ -137,7 +140,7 @@ vc-step-hold: install cosim layout
 # the AGC's settling, level and target over 10 mismatch samples at typical
 # (about 15 CPU-minutes a sample), recorded in doc/
 agc-samples: install cosim layout
-	-signoff sim crossings/crossings.toml agc --corner typical -j 4 --out build/records/agc_samples
+	-signoff sim crossings/crossings.toml agc --corner typical -j $(JOBS) --out build/records/agc_samples
 	$(PYTHON) crossings/record.py build/records/agc_samples agc --out doc/agc_samples.md \
 	  --figures agc_settle_ns,agc_level_db,agc_target_db,agc_release_db \
 	  --title "AGC settling over 10 mismatch samples at typical" \
