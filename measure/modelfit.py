@@ -326,6 +326,247 @@ def acquisition_gain(a1, g1, a2, g2, feed_acq, feed_hold):
 
 
 # ----------------------------------------------------------------------------
+# AGC detector
+# ----------------------------------------------------------------------------
+DETECTOR_POINTS = 160        # steps a period of the sine, about the model's 10 ps
+DETECTOR_PERIODS = 8         # the last quarter of them averaged
+
+
+def soft_min(gates, n):
+    """-n ln cosh(gates / 2n): the min-selector's drop for a gate difference."""
+    x = np.abs(np.asarray(gates, dtype=float)) / (2 * n)
+    return -n * (x + np.log1p(np.exp(-2 * x)) - math.log(2))
+
+
+def detector_rect(amplitude, n, slew, gain, freq):
+    """Settled mean of the rectifier node for sines of peak-to-peak `amplitude` at the pins.
+
+    C rect' = I (1 - exp((rect - m)/n)), m = soft_min(gain v, n), stepped
+    exactly for m held over each step, as model/begal_rnm.sv steps it.
+    """
+    amplitude = np.asarray(amplitude, dtype=float)
+    step = 1.0 / (freq * DETECTOR_POINTS)
+    decay = math.exp(-slew * step / n)
+    phase = np.sin(2 * math.pi * np.arange(DETECTOR_POINTS) / DETECTOR_POINTS)
+    rect, total = np.zeros_like(amplitude), np.zeros_like(amplitude)
+    kept = DETECTOR_PERIODS // 4
+    for period in range(DETECTOR_PERIODS):
+        for value in phase:
+            m = soft_min(gain * amplitude / 2 * value, n)
+            rect = m - n * np.log1p((np.exp(-(rect - m) / n) - 1) * decay)
+            if period >= DETECTOR_PERIODS - kept:
+                total += rect
+    return total / (kept * DETECTOR_POINTS)
+
+
+def detector_levels(time, amplitude, error, settled=0.3):
+    """Each amplitude plateau of a stepped run and its error's mean over the plateau's last `settled`.
+
+    Returns (levels, errors, starts): plateau amplitudes (rising), mean
+    errors and the plateaus' start times.
+    """
+    time, amplitude, error = (np.asarray(trace, dtype=float) for trace in (time, amplitude, error))
+    if not time.size == amplitude.size == error.size:
+        raise ValueError("traces of unequal length")
+    if time.size < 10 or not all(np.isfinite(trace).all() for trace in (time, amplitude, error)):
+        raise ValueError("too few points, or NaN or inf in the traces")
+    sweepfile.check_rising(time, "time")
+    flat = np.abs(np.diff(amplitude)) <= 1e-9
+    levels, errors, starts = [], [], []
+    index = 0
+    while index < flat.size:
+        if not flat[index]:
+            index += 1
+            continue
+        end = index
+        while end < flat.size and flat[end]:
+            end += 1
+        begin, stop = time[index], time[end]
+        inside = (time >= stop - settled * (stop - begin)) & (time <= stop)
+        if stop - begin > 0 and np.count_nonzero(inside) >= 3:
+            levels.append(amplitude[index])
+            errors.append(error[inside].mean())
+            starts.append(begin)
+        index = end
+    levels, errors, starts = np.array(levels), np.array(errors), np.array(starts)
+    if levels.size < FEWEST:
+        raise ValueError(f"{levels.size} amplitude plateaus, at least {FEWEST} needed")
+    sweepfile.check_rising(levels, "amplitude")
+    return levels, errors, starts
+
+
+def fit_detector(amplitude, error, gain, freq):
+    """det_n, det_slew and det_ref through a detector's error against sine amplitude.
+
+    error = detector_rect(amplitude) - det_ref; det_ref, which enters
+    linearly, is the mean difference at each trial. Returns
+    ({"n", "slew", "ref"}, largest |error| in V).
+    """
+    amplitude, error = np.asarray(amplitude, dtype=float), np.asarray(error, dtype=float)
+    if amplitude.size != error.size:
+        raise ValueError(f"{amplitude.size} amplitudes but {error.size} errors")
+    if amplitude.size < FEWEST:
+        raise ValueError(f"{amplitude.size} points, at least {FEWEST} needed")
+    if not (np.isfinite(amplitude).all() and np.isfinite(error).all()):
+        raise ValueError("NaN or inf in the detector's curve")
+    sweepfile.check_rising(amplitude, "amplitude")
+    if amplitude[0] < 0:
+        raise ValueError("a negative amplitude")
+    if not error[0] - error[-1] > 0.01:
+        raise ValueError(f"error falls {(error[0] - error[-1]) * 1e3:.3g} mV over the amplitudes: "
+                         "no detector")
+    if not 0 < gain <= 2 or not freq > 0:
+        raise ValueError(f"gain {gain:g} or frequency {freq:g} out of range")
+
+    def unpack(p):
+        return math.exp(min(p[0], 0.0)), math.exp(min(p[1], 30.0))
+
+    def residual(p):
+        n, slew = unpack(p)
+        rect = detector_rect(amplitude, n, slew, gain, freq)
+        return rect - np.mean(rect - error) - error
+
+    best = None
+    for slew in (3e7, 2e8, 1e9):
+        p, r = _levenberg_marquardt(residual, [math.log(0.04), math.log(slew)], iterations=60)
+        worst = float(np.abs(r).max()) if np.isfinite(r).all() else math.inf
+        if best is None or worst < best[0]:
+            best = (worst, p)
+    worst, p = best
+    if not math.isfinite(worst):
+        raise ValueError("detector fit did not converge")
+    n, slew = unpack(p)
+    rect = detector_rect(amplitude, n, slew, gain, freq)
+    return {"n": n, "slew": slew, "ref": float(np.mean(rect - error))}, worst
+
+
+def lag_time_constant(time, error, starts, period, least=0.005):
+    """Time constant of the error's settling after each amplitude step.
+
+    The error is averaged over one ripple period; after each step from
+    starts[1:] that moves it by at least `least` (V), the log of its distance
+    from the value at the next step is fitted from 0.5 to 0.05 of the move.
+    Returns the median over the steps (s).
+    """
+    time, error, starts = (np.asarray(trace, dtype=float) for trace in (time, error, starts))
+    sweepfile.check_rising(time, "time")
+    step = float(np.median(np.diff(time)))
+    width = max(int(round(period / step)), 1)
+    grid = np.arange(time[0], time[-1], step)
+    mean = np.convolve(np.interp(grid, time, error), np.ones(width) / width, mode="same")
+    found = []
+    for begin, end in zip(starts[1:], np.append(starts[2:], grid[-1])):
+        before = np.interp(begin - 2 * period, grid, mean)
+        after = np.interp(end - 2 * period, grid, mean)
+        if abs(after - before) < least:
+            continue
+        inside = (grid > begin + period) & (grid < end - 2 * period)
+        share = (mean[inside] - after) / (before - after)
+        use = (share < 0.5) & (share > 0.05)
+        if np.count_nonzero(use) < 5:
+            continue
+        slope = np.polyfit(grid[inside][use], np.log(share[use]), 1)[0]
+        if slope < 0:
+            found.append(-1.0 / slope)
+    if not found:
+        raise ValueError("no amplitude step settles the error by a measurable lag")
+    return float(np.median(found))
+
+
+def highpass_corner(freq, gain_db, reference_hz):
+    """Gain (V/V) at reference_hz and the frequency below it where the gain is 3 dB lower."""
+    freq, gain_db = np.asarray(freq, dtype=float), np.asarray(gain_db, dtype=float)
+    sweepfile.check_rising(freq, "frequency")
+    if not freq[0] < reference_hz <= freq[-1]:
+        raise ValueError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz misses {reference_hz:g} Hz")
+    log_f = np.log(freq)
+    top = float(np.interp(math.log(reference_hz), log_f, gain_db))
+    below = np.flatnonzero((freq < reference_hz) & (gain_db < top - 3.0))
+    if not below.size:
+        raise ValueError(f"no -3 dB point down to {freq[0]:g} Hz")
+    i = int(below[-1])
+    t = (top - 3.0 - gain_db[i]) / (gain_db[i + 1] - gain_db[i])
+    return 10 ** (top / 20), float(math.exp(log_f[i] + t * (log_f[i + 1] - log_f[i])))
+
+
+# ----------------------------------------------------------------------------
+# AGC integrator, pass device and start value
+# ----------------------------------------------------------------------------
+def zero_crossing(x, y):
+    """The first x where y changes sign, interpolated."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    change = np.flatnonzero(np.sign(y[:-1]) * np.sign(y[1:]) <= 0)
+    if not change.size:
+        raise ValueError("no zero crossing in the sweep")
+    i = int(change[0])
+    if y[i] == y[i + 1]:
+        return float(x[i])
+    return float(x[i] + (x[i + 1] - x[i]) * y[i] / (y[i] - y[i + 1]))
+
+
+def fit_integrator(error, current):
+    """Error OTA into vci: (gm, ilim, eos) of ilim tanh(gm (error - eos) / ilim)."""
+    error, current = np.asarray(error, dtype=float), np.asarray(current, dtype=float)
+    if error.size != current.size or error.size < FEWEST:
+        raise ValueError(f"{error.size} errors and {current.size} currents, at least {FEWEST} each")
+    if not (np.isfinite(error).all() and np.isfinite(current).all()):
+        raise ValueError("NaN or inf in the integrator's sweep")
+    sweepfile.check_rising(error, "error")
+    if not current[-1] > 0 > current[0]:
+        raise ValueError("the current does not rise through 0 with the error")
+    eos = zero_crossing(error, current)
+    shifted = error - eos
+    if not shifted[0] < 0 < shifted[-1]:
+        raise ValueError("the zero crossing is at the sweep's end")
+    ilim, gm = fit_steering(shifted, current)
+    return gm, ilim, eos
+
+
+def fit_pass_limit(vci, current, ilim):
+    """Sink limit k (vci - v)^2 of the pass device on vci: (k, v), from a sweep at the lowest error.
+
+    Uses the points whose current is between 5% and 80% of ilim.
+    """
+    vci, current = np.asarray(vci, dtype=float), np.asarray(current, dtype=float)
+    if vci.size != current.size or not (np.isfinite(vci).all() and np.isfinite(current).all()):
+        raise ValueError("unequal or non-finite pass-device sweep")
+    sweepfile.check_rising(vci, "vci")
+    sink = -current
+    use = (sink > 0.05 * ilim) & (sink < 0.8 * ilim)
+    if np.count_nonzero(use) < 4:
+        raise ValueError("too few points where the pass device limits the sink")
+    slope, offset = np.polyfit(vci[use], np.sqrt(sink[use]), 1)
+    if not slope > 0:
+        raise ValueError("the sink limit does not grow with vci")
+    return float(slope * slope), float(-offset / slope)
+
+
+def fit_start(vci, current, span=0.1, plateau=0.15):
+    """Start path's (v, r, isink): current (v - vci)/r from below, at most isink drawn from above.
+
+    current is the start path's alone, against vci; r from the points within
+    `span` below the crossing, isink the mean beyond `plateau` above it.
+    """
+    vci, current = np.asarray(vci, dtype=float), np.asarray(current, dtype=float)
+    if vci.size != current.size or not (np.isfinite(vci).all() and np.isfinite(current).all()):
+        raise ValueError("unequal or non-finite start-path sweep")
+    sweepfile.check_rising(vci, "vci")
+    if not current[0] > 0 > current[-1]:
+        raise ValueError("the start path does not pull vci toward a value inside the sweep")
+    value = zero_crossing(vci, current)
+    near = (vci >= value - span) & (vci <= value)
+    if np.count_nonzero(near) < 4:
+        raise ValueError("too few points below the start value")
+    slope = np.polyfit(vci[near], current[near], 1)[0]
+    if not slope < 0:
+        raise ValueError("the start path's current does not fall with vci")
+    above = vci >= value + plateau
+    if np.count_nonzero(above) < 2:
+        raise ValueError("no points on the sink's plateau")
+    return value, float(-1.0 / slope), float(-current[above].mean())
+
+
+# ----------------------------------------------------------------------------
 # model against the transistors
 # ----------------------------------------------------------------------------
 def percent_error(model, transistors):

@@ -18,6 +18,8 @@ module begal_rnm #(
     input  logic pd_n,
     input  logic int_rst,
     input  logic acq,
+    input  logic agc_mode,
+    input  logic agc_start,
     output real  vout
 );
 
@@ -87,10 +89,37 @@ module begal_rnm #(
     real vc_min    = 1.17;
     real vc_max    = 1.62;
 
+    // AGC detector on the pins: gates = det_gain v_pin through the couplings'
+    // high-pass; the min-selector in weak inversion and its tail into rect,
+    //   m      = -det_n ln cosh(gates / (2 det_n))
+    //   rect'  = det_slew (1 - exp((rect - m) / det_n))
+    //   err    = rect - det_ref, through det_lp           against the replica
+    real det_gain  = 0.8985;     // pins to gates at f_pre
+    real det_hp    = 5.459e6;    // Hz, couplings and gate bias
+    real det_n     = 0.05554;    // V, n Ut of the min-selector
+    real det_slew  = 1.625e8;    // V/s, tail current over rect's capacitance
+    real det_ref   = -0.03353;   // V, replica's level; err = 0 at the target
+    real det_lp    = 41.89e6;    // Hz, error filter
+
+    // AGC integrator onto vci (the stages' VC) in ACQ and AGC mode
+    //   i      = agc_ilim tanh(agc_gm (err - agc_eos) / agc_ilim)
+    //   i     >= -agc_kpass (vci - agc_vpass)^2            PMOS pass device
+    //   i     += max((st_v - vci) / st_r, -st_isink)       while AGC_START
+    //   agc_c vci' = i;  HOLD: vci held;  manual mode: vci = vc
+    real agc_gm    = 0.2551e-3;  // S
+    real agc_ilim  = 34.23e-6;   // A
+    real agc_eos   = 0.4123e-3;  // V
+    real agc_kpass = 51.50e-6;   // A/V^2
+    real agc_vpass = 0.6065;     // V
+    real agc_c     = 1.859e-12;  // F, hold capacitor, switches and both stages' cascode gates
+    real st_v      = 1.424;      // V, start value
+    real st_r      = 1874.0;     // ohm
+    real st_isink  = 41.63e-6;   // A, start follower's sink
+
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
-    localparam int NAMES = 43;
+    localparam int NAMES = 58;
 
     // index of the name set, -1 if unknown
     function automatic int set_param(input string name, input real value);
@@ -138,6 +167,21 @@ module begal_rnm #(
         else if (name == "buf_fz")    begin buf_fz    = value; set_param = 40; end
         else if (name == "acq_gain")  begin acq_gain  = value; set_param = 41; end
         else if (name == "bias_delay") begin bias_delay = value; set_param = 42; end
+        else if (name == "det_gain")  begin det_gain  = value; set_param = 43; end
+        else if (name == "det_hp")    begin det_hp    = value; set_param = 44; end
+        else if (name == "det_n")     begin det_n     = value; set_param = 45; end
+        else if (name == "det_slew")  begin det_slew  = value; set_param = 46; end
+        else if (name == "det_ref")   begin det_ref   = value; set_param = 47; end
+        else if (name == "det_lp")    begin det_lp    = value; set_param = 48; end
+        else if (name == "agc_gm")    begin agc_gm    = value; set_param = 49; end
+        else if (name == "agc_ilim")  begin agc_ilim  = value; set_param = 50; end
+        else if (name == "agc_eos")   begin agc_eos   = value; set_param = 51; end
+        else if (name == "agc_kpass") begin agc_kpass = value; set_param = 52; end
+        else if (name == "agc_vpass") begin agc_vpass = value; set_param = 53; end
+        else if (name == "agc_c")     begin agc_c     = value; set_param = 54; end
+        else if (name == "st_v")      begin st_v      = value; set_param = 55; end
+        else if (name == "st_r")      begin st_r      = value; set_param = 56; end
+        else if (name == "st_isink")  begin st_isink  = value; set_param = 57; end
     endfunction
 
     task automatic read_params(input string path);
@@ -253,6 +297,13 @@ module begal_rnm #(
         clip = (x > limit) ? limit : (x < -limit) ? -limit : x;
     endfunction
 
+    // -n ln cosh(x / 2n), without overflow
+    function automatic real soft_min(input real x, input real n);
+        real y;
+        y = (x < 0.0 ? -x : x) / (2.0 * n);
+        soft_min = -n * (y + $ln(1.0 + $exp(-2.0 * y)) - $ln(2.0));
+    endfunction
+
     // ------------------------------------------------------------------------
     // States
     // ------------------------------------------------------------------------
@@ -262,6 +313,44 @@ module begal_rnm #(
     real gain1, gain2, vc_now;
     real dt;
     string path;
+
+    // ------------------------------------------------------------------------
+    // AGC: detector and integrator, one step
+    // ------------------------------------------------------------------------
+    real a_det_hp, a_det_lp, det_decay;
+    real det_low, rect, det_err, vci, i_vci, i_pass;
+
+    task automatic agc_step;
+        real m, gates, w;
+
+        // couplings: INT_RST holds the gates on their bias
+        if (int_rst !== 1'b0)
+            det_low = det_gain * v_pin;
+        else
+            det_low += (det_gain * v_pin - det_low) * a_det_hp;
+        gates = det_gain * v_pin - det_low;
+
+        // min-selector and its tail, stepped exactly for m held over the step
+        m    = soft_min(gates, det_n);
+        w    = $exp(-(rect - m) / det_n);
+        rect = m - det_n * $ln(1.0 + (w - 1.0) * det_decay);
+        det_err += (rect - det_ref - det_err) * a_det_lp;
+
+        // integrator; the VC pin reaches vci only in manual mode
+        if (agc_mode !== 1'b1) begin
+            vci = vc;
+        end else begin
+            i_vci = 0.0;
+            if (acq === 1'b1) begin
+                i_vci  = agc_ilim * $tanh(agc_gm * (det_err - agc_eos) / agc_ilim);
+                i_pass = (vci > agc_vpass) ? agc_kpass * (vci - agc_vpass) ** 2 : 0.0;
+                if (i_vci < -i_pass) i_vci = -i_pass;
+            end
+            if (agc_start === 1'b1)
+                i_vci += ((st_v - vci) / st_r < -st_isink) ? -st_isink : (st_v - vci) / st_r;
+            vci += i_vci * dt / agc_c;
+        end
+    endtask
 
     initial begin
         if ($value$plusargs("begal_params=%s", path)) read_params(path);
@@ -275,6 +364,10 @@ module begal_rnm #(
         section_setup(BUF, buf_f0, buf_q, buf_fz);
         a_hp   = lag(load_hp);
         a_bias = 1.0 - $exp(-dt / tau_bias);
+        a_det_hp  = lag(det_hp);
+        a_det_lp  = lag(det_lp);
+        det_decay = $exp(-det_slew * dt / det_n);
+        det_low = 0.0; rect = 0.0; det_err = -det_ref; vci = vc; i_vci = 0.0; i_pass = 0.0;
         v_s1 = 0.0; v_ls = 0.0; v_s2 = 0.0; v_pa = 0.0; v_pin = 0.0; v_dc = 0.0;
         ctl  = 0.0; bias = 0.0; vout = 0.0; pd_rise = 0.0;
         gain1 = 0.0; gain2 = 0.0; vc_now = 0.0 / 0.0;
@@ -285,11 +378,12 @@ module begal_rnm #(
     always begin
         #(STEP_PS);
 
-        // stage gains, recomputed only when VC moves
-        if (vc != vc_now) begin
-            vc_now = vc;
-            gain1  = stage_gain(vc, s1_k, s1_a, s1_b, s1_lam, s1_vov, s1_d);
-            gain2  = stage_gain(vc, s2_k, s2_a, s2_b, s2_lam, s2_vov, s2_d);
+        // AGC, then the stage gains at vci, recomputed only when it moves
+        agc_step();
+        if (vci != vc_now) begin
+            vc_now = vci;
+            gain1  = stage_gain(vci, s1_k, s1_a, s1_b, s1_lam, s1_vov, s1_d);
+            gain2  = stage_gain(vci, s2_k, s2_a, s2_b, s2_lam, s2_vov, s2_d);
         end
 
         // bias lines

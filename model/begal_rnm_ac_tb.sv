@@ -21,7 +21,8 @@ module begal_rnm_ac_tb;
     logic pd_n, int_rst, acq;
 
     begal_rnm #(.STEP_PS(STEP_PS)) dut (
-        .vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq), .vout(vout)
+        .vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq),
+        .agc_mode(1'b0), .agc_start(1'b0), .vout(vout)
     );
 
     string freq_path, out_path;

@@ -32,7 +32,8 @@ module begal_rnm_wake_tb;
     );
 
     begal_rnm #(.STEP_PS(STEP_PS)) dut (
-        .vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq), .vout(vout)
+        .vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq),
+        .agc_mode(agc_mode), .agc_start(agc_start), .vout(vout)
     );
 
     // clock: rises at 50 ps of each 8 ns, as the deck's pulse

@@ -4,7 +4,8 @@
 """Command bench `model` of signoff/begal.toml, one corner a run.
 
 Simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-(stage1_block.sp, stage2_block.sp, loop_block.sp, bias_block.sp), fits the
+(stage1_block.sp, stage2_block.sp, loop_block.sp, bias_block.sp,
+detector_block.sp, agc_loop_block.sp), fits the
 model's parameters (measure/modelfit.py) and writes them to begal_rnm.params
 in $SIGNOFF_DIR. It then runs the model in Icarus and the transistors in
 ngspice three times over: gain over the control window at 20 MHz
@@ -15,6 +16,7 @@ ngspice three times over: gain over the control window at 20 MHz
 model's -3 dB bandwidth and t_wake against the transistors' in percent. Any
 failed simulation or fit exits non-zero.
 """
+import math
 import os
 import re
 import shutil
@@ -41,6 +43,9 @@ BAND_TOP = 1.5              # sections fitted up to this times the blocks' own -
 MODEL_TOP_HZ = 3e9          # model's response computed up to here
 WAKE_STOP_NS = 1300
 BLOCKS = ("s1", "ls", "s2", "pa", "buf")
+DETECTOR_STEPS = (0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)   # Vppd
+DETECTOR_HOLD = 80e-9       # s, each amplitude
+ERR_LIMIT = 0.15            # V, error OTA's sweep each side
 
 
 class BenchError(Exception):
@@ -106,21 +111,25 @@ class Run:
     def params_file_value(name):
         return window((name,))[0]
 
-    def spice(self, deck, **params):
+    def spice(self, deck, minutes=SPICE_MINUTES, **params):
         """Run model/DECK in the run folder with params.inc; its log's text."""
+        shutil.copyfile(HERE / deck, self.dir / deck)
+        return self.spice_here(deck, minutes, **params)
+
+    def spice_here(self, deck, minutes=SPICE_MINUTES, **params):
+        """Run DECK, already in the run folder, with params.inc; its log's text."""
         self.params.update(params)
         (self.dir / "params.inc").write_text(
             f".include {ROOT / 'benches' / 'begal_params.sp'}\n"
             + "".join(f".param {name} = {value:.9g}\n" for name, value in self.params.items()))
-        shutil.copyfile(HERE / deck, self.dir / deck)
         log = self.dir / (Path(deck).stem + ".log")
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2")
         try:
             result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, env=environment,
                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                    timeout=SPICE_MINUTES * 60)
+                                    timeout=minutes * 60)
         except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck}: no end after {SPICE_MINUTES} minutes") from None
+            raise BenchError(f"{deck}: no end after {minutes} minutes") from None
         log.write_text(result.stdout)
         bad = [line for line in result.stdout.splitlines()
                if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)
@@ -171,6 +180,7 @@ def fit_blocks(run):
 
     log = run.spice("stage1_block.sp")
     ls_cm = run.printed(log, "ls_cm", "stage1_block.sp")
+    c_stages = run.printed(log, "c_vc", "stage1_block.sp")
     a1 = run.printed_complex(log, "a1", "stage1_block.sp")
     g1 = run.printed_complex(log, "g1", "stage1_block.sp")
     rows1 = run.rows(run.dir / "stage1.txt", 3)
@@ -230,6 +240,8 @@ def fit_blocks(run):
     params["bias_delay"], params["tau_bias"] = modelfit.bias_settling(time, pins, enable, 2 / BIT_RATE)
     figures["bias_delay_ns"], figures["tau_bias_ns"] = params["bias_delay"] * 1e9, params["tau_bias"] * 1e9
 
+    params.update(fit_agc_blocks(run, pin_cm, c_stages, figures))
+
     for prefix, (vc, gain_db) in (("s1", stage1), ("s2", stage2)):
         try:
             stage, error = modelfit.fit_stage(vc, gain_db, run.vc_max)
@@ -240,6 +252,55 @@ def fit_blocks(run):
     params["vc_min"], params["vc_max"] = run.vc_min, run.vc_max
     figures["ls_cm_v"], figures["pin_cm_v"] = ls_cm, pin_cm
     return params, figures
+
+
+def write_detector_steps(path, steps=DETECTOR_STEPS, hold=DETECTOR_HOLD, edge=50e-12):
+    """detector_steps.inc: the amplitude's PWL source and the stop time (us) on node stop."""
+    points = [(0.0, steps[0])]
+    for index, amplitude in enumerate(steps[1:], 1):
+        points += [(index * hold, points[-1][1]), (index * hold + edge, amplitude)]
+    stop = len(steps) * hold
+    points.append((stop, steps[-1]))
+    path.write_text("* amplitude steps of detector_block.sp: written by model/model_bench.py\n"
+                    "vamp   amp   0     pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")\n"
+                    f"vstop  stop  0     {stop * 1e6:.6g}\n")
+
+
+def fit_agc_blocks(run, pin_cm, c_stages, figures):
+    """Detector and AGC loop runs and fits: their parameters (dict); figures gets theirs."""
+    params = {}
+    f = BIT_RATE / 2
+    write_detector_steps(run.dir / "detector_steps.inc")
+    log = run.spice("detector_block.sp", pin_cm=pin_cm)
+    err_cm = run.printed(log, "err_cm", "detector_block.sp")
+    freq, (r_hp,) = run.ac("detector_hp.txt", 1)
+    time, (amplitude, error) = run.ac("detector.txt", 2)
+    try:
+        params["det_gain"], params["det_hp"] = modelfit.highpass_corner(freq, r_hp, f)
+        levels, errors, starts = modelfit.detector_levels(time, amplitude, error)
+        detector, worst = modelfit.fit_detector(levels, errors, params["det_gain"], f)
+        params["det_lp"] = 1 / (2 * math.pi * modelfit.lag_time_constant(time, error, starts, 1 / BIT_RATE))
+    except ValueError as fault:
+        raise BenchError(f"detector fit: {fault}") from None
+    params["det_n"], params["det_slew"], params["det_ref"] = detector["n"], detector["slew"], detector["ref"]
+    figures["det_fit_mv"], figures["err_cm_v"] = worst * 1e3, err_cm
+
+    log = run.spice("agc_loop_block.sp", err_cm=err_cm, err_limit=ERR_LIMIT)
+    try:
+        error, (current,) = run.ac("agc_gm.txt", 1)
+        params["agc_gm"], params["agc_ilim"], params["agc_eos"] = modelfit.fit_integrator(error, current)
+        vci, (sink,) = run.ac("agc_range_down.txt", 1)
+        params["agc_kpass"], params["agc_vpass"] = modelfit.fit_pass_limit(vci, sink, params["agc_ilim"])
+        vci, (acquiring,) = run.ac("agc_acq.txt", 1)
+        start_vci, (starting,) = run.ac("agc_start.txt", 1)
+        if start_vci.size != vci.size or not np.allclose(start_vci, vci):
+            raise ValueError("agc_acq.txt and agc_start.txt: different vci points")
+        params["st_v"], params["st_r"], params["st_isink"] = modelfit.fit_start(vci, starting - acquiring)
+    except ValueError as fault:
+        raise BenchError(f"AGC loop fit: {fault}") from None
+    params["agc_c"] = run.printed(log, "c_vci", "agc_loop_block.sp") + c_stages
+    figures["agc_c_pf"] = params["agc_c"] * 1e12
+    return params
 
 
 def write_params(path, params, corner):

@@ -65,6 +65,8 @@ let vhigh = v(wmax)
 let vstep = v(wstep)
 set vnow = $&vlow
 set vend = $&vhigh
+let middle = (vlow + vhigh)/2
+set vmid = $&middle
 set vstep = $&vstep
 let steps = floor((vhigh - vlow)/vstep + 0.5)
 set nsteps = $&steps
@@ -110,6 +112,16 @@ let g1_im = imag(v(lsp) - v(lsn))
 print g1_re g1_im
 destroy
 alter @vctl[acmag] = 0
+
+* both stages' capacitance on VC at mid-window, 1 MHz
+alter vvc dc = $vmid
+alter @vvc[acmag] = 1
+ac lin 1 1e6 1e6
+let c_vc = imag(-i(vvc)/v(vc))/(2*pi*1e6)
+print c_vc
+destroy
+alter @vvc[acmag] = 0
+alter vvc dc = $vend
 
 * gm cell: gate difference against ctl - ref
 dc vctl -0.6 0.6 0.01

@@ -4,8 +4,8 @@
 * ============================================================================
 * Stage 2 driven at the followers' output CM that stage1_block.sp found
 * (ls_cm), loaded by offset_gm2 and post_amp, the buffer into the harness
-* load and the offset integrator's sense inputs in hold: the chain from stage
-* 2's input to the load. The gm cell's ctl sits on ref; at the preamble's
+* load, the offset integrator's sense inputs in hold and the AGC detector:
+* the chain from stage 2's input to the load. The gm cell's ctl sits on ref; at the preamble's
 * fundamental (f_pre) the deck also gives the pins per volt of ctl - ref.
 * Run by model/model_bench.py in the sign-off run folder.
 
@@ -56,6 +56,9 @@ vrst   rst   0     0
 vrstb  rstb  0     {vdd}
 xint   outp outn vm vp ctli vref acq acqb rst rstb vdda 0  offset_integrator
 xota   vp vm ctli vbp vdda 0                               offset_ota
+
+* the AGC detector's couplings load the pins; its error drives nothing here
+xdet   outp outn errp errn vbn vbp rst vdda 0              detector
 
 * harness load a side: 100 pF coupling, then 1 k || 100 fF
 ccp    outp  loadp 100p

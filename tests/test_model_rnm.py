@@ -94,7 +94,8 @@ LOOP_BENCH = """
 module loop_tb;
     real vin = 0.0, vc = 1.62, vout;
     logic pd_n = 1'b1, int_rst = 1'b1, acq = 1'b0;
-    begal_rnm dut (.vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq), .vout(vout));
+    begal_rnm dut (.vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq),
+                   .agc_mode(1'b0), .agc_start(1'b0), .vout(vout));
     initial begin
         #300_000;
         $display("reset %g", dut.v_pin);

@@ -1,0 +1,147 @@
+# ============================================================================
+# model_agc_bench.py : the model's AGC bursts against the transistors'
+# ============================================================================
+"""Command bench `model_agc` of signoff/begal.toml, one corner a run.
+
+Fits the model's parameters from the block runs of model/model_bench.py
+(the detector and AGC loop among them) and writes them to begal_rnm.params
+in $SIGNOFF_DIR. It then runs the bursts of benches/agc.sp twice: the model
+with the sequencer RTL in Icarus (begal_rnm_agc_tb.sv), and the transistors
+in ngspice (agc_chain.sp, made from benches/agc.sp with the run's header,
+cells and top). measure/agc.py reads both. Prints agc_settle_model_ns,
+agc_settle_chain_ns and agc_error_pct, the model's settling time against
+the transistors' in percent. When the transistor run cannot be measured,
+the model's figures are printed, the reason is said and the bench exits
+non-zero.
+"""
+import re
+import sys
+from pathlib import Path
+
+import model_bench
+from model_bench import ROOT, HERE, BenchError, Run
+
+import agc       # noqa: E402  measure/, put on the path by model_bench
+import modelfit  # noqa: E402
+
+AGC_DECK = ROOT / "benches" / "agc.sp"
+CHAIN_DECK = "agc_chain.sp"
+CHAIN_MINUTES = 45
+VOS_IN = 0.02               # V, the agc bench's input offset
+STOP_NS = 2220
+
+# lines of benches/agc.sp that the run's own files replace
+REPLACED = {
+    "lib": re.compile(r"^\.lib\s+\$PDK_ROOT/", re.I),
+    "kit": re.compile(r"^\.include\s+\$PDK_ROOT/", re.I),
+    "supplies": re.compile(r"^\.param\s+vdd\s*=.*\bvddl\s*=", re.I),
+    "params": re.compile(r"^\.include\s+begal_params\.sp\s*$", re.I),
+    "top": re.compile(r"^\.include\s+\.\./ip/begal\.spice\s*$", re.I),
+    "sequencer": re.compile(r"^\.include\s+seq_cosim\.inc\s*$", re.I),
+}
+RUN_INCLUDES = ("header.spice", "cells.spice", "begal_top.spice", "params.inc", "stdcell.inc",
+                "seq_cosim_run.inc")
+
+
+def chain_deck(text):
+    """benches/agc.sp with the run folder's header, cells, top and sequencer.
+
+    The run's includes stand where the deck includes begal_params.sp, so
+    that the deck's own parameters after it still win. Every model, kit,
+    parameter and cell line of the deck must be one that is replaced, and
+    each must be there.
+    """
+    lines = text.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise BenchError(f"{AGC_DECK}: no title line")
+    found, kept = set(), [lines[0]]
+    for line in lines[1:]:
+        kinds = [kind for kind, pattern in REPLACED.items() if pattern.match(line.strip())]
+        if kinds:
+            found.add(kinds[0])
+            if kinds[0] == "params":
+                kept += [f".include {name}" for name in RUN_INCLUDES]
+            continue
+        if re.match(r"^\s*\.(lib|include|inc)\b", line, re.I):
+            raise BenchError(f"{AGC_DECK}: unexpected line: {line.strip()}")
+        kept.append(line)
+    missing = set(REPLACED) - found
+    if missing:
+        raise BenchError(f"{AGC_DECK}: no {', '.join(sorted(missing))} line to replace")
+    return "\n".join(kept) + "\n"
+
+
+def settle_figures(paths, who):
+    """measure/agc.py's figures of the two chains' files."""
+    try:
+        return agc.measure([str(path) for path in paths])
+    except ValueError as error:
+        raise BenchError(f"{who}: {error}") from None
+
+
+def model_bursts(run, params_path):
+    acq_cycles = agc_acq_cycles()
+    out = run.dir / "rnm"
+    out.mkdir(exist_ok=True)
+    paths = [out / "model_agc_a.txt", out / "model_agc_b.txt"]
+    model_bench.icarus(run, "begal_rnm_agc_tb", [ROOT / "rtl" / "begal_seq.sv", HERE / "begal_rnm.sv"],
+                       [f"+begal_params={params_path}", f"+out_a={paths[0]}", f"+out_b={paths[1]}",
+                        f"+vc={run.vc_min}", f"+begal_vos_in={VOS_IN}", f"+acq_cycles={acq_cycles}",
+                        f"+stop_ns={STOP_NS}"])
+    return settle_figures(paths, "model")
+
+
+def agc_acq_cycles():
+    found = re.search(r"^\.param\s+acq_cycles\s*=\s*(\d+)", AGC_DECK.read_text(), re.M)
+    if not found:
+        raise BenchError(f"{AGC_DECK}: no acq_cycles")
+    return int(found.group(1))
+
+
+def chain_bursts(run):
+    (run.dir / CHAIN_DECK).write_text(chain_deck(AGC_DECK.read_text()))
+    run.spice_here(CHAIN_DECK, minutes=CHAIN_MINUTES)
+    return settle_figures([run.dir / "agc_a.txt", run.dir / "agc_b.txt"], "transistors")
+
+
+def named(figures, who):
+    """The compared figures of one side, named for it."""
+    return {f"agc_settle_{who}_ns": figures["agc_settle_ns"],
+            f"agc_target_{who}_db": figures["agc_target_db"],
+            f"agc_level_{who}_db": figures["agc_level_db"]}
+
+
+def record(path, figures):
+    path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+
+
+def main():
+    figures = {}
+    try:
+        run = Run()
+        params, figures = model_bench.fit_blocks(run)
+        params_path = run.dir / "begal_rnm.params"
+        model_bench.write_params(params_path, params, run.corner)
+
+        model = model_bursts(run, params_path)
+        record(run.dir / "model_agc_figures.txt", model)
+        figures |= named(model, "model")
+        chain = chain_bursts(run)
+        record(run.dir / "chain_agc_figures.txt", chain)
+        figures |= named(chain, "chain")
+        figures["agc_error_pct"] = modelfit.percent_error(model["agc_settle_ns"], chain["agc_settle_ns"])
+        if chain["agc_settle_ns"] > 400:
+            print(f"model_agc_bench: the transistors' agc_settle_ns, {chain['agc_settle_ns']:.1f}, "
+                  "misses its own row (400 ns)")
+    except (BenchError, ValueError) as error:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print(f"model_agc_bench: failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
