@@ -325,6 +325,65 @@ def acquisition_gain(a1, g1, a2, g2, feed_acq, feed_hold):
     return abs(1 - feed_hold * back) / abs(1 - feed_acq * back)
 
 
+def release_kick(time, params):
+    """ctl's kick after ACQ falls at time 0: two charge packets through the OTA.
+
+    a1 alpha(t - t1) + a2 alpha(t - t2), alpha(x) = (x/tau) exp(1 - x/tau)
+    for x > 0: each packet peaks at its amplitude tau after it arrives.
+    """
+    time = np.asarray(time, dtype=float)
+    kick = np.zeros_like(time)
+    for amplitude, delay in ((params["a1"], params["t1"]), (params["a2"], params["t2"])):
+        x = np.maximum(time - delay, 0.0) / params["tau"]
+        kick += amplitude * x * np.exp(1.0 - x)
+    return kick
+
+
+def fit_release(time, kick, fall, span=20e-9):
+    """release_kick's parameters through ctl - ref after ACQ falls at `fall`.
+
+    The kick is taken relative to its mean over the 5 ns before the fall, from
+    the fall to `span` after it. Returns ({"a1", "t1", "a2", "t2", "tau"},
+    largest |error| in V).
+    """
+    time, kick = np.asarray(time, dtype=float), np.asarray(kick, dtype=float)
+    if time.size != kick.size or time.size < 10:
+        raise ValueError("unequal or too short release traces")
+    if not (np.isfinite(time).all() and np.isfinite(kick).all()):
+        raise ValueError("NaN or inf in the release run")
+    sweepfile.check_rising(time, "time")
+    before = (time >= fall - 5e-9) & (time < fall)
+    after = (time >= fall) & (time <= fall + span)
+    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 20:
+        raise ValueError("the run does not cover the fall and the span after it")
+    x, y = time[after] - fall, kick[after] - kick[before].mean()
+    peak = int(np.argmax(np.abs(y)))
+    if not abs(y[peak]) > 1e-4:
+        raise ValueError("no kick on ctl at the fall")
+
+    def unpack(p):
+        return {"a1": p[0], "t1": p[1] * 1e-9, "a2": p[2], "t2": p[3] * 1e-9, "tau": abs(p[4]) * 1e-9 + 1e-13}
+
+    def residual(p):
+        return release_kick(x, unpack(p)) - y
+
+    # the largest excursion taken as either packet
+    best = None
+    arrival = x[peak] * 1e9
+    for tau in (0.2, 0.4, 0.8):
+        for gap in (0.5, 1.0, 2.0):
+            for start in ([y[peak], max(arrival - tau, 0.0), -0.5 * y[peak], arrival - tau + gap, tau],
+                          [-0.5 * y[peak], max(arrival - tau - gap, 0.0), y[peak], arrival - tau, tau]):
+                p, r = _levenberg_marquardt(residual, start, iterations=200)
+                worst = float(np.abs(r).max()) if np.isfinite(r).all() else math.inf
+                if best is None or worst < best[0]:
+                    best = (worst, p)
+    worst, p = best
+    if not math.isfinite(worst):
+        raise ValueError("release fit did not converge")
+    return unpack(p), worst
+
+
 # ----------------------------------------------------------------------------
 # AGC detector
 # ----------------------------------------------------------------------------

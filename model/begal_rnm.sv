@@ -80,6 +80,16 @@ module begal_rnm #(
     real vos_in    = 0.0;        // input-referred offset, V (+begal_vos_in=)
     real vos_ota   = 0.0;        // OTA offset, the residual at the pins (+begal_vos_ota=)
 
+    // ctl's kick when ACQ falls: the acquisition switches' charge, NMOS then
+    // PMOS after the shifter's skew, each taken back by the OTA,
+    //   kick = rel_a1 alpha(t - rel_t1) + rel_a2 alpha(t - rel_t2),
+    //   alpha(x) = (x / rel_tau) exp(1 - x / rel_tau), t from ACQ's fall
+    real rel_a1    = -0.08538;   // V
+    real rel_t1    = 0.7131e-9;  // s
+    real rel_a2    = 0.06651;    // V
+    real rel_t2    = 1.593e-9;   // s
+    real rel_tau   = 0.2251e-9;  // s
+
     // power-up: every biased block's gain follows bias, 0 until bias_delay
     // after PD_N rises, then 1 - exp(-t/tau_bias)
     real tau_bias  = 20e-9;      // s
@@ -119,7 +129,7 @@ module begal_rnm #(
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
-    localparam int NAMES = 58;
+    localparam int NAMES = 63;
 
     // index of the name set, -1 if unknown
     function automatic int set_param(input string name, input real value);
@@ -182,6 +192,11 @@ module begal_rnm #(
         else if (name == "st_v")      begin st_v      = value; set_param = 55; end
         else if (name == "st_r")      begin st_r      = value; set_param = 56; end
         else if (name == "st_isink")  begin st_isink  = value; set_param = 57; end
+        else if (name == "rel_a1")    begin rel_a1    = value; set_param = 58; end
+        else if (name == "rel_t1")    begin rel_t1    = value; set_param = 59; end
+        else if (name == "rel_a2")    begin rel_a2    = value; set_param = 60; end
+        else if (name == "rel_t2")    begin rel_t2    = value; set_param = 61; end
+        else if (name == "rel_tau")   begin rel_tau   = value; set_param = 62; end
     endfunction
 
     task automatic read_params(input string path);
@@ -228,6 +243,11 @@ module begal_rnm #(
         gm  = vds / $sqrt(1.0 + (vds / vov) ** 2);
         gds = (a > v) ? a - v : 0.0;
         stage_gain = k * gm / (1.0 + d * gds);
+    endfunction
+
+    // a charge packet through the OTA, peak 1 at rel_tau after it arrives
+    function automatic real alpha(input real x);
+        alpha = (x > 0.0) ? x / rel_tau * $exp(1.0 - x / rel_tau) : 0.0;
     endfunction
 
     function automatic real lag(input real freq);
@@ -309,7 +329,7 @@ module begal_rnm #(
     // ------------------------------------------------------------------------
     real a_hp, a_bias;
     real v_s1, v_ls, v_s2, v_pa, v_pin, v_dc;
-    real ctl, bias, gate, corr1, corr2, pd_rise;
+    real ctl, bias, gate, corr1, corr2, pd_rise, acq_fall, kick;
     real gain1, gain2, vc_now;
     real dt;
     string path;
@@ -369,11 +389,12 @@ module begal_rnm #(
         det_decay = $exp(-det_slew * dt / det_n);
         det_low = 0.0; rect = 0.0; det_err = -det_ref; vci = vc; i_vci = 0.0; i_pass = 0.0;
         v_s1 = 0.0; v_ls = 0.0; v_s2 = 0.0; v_pa = 0.0; v_pin = 0.0; v_dc = 0.0;
-        ctl  = 0.0; bias = 0.0; vout = 0.0; pd_rise = 0.0;
+        ctl  = 0.0; bias = 0.0; vout = 0.0; pd_rise = 0.0; acq_fall = -1.0; kick = 0.0;
         gain1 = 0.0; gain2 = 0.0; vc_now = 0.0 / 0.0;
     end
 
     always @(posedge pd_n) pd_rise = $realtime;
+    always @(negedge acq) acq_fall = $realtime * 1e-12;
 
     always begin
         #(STEP_PS);
@@ -397,8 +418,10 @@ module begal_rnm #(
             ctl = 0.0;
         else
             ctl = clip(ctl + (v_pin - vos_ota) * dt / (acq === 1'b1 ? tau_acq : tau_hold), ctl_max);
-        corr1 = gm1_range * $tanh(gm1_gain * ctl / gm1_range);
-        corr2 = gm2_range * $tanh(gm2_gain * ctl / gm2_range);
+        kick  = (acq_fall < 0.0) ? 0.0 : rel_a1 * alpha($realtime * 1e-12 - acq_fall - rel_t1)
+                                       + rel_a2 * alpha($realtime * 1e-12 - acq_fall - rel_t2);
+        corr1 = gm1_range * $tanh(gm1_gain * (ctl + kick) / gm1_range);
+        corr2 = gm2_range * $tanh(gm2_gain * (ctl + kick) / gm2_range);
 
         // signal path, differential; in ACQ the signal sees acq_gain
         gate = (acq === 1'b1 ? acq_gain : 1.0) * vin + vos_in - corr1;

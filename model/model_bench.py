@@ -4,8 +4,8 @@
 """Command bench `model` of signoff/begal.toml, one corner a run.
 
 Simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-(stage1_block.sp, stage2_block.sp, loop_block.sp, bias_block.sp,
-detector_block.sp, agc_loop_block.sp), fits the
+(stage1_block.sp, stage2_block.sp, loop_block.sp, release_block.sp,
+bias_block.sp, detector_block.sp, agc_loop_block.sp), fits the
 model's parameters (measure/modelfit.py) and writes them to begal_rnm.params
 in $SIGNOFF_DIR. It then runs the model in Icarus and the transistors in
 ngspice three times over: gain over the control window at 20 MHz
@@ -234,6 +234,16 @@ def fit_blocks(run):
         a1, g1, a2, g2, run.printed_complex(log, "f_acq", "loop_block.sp"),
         run.printed_complex(log, "f_hold", "loop_block.sp"))
     figures["acq_gain_db"] = 20 * np.log10(params["acq_gain"])
+
+    run.spice("release_block.sp")
+    time, (kick, level) = run.ac("release.txt", 2)
+    try:
+        fall = time[np.flatnonzero(level < level[0] / 2)[0]]
+        release, worst = modelfit.fit_release(time, kick, fall)
+    except (IndexError, ValueError) as fault:
+        raise BenchError(f"release fit: {fault}") from None
+    params.update({f"rel_{name}": value for name, value in release.items()})
+    figures["rel_fit_mv"] = worst * 1e3
 
     run.spice("bias_block.sp")
     time, (pins, enable) = run.ac("bias_wake.txt", 2)

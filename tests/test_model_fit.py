@@ -309,3 +309,48 @@ def test_wake_file_with_unequal_time_columns_fails(tmp_path):
     path.write_text("0 0 0 0 0 0 0 0 0 0\n1e-11 0 2e-11 0 1e-11 0 1e-11 0 1e-11 0\n")
     with pytest.raises(model_bench.BenchError, match="time columns"):
         model_bench.wake_figures(path)
+
+
+# ctl's kick at ACQ's fall
+RELEASE = {"a1": -0.085, "t1": 0.7e-9, "a2": 0.065, "t2": 1.6e-9, "tau": 0.22e-9}
+
+
+def release_run(known=RELEASE, fall=50e-9, base=0.0123):
+    time = np.arange(0, 150e-9, 10e-12)
+    return time, base + modelfit.release_kick(time - fall, known)
+
+
+def test_release_kick_recovered():
+    time, kick = release_run()
+    params, worst = modelfit.fit_release(time, kick, 50e-9)
+    assert worst < 1e-4
+    for name in ("a1", "a2", "tau"):
+        assert params[name] == pytest.approx(RELEASE[name], rel=0.02)
+    for name in ("t1", "t2"):
+        assert params[name] == pytest.approx(RELEASE[name], abs=20e-12)
+
+
+def test_release_packets_in_either_order():
+    # the PMOS's packet first: the fit does not assume the sign of the first
+    swapped = RELEASE | {"a1": 0.065, "a2": -0.085}
+    time, kick = release_run(swapped)
+    params, worst = modelfit.fit_release(time, kick, 50e-9)
+    assert worst < 1e-4
+    assert params["a1"] == pytest.approx(0.065, rel=0.02)
+    assert params["a2"] == pytest.approx(-0.085, rel=0.02)
+
+
+@pytest.mark.parametrize("garble", ["flat", "nan", "late", "backward"])
+def test_garbled_release_run_fails(garble):
+    time, kick = release_run()
+    fall = 50e-9
+    if garble == "flat":
+        kick = np.full(time.size, 0.0123)
+    elif garble == "nan":
+        kick[5100] = np.nan
+    elif garble == "late":
+        fall = 149e-9
+    elif garble == "backward":
+        time[100], time[101] = time[101], time[100]
+    with pytest.raises(ValueError):
+        modelfit.fit_release(time, kick, fall)
