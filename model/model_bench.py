@@ -332,6 +332,7 @@ def icarus(run, bench, sources, plusargs):
                                 timeout=1800)
         if result.returncode != 0 or re.search(r"FATAL|ERROR|error:", result.stdout):
             raise BenchError(f"{command[0]} failed: {result.stdout.strip()[-500:]}")
+    (build / f"{bench}.log").write_text(result.stdout)
     return build
 
 

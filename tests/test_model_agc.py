@@ -290,3 +290,34 @@ def test_closed_loop_settles_in_its_expected_time(agc_binary, tmp_path):
     assert np.count_nonzero(tail) >= 10
     slope = np.polyfit(time[tail], np.log(share[tail]), 1)[0]
     assert -1 / slope == pytest.approx(tau, rel=0.05)
+
+
+# the transistor deck of the model_agc bench
+sys.path.insert(0, str(ROOT / "model"))
+import model_agc_bench  # noqa: E402
+
+
+def test_chain_deck_takes_the_runs_files():
+    deck = model_agc_bench.chain_deck(model_agc_bench.AGC_DECK.read_text())
+    lines = deck.splitlines()
+    assert lines[0] == model_agc_bench.AGC_DECK.read_text().splitlines()[0]
+    assert "$PDK_ROOT" not in deck and ".lib" not in deck and "../ip/" not in deck
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes == list(model_agc_bench.RUN_INCLUDES)
+    # the deck's own acq_cycles follows params.inc, so it wins
+    assert deck.index(".include params.inc") < deck.index(".param acq_cycles")
+    assert not any(line.startswith(".param vdd") for line in lines)
+
+
+@pytest.mark.parametrize("garble", ["unknown_include", "no_sequencer", "no_title"])
+def test_chain_deck_refuses_a_changed_deck(garble):
+    text = model_agc_bench.AGC_DECK.read_text()
+    if garble == "unknown_include":
+        text = text.replace(".include seq_cosim.inc", ".include seq_cosim.inc\n.include extra.inc")
+    elif garble == "no_sequencer":
+        text = text.replace(".include seq_cosim.inc\n", "")
+    elif garble == "no_title":
+        text = text.split("\n", 1)[1].replace("* BEGAL", ".title", 1)
+        text = ".include begal_params.sp\n" + text
+    with pytest.raises(model_agc_bench.BenchError):
+        model_agc_bench.chain_deck(text)

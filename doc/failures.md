@@ -362,6 +362,34 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   -91 dB in hold), and the gm cells return it: the loop composed from the block runs gives
   -1.09 dB at typical, the 1.07 dB that R38 found at the load. Fix: bias_delay and tau_bias
   from the bias run, acq_gain from the composed loop.
+- **Detector read as a mean detector, 19.9 mV off (detector block run, typical).** The
+  min-selector taken as instant (m = -n ln cosh(gates / 2n), the mean of m through the
+  filter) missed the detector's error against 622 MHz sine amplitude by up to 19.9 mV, and
+  the block's slope at large amplitude, -0.195 V/V against the peak-to-peak, lay between a
+  mean detector's -gain/(2 pi) and a peak detector's -gain/4. Cause: the 20 uA tail cannot lift
+  rect within a cycle of the sine, so rect rides near the lower gate's peaks. Fix: rect as a
+  state, C rect' = I (1 - exp((rect - m)/n)), with det_slew = I/C fitted with n (1.6e8 V/s and
+  55.5 mV at typical): 0.12 mV.
+- **Release block ran ctl into its rail (hand run, typical).** With the sense inputs held at
+  the pins' CM, the integrator in acquisition integrated the OTA's offset with the loop open,
+  and ctl sat 1.02 V above ref before ACQ fell, where the OTA's response to the switches'
+  charge is not the chain's. Fix: the bench closes the loop at DC (the sense inputs' difference
+  is ctl - ref through a controlled source); ctl then rests 0.04 mV from ref.
+- **Model wake-up 33% early after the offset-loop repairs (model bench, typical).** With the
+  acquisition resistors moved ahead of the switches, acq_gain from the block runs is -0.013 dB
+  and the model's wake-up ended with its offset loop, at 264.1 ns, against 394.1 ns for the
+  transistors (wake_error_pct 33.0, `signoff sim ... model --corner typical --out
+  build/model_t1`). The transistors' wake-up now ends at a glitch when ACQ falls: -36 mV and
+  +30 mV of offset at the pins (means over two pattern periods) and 464 mVpp at the load for
+  about 5 ns. Cause: the acquisition switches' channel charge, NMOS and then PMOS after the
+  shifter's skew, kicks ctl by -94 and +51 mV within 3 ns (release block run). Fix: the kick
+  as two charge packets from `model/release_block.sp`; the model's wake-up with the typical
+  set and the fitted kick gives 393.3 ns (hand run of begal_rnm_wake_tb).
+- **Closed-loop test read the settling time over a large step.** The model's AGC, slowed
+  twentyfold, took 505 ns to come within 10% of a 30 mV step against 452 ns from the loop's
+  time constant at its settled point (11.6%), since the detector's and the stages' slopes
+  change over the step. Fix: the test fits the approach's time constant where the step is
+  under 30% of its size, which is the linear loop's.
 
 ## Datasheet records
 
