@@ -85,9 +85,9 @@ module begal_rnm #(
     //   kick = rel_a1 alpha(t - rel_t1) + rel_a2 alpha(t - rel_t2),
     //   alpha(x) = (x / rel_tau) exp(1 - x / rel_tau), t from ACQ's fall
     real rel_a1    = -0.08538;   // V
-    real rel_t1    = 0.7131e-9;  // s
+    real rel_t1    = 0.6181e-9;  // s
     real rel_a2    = 0.06651;    // V
-    real rel_t2    = 1.593e-9;   // s
+    real rel_t2    = 1.498e-9;   // s
     real rel_tau   = 0.2251e-9;  // s
 
     // power-up: every biased block's gain follows bias, 0 until bias_delay
@@ -106,10 +106,10 @@ module begal_rnm #(
     //   err    = rect - det_ref, through det_lp           against the replica
     real det_gain  = 0.8985;     // pins to gates at f_pre
     real det_hp    = 5.459e6;    // Hz, couplings and gate bias
-    real det_n     = 0.05554;    // V, n Ut of the min-selector
-    real det_slew  = 1.625e8;    // V/s, tail current over rect's capacitance
+    real det_n     = 0.05555;    // V, n Ut of the min-selector
+    real det_slew  = 1.629e8;    // V/s, tail current over rect's capacitance
     real det_ref   = -0.03353;   // V, replica's level; err = 0 at the target
-    real det_lp    = 41.89e6;    // Hz, error filter
+    real det_lp    = 41.94e6;    // Hz, error filter
 
     // AGC integrator onto vci (the stages' VC) in ACQ and AGC mode
     //   i      = agc_ilim tanh(agc_gm (err - agc_eos) / agc_ilim)
@@ -119,8 +119,8 @@ module begal_rnm #(
     real agc_gm    = 0.2551e-3;  // S
     real agc_ilim  = 34.23e-6;   // A
     real agc_eos   = 0.4123e-3;  // V
-    real agc_kpass = 51.50e-6;   // A/V^2
-    real agc_vpass = 0.6065;     // V
+    real agc_kpass = 48.01e-6;   // A/V^2
+    real agc_vpass = 0.5912;     // V
     real agc_c     = 1.859e-12;  // F, hold capacitor, switches and both stages' cascode gates
     real st_v      = 1.424;      // V, start value
     real st_r      = 1874.0;     // ohm

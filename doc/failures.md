@@ -383,8 +383,8 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   +30 mV of offset at the pins (means over two pattern periods) and 464 mVpp at the load for
   about 5 ns. Cause: the acquisition switches' channel charge, NMOS and then PMOS after the
   shifter's skew, kicks ctl by -94 and +51 mV within 3 ns (release block run). Fix: the kick
-  as two charge packets from `model/release_block.sp`; the model's wake-up with the typical
-  set and the fitted kick gives 393.3 ns (hand run of begal_rnm_wake_tb).
+  as two charge packets from `model/release_block.sp`: 393.3 against 394.1 ns, wake_error_pct
+  0.20 (`--out build/model_t2`, typical).
 - **Closed-loop test read the settling time over a large step.** The model's AGC, slowed
   twentyfold, took 505 ns to come within 10% of a 30 mV step against 452 ns from the loop's
   time constant at its settled point (11.6%), since the detector's and the stages' slopes
