@@ -1,18 +1,21 @@
 # ============================================================================
 # model_agc_bench.py : the model's AGC bursts against the transistors'
 # ============================================================================
-"""Command bench `model_agc` of signoff/begal.toml, one corner a run.
+"""Command bench `agc` of signoff/begal.toml, one corner (or sample) a run.
 
-Fits the model's parameters from the block runs of model/model_bench.py
-(the detector and AGC loop among them) and writes them to begal_rnm.params
-in $SIGNOFF_DIR. It then runs the bursts of benches/agc.sp twice: the model
-with the sequencer RTL in Icarus (begal_rnm_agc_tb.sv), and the transistors
-in ngspice (agc_chain.sp, made from benches/agc.sp with the run's header,
-cells and top). measure/agc.py reads both. Prints agc_settle_model_ns,
-agc_settle_chain_ns and agc_error_pct, the model's settling time against
-the transistors' in percent. When the transistor run cannot be measured,
-the model's figures are printed, the reason is said and the bench exits
-non-zero.
+Runs the bursts of benches/agc.sp twice. First the transistors in ngspice
+(agc_chain.sp, made from benches/agc.sp with the run's header, cells and top),
+whose figures from measure/agc.py are printed under that measure's own names
+(agc_settle_ns, agc_level_db, agc_target_db, agc_release_db and each
+burst's): the AGC rows read them. Then the model: its parameters fitted from
+the block runs of model/model_bench.py (the detector and AGC loop among
+them), written to begal_rnm.params in $SIGNOFF_DIR, and its bursts with the
+sequencer RTL in Icarus (begal_rnm_agc_tb.sv), read by the same measure.
+Prints agc_settle_model_ns, agc_settle_chain_ns and agc_error_pct, the
+model's settling time against the transistors' in percent. One transistor
+run serves both comparisons, so CI simulates the bursts once a corner. When
+the transistor run cannot be measured, the bench exits non-zero before the
+model; when the model fails, the transistors' figures stay printed.
 """
 import re
 import sys
@@ -119,20 +122,18 @@ def main():
     figures = {}
     try:
         run = Run()
-        params, figures = model_bench.fit_blocks(run)
-        params_path = run.dir / "begal_rnm.params"
-        model_bench.write_params(params_path, params, run.corner)
-
-        model = model_bursts(run, params_path)
-        record(run.dir / "model_agc_figures.txt", model)
-        figures |= named(model, "model")
         chain = chain_bursts(run)
         record(run.dir / "chain_agc_figures.txt", chain)
-        figures |= named(chain, "chain")
+        figures |= chain
+
+        params, fitted = model_bench.fit_blocks(run)
+        figures |= fitted
+        params_path = run.dir / "begal_rnm.params"
+        model_bench.write_params(params_path, params, run.corner)
+        model = model_bursts(run, params_path)
+        record(run.dir / "model_agc_figures.txt", model)
+        figures |= named(model, "model") | named(chain, "chain")
         figures["agc_error_pct"] = modelfit.percent_error(model["agc_settle_ns"], chain["agc_settle_ns"])
-        if chain["agc_settle_ns"] > 400:
-            print(f"model_agc_bench: the transistors' agc_settle_ns, {chain['agc_settle_ns']:.1f}, "
-                  "misses its own row (400 ns)")
     except (BenchError, ValueError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
