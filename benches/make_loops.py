@@ -4,24 +4,28 @@
 # ============================================================================
 """Usage: python3 benches/make_loops.py [--check]   (from the project root)
 
-Copies subcircuit begal of ip/begal.spice as begal_loops with three breaks,
+Copies subcircuit begal of ip/begal.spice as begal_loops with four breaks,
 each found by the instance's type and the port's name in that type's own
 .subckt line, never by line or position, so other instances may come and go:
 
-  offset_gm   ctl       offset loop, outside the integrator's capacitor
-  offset_gm2  ctl       the same loop's second injection, on the same net
-  offset_ota  out       the OTA with its integrating capacitor
-  cm_servo    lsp lsn   the CM servo at its level-shifter senses
+  offset_gm   ctl          offset loop, outside the integrator's capacitor
+  offset_gm2  ctl          the same loop's second injection, on the same net
+  offset_ota  out          the OTA with its integrating capacitor
+  cm_servo    lsp lsn      the CM servo at its level-shifter senses
+  agc_loop    err_p err_n  the AGC loop between the detector and its OTA
 
 The broken pin gets a net of its own; both ends are ports.  begal_loops'
 ports are begal's, then
 
   CTL  loop_gm_ctl  loop_ota_out  LSP  LSN  loop_servo_lsp  loop_servo_lsn
+  ERRP  ERRN  loop_agc_errp  loop_agc_errn  VCI
 
 where CTL is the net of the OTA's output and the gm cell's ctl (one net),
-LSP and LSN the nets at the servo's senses.  A probe goes from a pin's own
-net (load) to the net it left (driver): the gm cell's loop_gm_ctl to CTL,
-CTL to the OTA's loop_ota_out, loop_servo_lsp/n to LSP/LSN.
+LSP and LSN the nets at the servo's senses, ERRP and ERRN the detector's
+outputs, and VCI agc_loop's vci (the stages' VC, not broken), so that a
+bench can hold its DC.  A probe goes from a pin's own net (load) to the net
+it left (driver): the gm cell's loop_gm_ctl to CTL, CTL to the OTA's
+loop_ota_out, loop_servo_lsp/n to LSP/LSN, loop_agc_errp/n to ERRP/ERRN.
 
 --check: exit 1 if benches/begal_loops.inc is not what this would write.
 """
@@ -39,7 +43,11 @@ BREAKS = {
     "offset_gm2": {"ctl": "loop_gm_ctl"},
     "offset_ota": {"out": "loop_ota_out"},
     "cm_servo": {"lsp": "loop_servo_lsp", "lsn": "loop_servo_lsn"},
+    "agc_loop": {"err_p": "loop_agc_errp", "err_n": "loop_agc_errn"},
 }
+
+# type: ports read, not broken, to check the breaks' nets
+READ = {"detector": ("err_p", "err_n"), "agc_loop": ("vci",)}
 
 
 class Fault(Exception):
@@ -111,6 +119,7 @@ def loops(source=SOURCE):
     if any("=" in w for w in top_ports):
         raise Fault(f"{source}: subcircuit {TOP} takes parameters; not handled")
     nets, found, out = set(p.lower() for p in top_ports), {kind: [] for kind in BREAKS}, []
+    read = {kind: [] for kind in READ}
     for lines, code, comment in body[start + 1:end]:
         words = code.split()
         if not words or words[0][0].lower() != "x":
@@ -119,6 +128,16 @@ def loops(source=SOURCE):
             continue
         name, pins, kind = instance(code)
         nets.update(p.lower() for p in pins)
+        if kind in READ:
+            if kind not in ports_of:
+                raise Fault(f"{source}: {name}: no .subckt {kind} in its includes")
+            names = ports_of[kind]
+            if len(names) != len(pins):
+                raise Fault(f"{source}: {name}: {len(pins)} pins, {kind} has {len(names)} ports")
+            missing = [port for port in READ[kind] if port not in names]
+            if missing:
+                raise Fault(f"{source}: {kind} has no port {missing[0]}")
+            read[kind].append({port: pins[names.index(port)] for port in READ[kind]})
         if kind not in BREAKS:
             out += lines
             continue
@@ -139,6 +158,9 @@ def loops(source=SOURCE):
     for kind, hits in found.items():
         if len(hits) != 1:
             raise Fault(f"{source}: {len(hits)} {kind} instances in {TOP}, expected 1")
+    for kind, hits in read.items():
+        if len(hits) != 1:
+            raise Fault(f"{source}: {len(hits)} {kind} instances in {TOP}, expected 1")
     own = {net for ports in BREAKS.values() for net in ports.values()}
     taken = own & nets
     if taken:
@@ -152,7 +174,16 @@ def loops(source=SOURCE):
     lsp, lsn = found["cm_servo"][0]["lsp"], found["cm_servo"][0]["lsn"]
     if lsp.lower() == lsn.lower():
         raise Fault(f"{source}: the servo's senses share net {lsp}")
-    extra = [ctl, "loop_gm_ctl", "loop_ota_out", lsp, lsn, "loop_servo_lsp", "loop_servo_lsn"]
+    errp, errn = found["agc_loop"][0]["err_p"], found["agc_loop"][0]["err_n"]
+    detector = read["detector"][0]
+    if (errp.lower(), errn.lower()) != (detector["err_p"].lower(), detector["err_n"].lower()):
+        raise Fault(f"{source}: agc_loop's err_p, err_n ({errp}, {errn}) are not the detector's "
+                    f"({detector['err_p']}, {detector['err_n']})")
+    if errp.lower() == errn.lower():
+        raise Fault(f"{source}: the detector's outputs share net {errp}")
+    vci = read["agc_loop"][0]["vci"]
+    extra = [ctl, "loop_gm_ctl", "loop_ota_out", lsp, lsn, "loop_servo_lsp", "loop_servo_lsn",
+             errp, errn, "loop_agc_errp", "loop_agc_errn", vci]
     every = [p.lower() for p in top_ports + extra]
     if len(set(every)) != len(every):
         raise Fault(f"{source}: a broken net is already a port of {TOP}")
@@ -162,9 +193,11 @@ def loops(source=SOURCE):
             rule,
             f"* Generated by benches/make_loops.py from {source} (make loops); do not edit.",
             "* Breaks, by instance type: offset_gm's and offset_gm2's ctl (offset loop),",
-            "* offset_ota's out (OTA with its capacitor), cm_servo's lsp and lsn (CM servo).",
+            "* offset_ota's out (OTA with its capacitor), cm_servo's lsp and lsn (CM servo),",
+            "* agc_loop's err_p and err_n (AGC loop); agc_loop's vci brought out unbroken.",
             f".subckt begal_loops {' '.join(top_ports)}",
-            f"+ {' '.join(extra)}"]
+            f"+ {' '.join(extra[:7])}",
+            f"+ {' '.join(extra[7:])}"]
     return "\n".join(head + out + [".ends begal_loops", ""])
 
 
