@@ -405,3 +405,21 @@ Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
   have found no wake-up files after its first two runs. Fix: `crossings/acq_cycles.py` takes
   the one folder of the corner under `spec/wakeup/`, and fails on none or two; the two runs
   already made were kept.
+
+## AGC mode
+
+- **Stability bench's detector transient stalled at its third amplitude step.** With both
+  copies of the top in the deck, the detector's PWL amplitude (50 ps ramps) stopped the
+  transient at the breakpoint of its third level, at 120 ns, with a 2.5e-23 s timestep, on a
+  different node each time (vc_a, vpin_d, the vci hold source). Moving the breakpoints by
+  0.3 ns moved the stall with them; the detector alone ran through. Fix: the amplitude is a
+  B source with 25 ps tanh edges, so the transient has no breakpoint there.
+- **AGC loop margin 27 to 42 deg against the stability row's 60.** Stability bench, schematic
+  (stage 1 extracted), composed by measure/agc_margin.py: least margin 30.9 deg at typical
+  (100 mVppd, VC 1.439 V, 107 dB/V, crossing 13.9 MHz), 27.1 deg at slow_cold (100 mVppd,
+  116 dB/V, 15.5 MHz), 38.1 deg at fast_hot (320 mVppd, 94 dB/V, 11.5 MHz). Cause: at the crossing the detector's 39 MHz pole takes 19.5 deg and
+  the error OTA's path to vci (H) 39.6 deg beyond its integrator, as two poles near 40 MHz
+  would. The plan's detector pole is 5 times the crossing, and agc_loop's mirrors are sized
+  for poles above 90 MHz. Not fixed: the crossing near 5 MHz at the steepest slope, or the
+  detector's and the OTA's poles above 5 times the crossing, each rerun on the agc bench
+  (doc/agc.md, section 1).
