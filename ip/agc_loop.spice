@@ -31,7 +31,8 @@ xet   et    vbn   vss   vss   sg13_hv_nmos w=6u   l=1u    ng=1
 * pair: 100/2 for 0.7 mV pair sigma, weak inversion at 15 uA, gm ~0.4 mS
 xe1   da    err_p et    vss   sg13_hv_nmos w=100u l=2u    ng=10
 xe2   db    err_n et    vss   sg13_hv_nmos w=100u l=2u    ng=10
-* loads and mirrors: L = 2u, 4u for mismatch; poles near 100 MHz by hand
+* loads and mirrors: L = 2u, 4u for mismatch; with the pair's drain
+* capacitance the path lags about 40 deg beyond an integrator at 14 MHz
 xe3   da    da    vdda  vdda  sg13_hv_pmos w=8u   l=2u    ng=1
 xe4   db    db    vdda  vdda  sg13_hv_pmos w=8u   l=2u    ng=1
 xe5   io    da    vdda  vdda  sg13_hv_pmos w=8u   l=2u    ng=1
@@ -40,10 +41,12 @@ xe7   dn    dn    vss   vss   sg13_hv_nmos w=8u   l=4u    ng=1
 xe8   io    dn    vss   vss   sg13_hv_nmos w=8u   l=4u    ng=1
 
 * hold node
-* 1.5 pF plus ~0.36 pF of cascode gates: 10 mV in 125 us allows 150 pA,
-* far above the switches' fA, so the size is set by the loop's speed
-* against the switches' charge at the end of ACQ
-xch   vci   vss   cap_cmim w=31.6u l=31.6u
+* 5.4 pF plus ~0.36 pF of cascode gates: 10 mV in 125 us allows 0.46 nA,
+* far above the switches' fA, so the size is set by the loop's crossing:
+* 1.5 pF crossed at 11 to 15 MHz at the steepest settled slopes, where the
+* detector's 39 MHz pole and the pair's drain poles left 27 to 41 deg of
+* margin (stability bench); 5.4 pF brings the crossing near 5 MHz
+xch   vci   vss   cap_cmim w=60u l=60u
 
 * loop to vci: TG on the io side (io runs to the rails in hold); on the vci
 * side 2u/0.6u, small for its leakage and its charge at the end of ACQ

@@ -39,10 +39,10 @@ its full scale below the target is small (section 4).
 | Part | Devices | Reason |
 |---|---|---|
 | Error OTA | symmetrical, NMOS pair 100/2 at 15 uA a side, B = 1 | gm about 0.4 mS, pair sigma 0.7 mV; output +-30 uA, io from 0.3 V to VDDA - 0.4 V |
-| Hold node vci | 1.5 pF cap_cmim plus 0.36 pF of cascode gates | speed against the switches' charge; leakage allows far less (section 4) |
+| Hold node vci | 5.4 pF cap_cmim plus 0.36 pF of cascode gates | the loop's crossing near 5 MHz at the steepest slope (section 6); leakage allows far less (section 4) |
 | Loop switch | TG on the io side, PMOS 2u/0.6u on vci, half-size dummy | io runs to a rail in HOLD; the dummy takes back the switch's charge at release |
 | Pin switch | TG on the pin side, PMOS 8u/0.6u on vci | about 5 k at VC_MIN, slow_cold |
-| Start switch | TG 10u/20u on the vst side, PMOS 12u/0.6u on vci | one clock (8 ns) on about 1.9 pF |
+| Start switch | TG 10u/20u on the vst side, PMOS 12u/0.6u on vci | one clock (8 ns); on the 5.8 pF of vci it moves VC only part of the way to the start value |
 | Guard follower | two-stage, NMOS input, PMOS output | g copies vci; every well and middle node on vci's switches sits on g |
 | Start value | VDDA divider and IREF x rppd, half each, buffered | about 1.42 V at every corner |
 
@@ -100,9 +100,10 @@ from these figures, not a stability run.
 | fast_hot | 320 mVppd | 1.372 V | 97 dB/V | 0.58 | 24 MHz |
 | fast_hot | 1000 mVppd | 1.233 V | 81 dB/V | 0.48 | 20 MHz |
 
-The highest estimate (32 MHz) sits a factor of three under the detector's filter and the
-OTA's mirror poles (about 100 MHz each). The loop is not yet broken in the stability bench,
-so no margin is claimed.
+These estimates were made with the first hold capacitor (1.5 pF). The stability bench's
+composed loop (section 6) measured lower crossings, 11 to 15 MHz, and too little margin
+against the detector's 39 MHz pole and the error OTA's own lag, so the hold capacitor was
+raised to 5.4 pF; section 6 gives the margins.
 
 ### 4.3 Hold leakage
 
