@@ -57,9 +57,13 @@ def rows(text, source="table.md"):
     return out
 
 
+# figures of a bench that mixes the chain's and the model's: the model's, by name
+MODEL_FIGURES = {"agc.agc_error_pct"}
+
+
 def source_of(spec):
     bench = spec["figure"].split(".")[0]
-    words = SOURCES.get(bench, CHAIN)
+    words = SOURCES["model"] if spec["figure"] in MODEL_FIGURES else SOURCES.get(bench, CHAIN)
     if spec.get("samples"):
         words += f", {spec['samples']} mismatch samples"
     return words

@@ -70,3 +70,8 @@ def test_every_locked_row_is_known():
     known = datasheet_table.specs([ROOT / path for path in datasheet_table.CONFIGS])
     assert "-3 dB bandwidth at maximum gain" in known
     assert known["Residual differential output offset at maximum gain, untrimmed"]["samples"] == 30
+
+
+def test_model_figure_of_the_agc_bench_reads_model():
+    assert datasheet_table.source_of({"figure": "agc.agc_error_pct"}).startswith("model against the chain")
+    assert datasheet_table.source_of({"figure": "agc.agc_settle_ns"}) == datasheet_table.CHAIN
