@@ -30,7 +30,7 @@ import sys
 import numpy as np
 
 import sweepfile
-from wake import STEP, sliding
+from wake import windows
 
 END_SPAN = 20e-9
 STEADY_SPAN = 100e-9
@@ -80,16 +80,7 @@ def bursts(time, load, pins, acq, reacq, rate=1.244e9, target=0.4):
     if acq_fall.size < acq_rise.size or (acq_fall.size and acq_fall[0] < acq_rise[0]):
         raise ValueError("ACQ does not fall after each rise: a burst without its end")
 
-    window = 2 * 2 / rate
-    width = int(round(window / STEP))
-    step = window / width
-    grid = time[0] + step * np.arange(int((time[-1] - time[0]) / step) + 1)
-    load, pins = np.interp(grid, time, load), np.interp(grid, time, pins)
-    amplitude = sliding(load, width, np.maximum) - sliding(load, width, np.minimum)
-    amplitude_time = grid[width - 1:]
-    total = np.concatenate([[0.0], np.cumsum(pins)])
-    offset = (total[width:] - total[:-width]) / width
-    offset_time = grid[:offset.size] + step * (width - 1) / 2
+    window, (amplitude, amplitude_time), (offset, offset_time), end = windows(time, load, pins, rate)
 
     figures = []
     previous_fall = -np.inf
@@ -98,7 +89,7 @@ def bursts(time, load, pins, acq, reacq, rate=1.244e9, target=0.4):
         start = requests[-1] if requests.size else rise
         if fall - rise < STEADY_SPAN + window:
             raise ValueError(f"burst {number}: ACQ lasts {(fall - rise) * 1e9:.1f} ns, too short to judge")
-        if grid[-1] < fall + RELEASE_AFTER + RELEASE_SPAN / 2 + window:
+        if end < fall + RELEASE_AFTER + RELEASE_SPAN / 2 + window:
             raise ValueError(f"burst {number}: the run ends before 100 ns after ACQ falls")
         amp_end = mean_over(amplitude_time, amplitude, fall - END_SPAN, fall, "amplitude")
         off_end = mean_over(offset_time, offset, fall - END_SPAN, fall - window / 2, "offset")

@@ -53,6 +53,23 @@ def sliding(values, width, reduce):
     return reduce(backward[:size - width + 1], forward[width - 1:size])
 
 
+def windows(time, load, pins, rate):
+    """Amplitude and offset over sliding windows of two pattern periods on a 5 ps grid.
+
+    Returns window, (amplitude, its times: each window's end), (offset, its
+    times: each window's centre), and the grid's last time.
+    """
+    window = 2 * 2 / rate
+    width = int(round(window / STEP))
+    step = window / width
+    grid = time[0] + step * np.arange(int((time[-1] - time[0]) / step) + 1)
+    load, pins = np.interp(grid, time, load), np.interp(grid, time, pins)
+    amplitude = sliding(load, width, np.maximum) - sliding(load, width, np.minimum)
+    total = np.concatenate([[0.0], np.cumsum(pins)])
+    offset = (total[width:] - total[:-width]) / width
+    return window, (amplitude, grid[width - 1:]), (offset, grid[:offset.size] + step * (width - 1) / 2), grid[-1]
+
+
 def enable_time(time, enable):
     """Last rising crossing of EN through half its final value (mean of the last 200 ns).
 
@@ -108,17 +125,7 @@ def wake(time, load, pins, enable, common, acq, rate=1.244e9):
         raise ValueError(f"the run ends {(time[-1] - release) * 1e9:.1f} ns after ACQ falls; "
                          f"at least {(HOLD_START + ACQ_SPAN) * 1e9:g} ns needed")
     load_cm = np.abs(common[time >= start]).max()
-    window = 2 * 2 / rate
-    width = int(round(window / STEP))
-    step = window / width
-    grid = time[0] + step * np.arange(int((time[-1] - time[0]) / step) + 1)
-    load, pins = np.interp(grid, time, load), np.interp(grid, time, pins)
-    amplitude = sliding(load, width, np.maximum) - sliding(load, width, np.minimum)
-    amplitude_time = grid[width - 1:]
-    total = np.concatenate([[0.0], np.cumsum(pins)])
-    offset = (total[width:] - total[:-width]) / width
-    offset_time = grid[:offset.size] + step * (width - 1) / 2
-    end = grid[-1]
+    window, (amplitude, amplitude_time), (offset, offset_time), end = windows(time, load, pins, rate)
     amplitude_final = amplitude[amplitude_time >= end - TAIL].mean()
     offset_final = offset[offset_time >= end - TAIL].mean()
     if amplitude_final <= 0:
