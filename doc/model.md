@@ -208,9 +208,10 @@ at typical (row missed), bw_error_pct 0.11 and wake_error_pct 0.19
 
 ## 5. AGC mode against the transistors
 
-The bench `model_agc` (`model/model_agc_bench.py`, a command bench of its own, so that the
-planted fault on `model` does not rerun it) makes the block runs of section 3 and writes the
-parameter set, then runs the bursts of `benches/agc.sp` twice. The model runs in Icarus with
+The bench `agc` (`model/model_agc_bench.py`, a command bench apart from `model`, so that the
+planted fault on `model` does not rerun it) runs the bursts of `benches/agc.sp` on the
+transistors, whose figures the AGC rows read, then makes the block runs of section 3, writes
+the parameter set and runs the same bursts on the model. The model runs in Icarus with
 the sequencer RTL (`model/begal_rnm_agc_tb.sv`): two copies of the model share one sequencer,
 AGC_EN is high throughout, REACQ starts the second and third bursts, ACQ_CYCLES is 64, the
 VC pin sits at VC_MIN, and each copy takes one chain's envelope (32, 320, 32 and 100, 1000,
@@ -223,9 +224,11 @@ agc_target and agc_level, and agc_error_pct, the settling times' difference in p
 the transistors'. Row model_agc holds it to 20% at every corner. When the transistor run
 cannot be measured, the bench prints the model's figures, names the reason and fails.
 
-The table below gives the figures of `signoff sim signoff/begal.toml model_agc --corner NAME
---out build/model_agc_RUN` (runs t2, sc1 and fh1), model against schematic transistor runs
-with stage 1 extracted. The transistor bursts cost about 25 CPU-minutes a corner, the model
+The table below gives the figures of the bench when it was still `model_agc`, a bench of its
+own beside a deck bench `agc` (`signoff sim signoff/begal.toml model_agc --corner NAME --out
+build/model_agc_RUN`, runs t2, sc1 and fh1), model against schematic transistor runs with
+stage 1 extracted, before the AGC's hold capacitor went from 1.5 to 5.4 pF; the sign-off run
+named by the datasheet gives the present figures (row model_agc). The transistor bursts cost about 25 CPU-minutes a corner, the model
 about 20 seconds.
 
 | corner | settle model / chain (ns) | agc_error_pct | target model / chain (dB) | level model / chain (dB) | run |
