@@ -410,23 +410,28 @@ simulations. It runs in Icarus Verilog 13 with `-g2012`. Its ports are listed be
 | vc | input real | V, gain control at the VC pin, window VC_MIN 1.17 V to VC_MAX 1.62 V |
 | pd_n | input logic | from begal_seq, 0 = powered down |
 | int_rst | input logic | from begal_seq, 1 = offset integrator reset |
-| acq | input logic | from begal_seq, 1 = offset loop acquiring, 0 = holding |
+| acq | input logic | from begal_seq, 1 = offset loop (and the AGC in AGC mode) acquiring, 0 = holding |
+| agc_mode | input logic | from begal_seq, 1 = AGC mode (vc is then not used) |
+| agc_start | input logic | from begal_seq, 1 = the AGC's start value forced |
 | vout | output real | V, differential voltage across the loads (1 kohm and 100 fF a side, after 100 pF) |
 
 The model's gain at 20 MHz in hold is the gain that the gain bench measures, so the curves of
 section 4 apply to it. It runs with the typical corner's parameters when nothing else is given,
 and takes another corner's parameters from the file that the model bench writes. The sequencer
 is not part of the model. A system bench places `rtl/begal_seq.sv` and `begal_rnm` side by
-side and connects PD_N, INT_RST and ACQ to pd_n, int_rst and acq, as below.
+side and connects the sequencer's five controls to the model's, as below.
 
 ```systemverilog
-begal_seq seq (.CLK(clk), .RST_N(rst_n), .EN(en), .REACQ(reacq), .ACQ_CYCLES(8'd30),
-               .PD_N(pd_n), .INT_RST(int_rst), .ACQ(acq), .READY(ready));
-begal_rnm vga (.vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq), .vout(vout));
+begal_seq seq (.CLK(clk), .RST_N(rst_n), .EN(en), .REACQ(reacq), .AGC_EN(agc_en),
+               .ACQ_CYCLES(8'd30), .PD_N(pd_n), .INT_RST(int_rst), .ACQ(acq), .READY(ready),
+               .AGC_MODE(agc_mode), .AGC_START(agc_start));
+begal_rnm vga (.vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq),
+               .agc_mode(agc_mode), .agc_start(agc_start), .vout(vout));
 ```
 
 The parameters, the corner files and the model's accuracy are described in `doc/model.md`.
-The model's agreement with the transistors is the row "Model's gain against control voltage" of
-section 4, run at every corner by the model bench, which fits the parameters to block
+The model's agreement with the transistors is held by four rows of section 4 at every corner:
+the gain against control voltage, the -3 dB bandwidth and the wake-up time (model bench), and
+the AGC's settling time (agc bench). The model bench which fits the parameters to block
 simulations at that corner and writes them to `begal_rnm.params` in its run folder; a system
 simulation takes them with `+begal_params=FILE`.
