@@ -6,9 +6,9 @@
           --figures NAME[,NAME...] --out FILE.md
 
 RUN is the --out folder of one `signoff sim` of BENCH over mismatch samples;
-each sample's folder RUN/spec/BENCH/CORNER_sample_K holds its run.log (and
-post.log where the bench has a post script), whose lines `name = number` give
-the figures.  The record lists every sample's figures and, for each figure,
+each sample's folder RUN/spec/BENCH/CORNER_sample_K holds its logs (a deck's
+run.log and post.log, a command bench's command.log), whose lines
+`name = number` give the figures.  The record lists every sample's figures and, for each figure,
 the least, the greatest, the mean and the standard deviation.  A sample
 folder without a log, or a figure missing from a sample or printed twice with
 two values, fails the record: nothing is written and the exit status is 1.
@@ -27,9 +27,9 @@ SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 def figures_of(folder):
     """The `name = number` lines of a run folder's logs, as a dict."""
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
     if not logs:
-        raise ValueError(f"{folder}: no run.log")
+        raise ValueError(f"{folder}: no run.log or command.log")
     found = {}
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():

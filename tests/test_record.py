@@ -37,6 +37,14 @@ def test_post_log_figures_count(tmp_path):
     assert rows[0][2]["agc_settle_ns"] == 310.5
 
 
+def test_command_log_figures_count(tmp_path):
+    folder = tmp_path / "spec" / "agc" / "typical_sample_3"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("agc_settle_ns = 255\nagc_error_pct = 4.1\n")
+    rows = record.samples(tmp_path, "agc", ["agc_settle_ns", "agc_error_pct"])
+    assert rows == [("typical", 3, {"agc_settle_ns": 255.0, "agc_error_pct": 4.1})]
+
+
 def test_missing_figure_fails(tmp_path):
     sample(tmp_path, 1, "offset_100ns_mv = 3\n")
     sample(tmp_path, 2, "offset_1us_mv = 3\n")
@@ -58,7 +66,7 @@ def test_no_samples_fails(tmp_path):
 
 def test_sample_without_log_fails(tmp_path):
     (tmp_path / "spec" / "vc_step_hold" / "slow_cold_sample_1").mkdir(parents=True)
-    with pytest.raises(ValueError, match="no run.log"):
+    with pytest.raises(ValueError, match="no run.log or command.log"):
         record.samples(tmp_path, "vc_step_hold", ["offset_100ns_mv"])
 
 
