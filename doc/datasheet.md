@@ -274,9 +274,10 @@ acquisition that runs into the payload settles up to 1.9 dB low. With ACQ_CYCLES
 preamble must last at least about 540 ns after the REACQ edge (two synchroniser clocks and 64
 clocks of acquisition). The target follows the rppd sheet resistance (+-10% over the kit's
 corners, about +-0.8 dB). In manual mode VC comes from its pin, and REACQ after a change of VC
-stays the rule: with one sigma of stage-2 cascode mismatch, an offset nulled at VC_MIN
-reappears at the pins when VC steps to VC_MAX in HOLD (`make vc-step-hold`,
-`doc/vc_step_hold.md`).
+stays the rule: an offset nulled at VC_MIN reappears at the pins, by hundreds of millivolts
+over the mismatch samples, when VC steps to VC_MAX in HOLD, because the correction is split
+between the gates and stage 2's outputs in a ratio that is right at one VC only (`make
+vc-step-hold`, `doc/vc_step_hold.md`, 30 samples at slow_cold).
 
 ## 7. Shortest acquisition count
 
