@@ -506,6 +506,20 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   116 dB/V, 15.5 MHz), 38.1 deg at fast_hot (320 mVppd, 94 dB/V, 11.5 MHz). Cause: at the crossing the detector's 39 MHz pole takes 19.5 deg and
   the error OTA's path to vci (H) 39.6 deg beyond its integrator, as two poles near 40 MHz
   would. The plan's detector pole is 5 times the crossing, and agc_loop's mirrors are sized
-  for poles above 90 MHz. Not fixed: the crossing near 5 MHz at the steepest slope, or the
-  detector's and the OTA's poles above 5 times the crossing, each rerun on the agc bench
-  (doc/agc.md, section 1).
+  for poles above 90 MHz. That was attempt 1 (hold capacitor 1.5 pF), with which the AGC rows
+  were met at every corner (agc_settle 255 / 255 / 285 ns at typical / slow_cold / fast_hot,
+  agc_release 0.08 dB or less; deck bench agc, schematic, stage 1 extracted). The path's lag
+  beyond the integrator grows about 4 deg per MHz of crossing at every corner.
+- **AGC hold capacitor 5.4 pF: margin met, bursts not steady (attempt 2).** With 5.4 pF the
+  crossings fell to 2.0 to 5.7 MHz and the AGC margins rose to 66.8 to 81.3 deg (stability
+  bench at the three corners). But the agc bench stopped on its steadiness check: at fast_hot
+  the first burst of chain a (32 mVppd, the flattest settled slope, 46 dB/V) still moved
+  1.04 dB and 27 mV over ACQ's last 100 ns, and at typical 5.8 mV of offset (`signoff sim
+  signoff/begal.toml agc --corner C`, the command bench). Below the target the loop climbs at
+  Gm x 30 mV / C, about 2 V/us on 5.8 pF, from a start value 0.2 V under that input's settled
+  VC at fast_hot, and the start switch's 40 uA sink moves the larger capacitor only about
+  55 mV in AGC_START's clock.
+- **Attempt 3: 4.0 pF and the start value at about 1.52 V.** The margin's 4 deg per MHz puts
+  the steepest crossing at 6.7 MHz for about 63 deg at slow_cold; the start value moves up by
+  0.1 V (IREF's share of the reference, 10 to 11.4 uA) so that the quietest input climbs at
+  most about 0.1 V, and the louder ones come down on the fast side.
