@@ -113,7 +113,7 @@ plots: install
 	$(PYTHON) doc/plots/make_plots.py --run $(RUN) --name "$(RUN_NAME)" --thd $(THD_RUN) --thd-map doc/thd_map.md $(if $(MODEL),--model $(MODEL),$(if $(MODEL_SWEEPS),--model build/model_sweep.txt))
 
 # THD against VC at the three corners for the THD plot, two runs at a time
-THD_VC ?= 1.25,1.35,1.45,1.55
+THD_VC ?= 1.2,1.25,1.3,1.35,1.45,1.55
 THD_CORNERS ?= typical,slow_cold,fast_hot
 # signoff sim exits 1 here whenever a point toward VC_MIN is over -35 dBc, where the
 # row's limit (mid-range gain) does not apply; each point's THD must be printed

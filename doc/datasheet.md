@@ -191,9 +191,9 @@ from `make thd-vc` by `python3 doc/window_table.py --run RUN_FOLDER --thd build/
 
 The curves below come from the same run, drawn by `make plots` (`doc/plots/make_plots.py`).
 Each title names its run and netlist. The model's gain (model bench of the same run) is drawn
-dashed over the transistors' curves. The THD curve against VC comes from `make thd-vc
-THD_VC=1.2,1.25,1.3,1.35,1.45,1.55` (`signoff sim signoff/begal.toml thd` at those VC and the
-three corners, stage 1 extracted, the rest schematic). The limit applies at mid-range gain
+dashed over the transistors' curves. The THD curve against VC comes from `make thd-vc` (`signoff sim
+signoff/begal.toml thd` at VC 1.2, 1.25, 1.3, 1.35, 1.45 and 1.55 V and the three corners,
+stage 1 extracted, the rest schematic). The limit applies at mid-range gain
 only. Toward VC_MIN, 400 mVppd at the output needs a large input and THD rises there; the
 largest input that keeps -35 dBc at each corner is in the generated block above. The THD map
 (`doc/thd_map.md`, `make thd-map`) and the amplitude step (`doc/thd_step.md`, `make thd-step`)
