@@ -284,7 +284,7 @@ are kept in ``doc/review_runs.md``.
      - The lowest input is out of reach at fast_hot; the loop's slope spread is 18 to 119 dB/V
      - High
      - Inputs from 32 mVppd, loop range to 1.75 V, margin read at each input's settled VC, target reference within +-1 dB
-     - agc bench (agc_level, agc_target at every corner); stability bench
+     - agc bench (agc_level, agc_target at every corner); agc_range bench (rows agc_range_high, agc_range_low); stability bench, the AGC loop composed from the chain's slope, the detector's curve and pole and the loop's AC at each input's settled VC (measure/agc_margin.py, tests/test_agc_margin.py)
    * - R40
      - agc_settle as first written could not fail, and hid a 200 ns offset loop
      - High
