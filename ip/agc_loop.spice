@@ -41,13 +41,13 @@ xe7   dn    dn    vss   vss   sg13_hv_nmos w=8u   l=4u    ng=1
 xe8   io    dn    vss   vss   sg13_hv_nmos w=8u   l=4u    ng=1
 
 * hold node
-* 4.0 pF plus ~0.36 pF of cascode gates: 10 mV in 125 us allows 0.35 nA,
+* 5.4 pF plus ~0.36 pF of cascode gates: 10 mV in 125 us allows 0.46 nA,
 * far above the switches' fA, so the size is set by the loop's crossing:
 * the path lags about 4 deg per MHz beyond its integrator (the detector's
-* 39 MHz pole, the pair's drain poles), so 1.5 pF (11 to 15 MHz at the
-* steepest settled slopes) left 27 to 41 deg and 5.4 pF settled too slowly
-* at the flattest; 4.0 pF puts the steepest crossing near 6.7 MHz
-xch   vci   vss   cap_cmim w=51.6u l=51.6u
+* 39 MHz pole, the pair's drain poles); 1.5 pF (11 to 15 MHz at the
+* steepest settled slopes) left 27 to 41 deg, 4.0 pF 59.6 deg at slow_cold,
+* and 5.4 pF keeps 66.8 deg, though it settles too slowly at the flattest
+xch   vci   vss   cap_cmim w=60u l=60u
 
 * loop to vci: TG on the io side (io runs to the rails in hold); on the vci
 * side 2u/0.6u, small for its leakage and its charge at the end of ACQ
@@ -85,17 +85,16 @@ xg6   g     vbn   vss   vss   sg13_hv_nmos w=4u   l=1u    ng=1
 xgrz  gx    gz    vss   rppd w=0.5u l=14u
 xgcc  gz    g     cap_cmim w=25.8u l=25.8u
 
-* start value vst ~1.52 V, in the window's upper half
+* start value vst ~1.42 V, mid-window
 * From above the loop is fast (the error grows with the amplitude), from
 * below slow (at most 30 to 37 mV of error), and a start at full gain kicks
-* the offset loop with the input offset; so the start sits under the
-* quietest input's settled VC at most corners, 0.1 V under it at fast_hot.
+* the offset loop with the input offset; so the start sits mid-window.
 * A VDDA divider and IREF x rppd, half each: the first rises with VDDA and
 * the second falls with rppd, and fast_hot raises one and lowers the other
 xssw  vtop  pd    vdda  vdda  sg13_hv_pmos w=4u   l=0.6u  ng=1
 xsr1  vtop  sr    vss   rppd w=0.5u l=635u
 xsr2  sr    vss   vss   rppd w=0.5u l=168u
-xssi  sr    vbp   vdda  vdda  sg13_hv_pmos w=5.7u l=1u    ng=1
+xssi  sr    vbp   vdda  vdda  sg13_hv_pmos w=5u   l=1u    ng=1
 xscs  sr    vss   cap_cmim w=10u l=10u
 
 * follower as the guard's; its PMOS output lifts vci toward vst within the

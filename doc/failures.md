@@ -519,7 +519,16 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   Gm x 30 mV / C, about 2 V/us on 5.8 pF, from a start value 0.2 V under that input's settled
   VC at fast_hot, and the start switch's 40 uA sink moves the larger capacitor only about
   55 mV in AGC_START's clock.
-- **Attempt 3: 4.0 pF and the start value at about 1.52 V.** The margin's 4 deg per MHz puts
-  the steepest crossing at 6.7 MHz for about 63 deg at slow_cold; the start value moves up by
-  0.1 V (IREF's share of the reference, 10 to 11.4 uA) so that the quietest input climbs at
-  most about 0.1 V, and the louder ones come down on the fast side.
+- **AGC attempt 3: 4.0 pF and the start value at about 1.52 V, margin 59.6 deg.** The margin's 4
+  deg per MHz put the steepest crossing at 6.7 MHz for about 63 deg at slow_cold, and the start
+  value moved up by 0.1 V (IREF's share of the reference, 10 to 11.4 uA) so that the quietest
+  input would climb at most about 0.1 V. The stability bench read 59.6 deg at slow_cold (100
+  mVppd), 62.1 at typical and 66.2 at fast_hot, under the locked row at slow_cold, and the
+  wake-up in AGC mode at fast_hot (wakeup_agc, ACQ_CYCLES 30) ended 5.5 dB under the target
+  with 67 mV of offset at release, 1462 ns. The agc bench runs of this attempt were stopped
+  unfinished. Kept: attempt 2 (5.4 pF, start value 1.42 V), the only one that keeps the locked
+  stability row at every corner; its AGC rows stand pending with these figures. The way out
+  is in the loop's poles, not its capacitor: the detector's envelope pole (39 MHz, the
+  rectifier's tail current against the wells and junctions on its common source) and the
+  error OTA pair's drain poles, raised to about five times a 15 MHz crossing, would give the
+  speed of attempt 1 with the margin of attempt 2.
