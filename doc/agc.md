@@ -253,19 +253,21 @@ build/stab_s4 (slow_cold) and build/stab_f4 (fast_hot).
 | margin (deg) | 41.7 / 30.9 / 33.6 / 40.5 | 31.7 / 27.1 / 31.0 / 37.5 | 63.0 / 38.5 / 38.1 / 44.3 |
 | circuit loops' least margin (deg) | 68.5 | 66.9 | 66.9 |
 
-The AGC loop misses the stability row (60 deg) at every corner run: least margins 30.9 deg at
-typical, 27.1 at slow_cold and 38.1 at fast_hot, each at the steepest settled slope. Only
-32 mVppd at fast_hot, where the window's top flattens to 46 dB/V, keeps 63 deg.
+With the first hold capacitor (1.5 pF, the table above) the AGC loop missed the stability row
+(60 deg) at every corner: least margins 30.9 deg at typical, 27.1 at slow_cold and 38.1 at
+fast_hot, each at the steepest settled slope. At typical and 100 mVppd the crossing is
+13.9 MHz. There the detector's pole at 39 MHz takes 19.5 deg, only 2.8 times the crossing
+against the plan's 5 times, and H takes 39.6 deg beyond its integrator while |H| x f stays
+within 10% of its 1 MHz value, as two poles near 40 MHz would (the error OTA's 100/2 pair
+drains against its 8/2 diode loads). Over the corners the lag beyond the integrator grows
+about 4 deg per MHz of crossing.
 
-At typical and 100 mVppd the crossing is 13.9 MHz. There, the integrator's -90 deg has two
-additions. The detector's pole at 39 MHz takes 19.5 deg, because it is only 2.8 times the
-crossing against the plan's 5 times. H itself takes 39.6 deg beyond the integrator, while |H| x
-f stays within 10% of its 1 MHz value up to 14 MHz. Two poles near 40 MHz inside the error OTA,
-its switch or the hold node would give both (38 deg and 11%). One pole above 90 MHz, which
-agc_loop's mirrors are sized for, would take about 9 deg. At slow_cold the figures are 21.5 and
-41.5 deg at 15.5 MHz. The source inside H was not isolated in these runs.
-
-Two remedies are open: a crossing near 5 MHz at the steepest slope (a larger hold
-capacitor or a smaller OTA gm), paid for in agc_settle at the flattest slope, or the error
-OTA's internal poles and the detector's pole moved above about 5 times the crossing. Either
-one changes ip/agc_loop.spice or ip/detector.spice and has to be run again on the agc bench.
+The hold capacitor is therefore 5.4 pF in the present circuit. The same bench then gave
+crossings of 2.0 to 5.7 MHz and AGC margins of 66.8 to 81.3 deg (least 66.8 deg at
+slow_cold, 100 mVppd), so the stability row holds with the AGC loop in it; 4.0 pF gave
+59.6 deg at slow_cold. The sign-off run named by the datasheet gives the present figures.
+The price is speed at the flattest slope: with 5.4 pF the agc bench's first burst at fast_hot
+is not steady by the end of ACQ, and the AGC rows stand pending (doc/failures.md, AGC mode).
+The remedy left open is in the poles: the detector's envelope pole and the error OTA's drain
+poles raised to about five times a 15 MHz crossing would keep both the speed of 1.5 pF and the
+margin.
