@@ -135,9 +135,19 @@ sequencer, stage 1 extracted from its layout, every other block schematic.
 
 ### 5.1 The agc bench
 
-`benches/agc.sp` at the three corners (run folders build/agc_typ, build/agc_sc,
-build/agc_fh; the typical run was made before the pin switch on vci was widened from 4 to
-8 um, a switch that is off in AGC mode). At every corner measure/agc.py stops at its steadiness check. The offset at
+The first runs below were made on the AGC cells alone, before the offset loop's repairs of
+R38 and R40 (acquisition resistors behind a shunt, offset_gm2 doubled) and the output's
+power-down switches joined them. On the merged circuit, still with the 1.5 pF hold capacitor,
+the same deck gave every AGC row met: agc_settle 255 / 255 / 285 ns, agc_level 0.21 / 0.20 /
+0.22 dB, agc_target +0.32 / +0.45 / +0.22 dB and agc_release 0.08 / 0.07 / 0.09 dB at typical /
+slow_cold / fast_hot (`signoff sim signoff/begal.toml agc`, then a deck bench, at commit
+9e1b43c). With the 5.4 pF that the stability row needs (section 6) the first burst is no
+longer steady by the end of ACQ (doc/failures.md, AGC mode).
+
+`benches/agc.sp` at the three corners before the repairs (run folders build/agc_typ,
+build/agc_sc, build/agc_fh of the cells' own tree; the typical run was made before the pin
+switch on vci was widened from 4 to 8 um, a switch that is off in AGC mode). At every corner
+measure/agc.py stops at its steadiness check. The offset at
 the pins still moves by more than 2 mV over ACQ's last 100 ns of the 320 mVppd burst (chain
 a, burst 2; fast_hot chain a, burst 1): 3.82 mV at typical, 3.93 mV at slow_cold, 2.07 mV at
 fast_hot. The amplitude over the same span moves by 0.006 to 0.012 dB. The offset loop's
