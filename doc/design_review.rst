@@ -308,8 +308,8 @@ are kept in ``doc/review_runs.md``.
    * - V1
      - The planned PMOS rectifier is square-law at 100 mV peaks (20u/1u at 0.24 V overdrive): 7 mV full scale and 15 mV per neper, so the loop would be 4 to 5 times slower than planned and climb from VC_MIN in about 1.5 us
      - High
-     - A wide rectifier pair in weak inversion, the loop budgeted from a measured detector curve, the filter pole near 100 MHz
-     - doc/agc.md (detector curves); row agc_settle
+     - A wide rectifier pair in weak inversion (160/0.5) and the loop budgeted from a measured detector curve (52 to 60 mV per neper). The envelope pole came out at 39 MHz, not 100: with the error OTA's own lag it forced the hold capacitor up to 5.4 pF for the stability row, and the AGC rows stand pending (doc/failures.md, AGC mode)
+     - detector_curve bench (doc/agc.md); stability bench's AGC margins; row agc_settle
    * - V2
      - Target accuracy: rppd alone spreads +-0.83 dB, and the error path's offsets, read against the detector's small slope, add about 2 dB sigma
      - High
