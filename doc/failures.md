@@ -33,6 +33,14 @@
   is held to 15 mV from 600 ns after EN (2.2 mV). With ACQ_CYCLES 2 the pins read 171 mV at
   READY and the check fails, while the load reads only 13.6 mV there.
 
+- **seq_bench failed in the clean-clone CI run of 030acd5 (1 failure).** The testbench's system
+  check read the pins' largest offset over the first microsecond of HOLD, 126.8 mV against
+  15 mV: the model now carries the release kick of the transistors (their glitch as ACQ falls,
+  model/release_block.sp), which lies inside the wake-up row's 600 ns. Fix: the pins are
+  checked from EN + 600 ns on, as the load already was; seq_rtl then gives failures 0 (1.66
+  mV), and the fault seq_release_early 166 failures (hand runs of benches/seq_rtl.sh). The
+  whole CI was not run again after this fix.
+
 ## Signal path
 
 - **Bandwidth 612 MHz at typical, first cut.** The level shifter at 0.4 mA a side drove stage 2's
