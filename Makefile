@@ -48,12 +48,16 @@ signoff: cosim layout
 	signoff run signoff/begal.toml
 
 # what CI runs: every configuration in signoff/, then the open items; stage 1's
-# configuration (a few single-threaded checks) runs beside the whole IP's
-check: install cosim layout test
+# configuration (a few single-threaded checks) and the tests run beside the
+# whole IP's
+check: install cosim layout
 	status=0; \
+	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/gain_stage.toml > build/gain_stage_signoff.log 2>&1 & stage=$$!; \
 	signoff run signoff/begal.toml || status=$$?; \
 	wait $$stage || status=$$?; \
+	wait $$tests || status=$$?; \
+	echo "---- $(PYTHON) -m pytest -q ----"; cat build/pytest.log; \
 	echo "---- signoff run signoff/gain_stage.toml ----"; cat build/gain_stage_signoff.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 

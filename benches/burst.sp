@@ -34,7 +34,11 @@ rsn    srcn  inn  50
 .control
 shell rm -f burst.txt
 save v(loadp) v(loadn) v(srcp) v(srcn)
-tran 20p 1.3u 0 40p
+* the transient at reltol 1e-3 (the header's 1e-4 before it), steps up to
+* 1 ns where the error allows: doc/failures.md, CI time, gives its figures
+* against 1e-4 and 40 ps steps
+option reltol=1e-3
+tran 20p 1.3u 0 1n
 let vin = v(srcp) - v(srcn)
 let vout = v(loadp) - v(loadn)
 wrdata burst.txt vin vout

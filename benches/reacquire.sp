@@ -53,7 +53,11 @@ xdut   inp inn outp outn vc iref pd_n int_rst acq agc_mode agc_start vdda vddl 0
 
 .control
 save v(outp) v(outn) v(ready)
-tran 20p 1.6u 0 40p
+* the transient at reltol 1e-3 (the header's 1e-4 before it), steps up to
+* 1 ns where the error allows: doc/failures.md, CI time, gives its figures
+* against 1e-4 and 40 ps steps
+option reltol=1e-3
+tran 20p 1.6u 0 1n
 let vpins = v(outp) - v(outn)
 meas tran pins_before avg vpins from=700n to=800n
 meas tran pins_after avg vpins from=1.5u to=1.6u

@@ -72,7 +72,11 @@ xdut_min  inp_min inn_min outp_min outn_min vc_min iref_min pd_n int_rst acq agc
 .control
 shell rm -f wake_max.txt wake_min.txt
 save v(loadp_max) v(loadn_max) v(outp_max) v(outn_max) v(loadp_min) v(loadn_min) v(outp_min) v(outn_min) v(en) v(acq) v(xdut_max.ctl) v(xdut_max.vref) v(xdut_min.ctl) v(xdut_min.vref)
-tran 20p 2.2u 0 40p
+* the transient at reltol 1e-3 (the header's 1e-4 before it), steps up to
+* 1 ns where the error allows: doc/failures.md, CI time, gives its figures
+* against 1e-4 and 40 ps steps
+option reltol=1e-3
+tran 20p 2.2u 0 1n
 let ven = v(en)
 let vacq = v(acq)
 let vload = v(loadp_max) - v(loadn_max)

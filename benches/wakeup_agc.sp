@@ -58,7 +58,11 @@ xdut   inp inn outp outn vc iref pd_n int_rst acq agc_mode agc_start vdda vddl 0
 .control
 shell rm -f wake_agc.txt
 save v(loadp) v(loadn) v(outp) v(outn) v(en) v(acq) v(xdut.vci)
-tran 20p 2.2u 0 40p
+* the transient at reltol 1e-3 (the header's 1e-4 before it), steps up to
+* 1 ns where the error allows: doc/failures.md, CI time, gives its figures
+* against 1e-4 and 40 ps steps
+option reltol=1e-3
+tran 20p 2.2u 0 1n
 let ven = v(en)
 let vacq = v(acq)
 let vload = v(loadp) - v(loadn)

@@ -4,7 +4,9 @@
 """Command bench `agc` of signoff/begal.toml, one corner (or sample) a run.
 
 Runs the bursts of benches/agc.sp twice. First the transistors in ngspice
-(agc_chain.sp, made from benches/agc.sp with the run's header, cells and top),
+(agc_chain.sp, made from benches/agc.sp with the run's header, cells and top;
+chain a and chain b, each with its own burst envelope, side by side in
+chain_a/ and chain_b/, their traces copied to agc_a.txt and agc_b.txt),
 whose figures from measure/agc.py are printed under that measure's own names
 (agc_settle_ns, agc_level_db, agc_target_db, agc_release_db and each
 burst's): the AGC rows read them. Then the model: its parameters fitted from
@@ -18,6 +20,7 @@ the transistor run cannot be measured, the bench exits non-zero before the
 model; when the model fails, the transistors' figures stay printed.
 """
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -101,10 +104,33 @@ def agc_acq_cycles():
     return int(found.group(1))
 
 
-def chain_bursts(run):
-    (run.dir / CHAIN_DECK).write_text(chain_deck(AGC_DECK.read_text()))
-    run.spice_here(CHAIN_DECK, minutes=CHAIN_MINUTES)
-    return settle_figures([run.dir / "agc_a.txt", run.dir / "agc_b.txt"], "transistors")
+CHAINS = {"a": (0.032, 0.32), "b": (0.1, 1.0)}    # env_lo, env_hi (V, peak-to-peak differential)
+ENVELOPE = re.compile(r"^\.param\s+env_lo\s*=\s*\S+\s+env_hi\s*=\s*\S+\s*$", re.M)
+
+
+def chain_text(text, env_lo, env_hi):
+    """The chain deck for one burst envelope: its env_lo/env_hi line set."""
+    if len(ENVELOPE.findall(text)) != 1:
+        raise BenchError(f"{AGC_DECK}: no single '.param env_lo = ... env_hi = ...' line")
+    return ENVELOPE.sub(f".param env_lo = {env_lo:g} env_hi = {env_hi:g}", text)
+
+
+def start_chains(run):
+    """Both chains on the transistors, side by side, each in a folder of its own."""
+    text = chain_deck(AGC_DECK.read_text())
+    return [run.start(CHAIN_DECK, text=chain_text(text, *CHAINS[name]), folder=f"chain_{name}",
+                      minutes=CHAIN_MINUTES) for name in CHAINS]
+
+
+def chain_bursts(run, started):
+    """measure/agc.py's figures of the two chains that start_chains began."""
+    paths = []
+    for name, one in zip(CHAINS, started):
+        run.finish(one)
+        path = run.dir / f"agc_{name}.txt"
+        shutil.copyfile(one.folder / "agc.txt", path)
+        paths.append(path)
+    return settle_figures(paths, "transistors")
 
 
 def named(figures, who):
@@ -119,14 +145,22 @@ def record(path, figures):
 
 
 def main():
-    figures = {}
+    figures, run = {}, None
     try:
         run = Run()
-        chain = chain_bursts(run)
+        started = start_chains(run)
+        # the block runs go while the chains run; a failed fit is told
+        # after the transistors' figures
+        try:
+            params, fitted = model_bench.fit_blocks(run)
+            fit_error = None
+        except (BenchError, ValueError) as error:
+            fit_error = error
+        chain = chain_bursts(run, started)
         record(run.dir / "chain_agc_figures.txt", chain)
         figures |= chain
-
-        params, fitted = model_bench.fit_blocks(run)
+        if fit_error is not None:
+            raise fit_error
         figures |= fitted
         params_path = run.dir / "begal_rnm.params"
         model_bench.write_params(params_path, params, run.corner)
@@ -139,6 +173,9 @@ def main():
             print(f"{name} = {value:.6g}")
         print(f"model_agc_bench: failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        if run is not None:
+            run.stop_all()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

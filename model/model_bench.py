@@ -11,7 +11,10 @@ in $SIGNOFF_DIR. It then runs the model in Icarus and the transistors in
 ngspice three times over: gain over the control window at 20 MHz
 (begal_rnm_gain_tb.sv, chain_gain.sp), response at VC_MAX
 (begal_rnm_ac_tb.sv, chain_ac.sp) and wake-up with the sequencer at VC_MAX
-(begal_rnm_wake_tb.sv, wake_chain.sp). It prints model_error_db, the largest
+(begal_rnm_wake_tb.sv, wake_chain.sp). The three transistor runs need no
+fitted parameter, so they run beside the block runs, one ngspice thread
+each, in folders of their own (chain_gain/, chain_ac/, wake_chain/). It
+prints model_error_db, the largest
 |model - chain| gain difference in dB, bw_error_pct and wake_error_pct, the
 model's -3 dB bandwidth and t_wake against the transistors' in percent. Any
 failed simulation or fit exits non-zero.
@@ -22,6 +25,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -72,6 +76,24 @@ def top_subckt():
     return found.group(0) + "\n"
 
 
+class Started:
+    """A deck running beside others (Run.start)."""
+
+    def __init__(self, deck, folder, log, process, minutes):
+        self.deck, self.folder, self.log, self.process, self.minutes = deck, folder, log, process, minutes
+        self.deadline = time.monotonic() + minutes * 60
+
+
+def checked(deck, log, code, text):
+    """The log's text of a finished run; an exit code or an error line raises BenchError."""
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)
+           and "warning" not in line.lower()]
+    if code != 0 or bad:
+        raise BenchError(f"{deck}: ngspice exit {code}; {bad[:3]} (see {log})")
+    return text
+
+
 class Run:
     def __init__(self):
         try:
@@ -104,6 +126,7 @@ class Run:
         if not (ROOT / "build" / "cosim" / "begal_seq.vvp").is_file():
             raise BenchError("build/cosim/begal_seq.vvp missing: run make cosim")
         (self.dir / "seq_cosim_run.inc").write_text(cosim.read_text().replace("$ROOT", str(ROOT)))
+        self.running = []
         self.params = {"vc_step": BLOCK_STEP, "ls_cm": 1.4, "pin_cm": 1.0, "f_pre": BIT_RATE / 2,
                        "tbit": 1 / BIT_RATE, "vos_in": VOS_IN}
 
@@ -116,27 +139,75 @@ class Run:
         shutil.copyfile(HERE / deck, self.dir / deck)
         return self.spice_here(deck, minutes, **params)
 
+    def params_text(self, params):
+        return (f".include {ROOT / 'benches' / 'begal_params.sp'}\n"
+                + "".join(f".param {name} = {value:.9g}\n" for name, value in params.items()))
+
+    def environment(self):
+        return dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2")
+
     def spice_here(self, deck, minutes=SPICE_MINUTES, **params):
         """Run DECK, already in the run folder, with params.inc; its log's text."""
         self.params.update(params)
-        (self.dir / "params.inc").write_text(
-            f".include {ROOT / 'benches' / 'begal_params.sp'}\n"
-            + "".join(f".param {name} = {value:.9g}\n" for name, value in self.params.items()))
+        (self.dir / "params.inc").write_text(self.params_text(self.params))
         log = self.dir / (Path(deck).stem + ".log")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2")
         try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, env=environment,
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, env=self.environment(),
                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                     timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{deck}: no end after {minutes} minutes") from None
         log.write_text(result.stdout)
-        bad = [line for line in result.stdout.splitlines()
-               if re.search(r"\berror\b|failed|singular|timestep too small", line, re.I)
-               and "warning" not in line.lower()]
-        if result.returncode != 0 or bad:
-            raise BenchError(f"{deck}: ngspice exit {result.returncode}; {bad[:3]} (see {log})")
-        return result.stdout
+        return checked(deck, log, result.returncode, result.stdout)
+
+    SHARED = ("header.spice", "cells.spice", "begal_top.spice", "stdcell.inc", "seq_cosim_run.inc")
+
+    def start(self, deck, text=None, folder=None, minutes=SPICE_MINUTES, **params):
+        """Start DECK beside other runs, in a folder of its own under the run folder.
+
+        The deck is model/DECK, or `text` when given. The folder (the deck's
+        stem unless named) links the run's shared includes and has its own
+        params.inc: the run's parameters as they stand, with `params` over
+        them. One ngspice thread, as every run; finish() waits for it.
+        """
+        where = self.dir / (folder or Path(deck).stem)
+        where.mkdir(exist_ok=True)
+        for name in self.SHARED:
+            if not (self.dir / name).is_file():
+                raise BenchError(f"{self.dir / name}: missing")
+            link = where / name
+            if not link.is_symlink():
+                link.symlink_to(self.dir / name)
+        (where / deck).write_text(text if text is not None else (HERE / deck).read_text())
+        (where / "params.inc").write_text(self.params_text(dict(self.params, **params)))
+        log = where / (Path(deck).stem + ".log")
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=where, env=self.environment(),
+                                       stdout=stream, stderr=subprocess.STDOUT)
+        started = Started(deck, where, log, process, minutes)
+        self.running.append(started)
+        return started
+
+    def finish(self, started):
+        """Wait for a run that start() began; its log's text. A failed run raises BenchError."""
+        try:
+            code = started.process.wait(max(1.0, started.deadline - time.monotonic()))
+        except subprocess.TimeoutExpired:
+            started.process.kill()
+            started.process.wait()
+            raise BenchError(f"{started.deck}: no end after {started.minutes} minutes") from None
+        finally:
+            if started in self.running:
+                self.running.remove(started)
+        return checked(started.deck, started.log, code, started.log.read_text(errors="replace"))
+
+    def stop_all(self):
+        """Kill the runs still going (a bench that fails leaves none behind)."""
+        for started in self.running:
+            if started.process.poll() is None:
+                started.process.kill()
+                started.process.wait()
+        self.running.clear()
 
     def printed_complex(self, text, name, deck):
         return complex(self.printed(text, f"{name}_re", deck), self.printed(text, f"{name}_im", deck))
@@ -390,14 +461,20 @@ def model_wake(run, params_path):
 
 
 def main():
+    run = None
     try:
         run = Run()
+        # the transistor chain's three runs need no fitted parameter: they go
+        # beside the block runs, each in a folder of its own
+        gain_run = run.start("chain_gain.sp", vc_step=CHAIN_STEP)
+        ac_run = run.start("chain_ac.sp")
+        wake_run = run.start("wake_chain.sp")
         params, figures = fit_blocks(run)
         params_path = run.dir / "begal_rnm.params"
         write_params(params_path, params, run.corner)
 
-        run.spice("chain_gain.sp", vc_step=CHAIN_STEP)
-        chain = run.rows(run.dir / "chain.txt", 2)
+        run.finish(gain_run)
+        chain = run.rows(gain_run.folder / "chain.txt", 2)
         model_vc, model_db = run_model(run, params_path, chain[:, 0])
         figures["model_error_db"] = modelfit.model_error(model_vc, model_db, chain[:, 0], chain[:, 1])
         figures["chain_points"] = chain.shape[0]
@@ -406,8 +483,8 @@ def main():
                 file.write(f"{v:.6f} {m:.6f} {c:.6f}\n")
 
         # bandwidth at VC_MAX, both on the chain's frequency points
-        run.spice("chain_ac.sp")
-        freq, (gain_db,) = run.ac("chain_ac.txt", 1)
+        run.finish(ac_run)
+        freq, (gain_db,) = run.ac("chain_ac/chain_ac.txt", 1)
         chain_bw = bandwidth.bandwidth(freq, gain_db)["bw_mhz"]
         points = freq[(freq > modelfit.REFERENCE_HZ) & (freq <= MODEL_TOP_HZ)]
         model_freq, model_gain = model_response(run, params_path,
@@ -417,14 +494,17 @@ def main():
         figures["bw_error_pct"] = modelfit.percent_error(model_bw, chain_bw)
 
         # wake-up at VC_MAX with the sequencer
-        run.spice("wake_chain.sp")
-        chain_wake = wake_figures(run.dir / "wake_chain.txt")["t_wake_ns"]
+        run.finish(wake_run)
+        chain_wake = wake_figures(wake_run.folder / "wake_chain.txt")["t_wake_ns"]
         model_wake_ns = model_wake(run, params_path)["t_wake_ns"]
         figures["t_wake_chain_ns"], figures["t_wake_model_ns"] = chain_wake, model_wake_ns
         figures["wake_error_pct"] = modelfit.percent_error(model_wake_ns, chain_wake)
     except (BenchError, ValueError) as error:
         print(f"model_bench: failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        if run is not None:
+            run.stop_all()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -321,3 +321,23 @@ def test_chain_deck_refuses_a_changed_deck(garble):
         text = ".include begal_params.sp\n" + text
     with pytest.raises(model_agc_bench.BenchError):
         model_agc_bench.chain_deck(text)
+
+
+def test_chain_text_sets_each_chains_envelope():
+    text = model_agc_bench.chain_deck(model_agc_bench.AGC_DECK.read_text())
+    lo, hi = model_agc_bench.CHAINS["b"]
+    deck = model_agc_bench.chain_text(text, lo, hi)
+    assert ".param env_lo = 0.1 env_hi = 1" in deck
+    assert deck.count(".param env_lo") == 1
+    # chain a's line is the deck's own, 32 and 320 mVppd
+    assert model_agc_bench.CHAINS["a"] == (0.032, 0.32)
+    assert ".param env_lo = 32m env_hi = 320m" in text
+
+
+@pytest.mark.parametrize("garble", ["missing", "twice"])
+def test_chain_text_refuses_a_deck_without_one_envelope_line(garble):
+    text = model_agc_bench.AGC_DECK.read_text()
+    line = ".param env_lo = 32m env_hi = 320m\n"
+    text = text.replace(line, "") if garble == "missing" else text.replace(line, line + line)
+    with pytest.raises(model_agc_bench.BenchError, match="env_lo"):
+        model_agc_bench.chain_text(text, 0.1, 1.0)

@@ -540,3 +540,42 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   rectifier's tail current against the wells and junctions on its common source) and the
   error OTA pair's drain poles, raised to about five times a 15 MHz crossing, would give the
   speed of attempt 1 with the margin of attempt 2.
+
+## CI time
+
+- **CI took 63 minutes against its 30.** Clean-clone CI of 030acd5 on 8 cores. Cause: the AGC
+  benches added about 9000 CPU-seconds, and signoff starts the runs in the order of the rows,
+  the specification's first, so the agc bench's two-copy transient (1574 s at typical, one
+  ngspice thread) started late and ended last, with the planted faults' three model-bench
+  runs (719 s each, their transistor runs one after another) after it. Single runs at typical
+  (`signoff sim signoff/begal.toml BENCH --corner typical`, seven at a time): wakeup 1210 s,
+  model 719, wakeup_agc 567, stability 467, gain 396, reacquire 361, burst 358, mode_change
+  152, thd 127 (33 runs), offset 44 (30 runs). Three quarters of a transient's time is the
+  devices' evaluation (offset bench: 33.6 of 40 s in matrix loads, 2.8 Newton iterations a
+  point); each operating point takes about 1200 iterations of gmin stepping (plain Newton
+  does not converge in 2000), so the gain sweep and the searches are bound by their
+  operating points, and neither KLU (403 against 396 s, gain) nor rshunt, gminsteps or
+  gminfactor changed that much. Fixes, each checked against the old figures at typical:
+  - thd: steps of at most 50 ps in place of 10 ps (-44.317 against -44.311 dBc, 53 against
+    127 s) and the mid-range VC by regula falsi to 0.002 dB in place of 18 halvings
+    (-44.315 dBc, vc_mid 1.3876 V).
+  - The long transients (wakeup, wakeup_agc, agc, burst, reacquire and the model bench's
+    wake-up) at reltol 1e-3 with steps up to 1 ns: wakeup's t_wake 400.622 against 400.607
+    ns, release step 0.370 against 0.380 dB, final offset -0.264 against -0.273 mV (55421
+    points against 88888, 759 against 1210 s); burst eye 809.3 against 811.8 mV; reacquire
+    5.467 against 5.464 mV; the model bench's transistor wake-up 394.10 against 394.10 ns.
+    mode_change, which reads VC to a fraction of a millivolt in HOLD, keeps 1e-4. Steps of
+    1 ns alone with reltol 1e-4 gave 88943 points, no fewer: the error, not the limit,
+    sets the step there.
+  - agc: one chain a run, chain a and chain b side by side in two ngspice processes, the
+    block runs beside them: 523 s at typical in place of 1574. The two single-chain traces
+    against the two-copy run: 4.8 and 4.0 mV rms at the load on about 1 V, 100 ns means at
+    the pins within 0.16 mV; the first burst's steadiness 0.065 dB and 5.80 mV against
+    0.034 dB and 5.81 mV.
+  - model: its three transistor runs beside its block runs, 353 s in place of 719 at typical,
+    every figure as before.
+  - The own rows ordered longest runs first, and the tests beside the sign-off in `make
+    check`.
+  Tried and left: a tanh-edged preamble in place of the pulse's 50 ps ramps (303 against
+  389 s for chain a, but 3.4 mV on the pins' 100 ns means and up to 18% on a 5-period
+  amplitude at the steps: another stimulus, not the bench's).

@@ -152,7 +152,9 @@ checks the model in Icarus against the same equations and the reading of the fil
 
 The bench compares the model with the transistors three times, each time with a transistor
 run of its own, made in the same bench at the same corner. The transistor runs simulate stage
-1 extracted from its layout (capacitance only) and every other block as a schematic.
+1 extracted from its layout (capacitance only) and every other block as a schematic; they need
+no fitted parameter, so they run beside the block runs, each in a folder of its own
+(chain_gain/, chain_ac/, wake_chain/ in the run folder), one ngspice thread each.
 
 | figure | model | transistors | printed |
 |---|---|---|---|
@@ -216,8 +218,10 @@ the sequencer RTL (`model/begal_rnm_agc_tb.sv`): two copies of the model share o
 AGC_EN is high throughout, REACQ starts the second and third bursts, ACQ_CYCLES is 64, the
 VC pin sits at VC_MIN, and each copy takes one chain's envelope (32, 320, 32 and 100, 1000,
 100 mVppd of 1010 preamble) with the 20 mV input offset as its own. The transistors run
-`benches/agc.sp` itself, its kit, cell and sequencer includes replaced by the run folder's
-header, cells, top and sequencer; the bench fails if the deck has any other include. Both
+`benches/agc.sp` itself, one chain a run (its envelope line set for chain b in the second),
+its kit, cell and sequencer includes replaced by the run folder's header, cells, top and
+sequencer; the bench fails if the deck has any other include or not one envelope line. The
+two chains and the block runs go side by side, one ngspice thread each. Both
 runs go through `measure/agc.py`, which judges every burst inside ACQ against its end. The
 bench prints each side's worst settling time (agc_settle_model_ns, agc_settle_chain_ns),
 agc_target and agc_level, and agc_error_pct, the settling times' difference in percent of
