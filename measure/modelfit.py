@@ -201,9 +201,11 @@ def fit_section(freq, gain_db, top_hz, reference_hz=REFERENCE_HZ):
         if best is None or error < best[0]:
             best = (error, p)
     error, p = best
+    # the magnitude holds t1, t2 and tz only squared: -t is the same fit as t
+    p = np.abs(p)
     if not math.isfinite(error) or not p[0] > 0:
         raise ValueError("section fit did not converge")
-    t1, t2, tz = np.asarray(p) * 1e-9
+    t1, t2, tz = p * 1e-9
     # a zero a hundred times above the band is no zero
     if abs(tz) * 2 * math.pi * top_hz < 1e-2:
         tz = 0.0

@@ -543,6 +543,13 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
 
 ## CI time
 
+- **The section fit chose a mirrored solution (clean-clone CI of 3d476cd, pytest).** With NumPy
+  2.4.6, which the clean clone installed, tests/test_model_fit.py's peaking section fitted
+  back with t1 and t2 negative: the magnitude holds them only squared, so -t is the same fit
+  as t, and the first of several starts with equal residual won; the sign check then called
+  it unconverged. Fix: measure/modelfit.py takes the time constants' magnitudes before the
+  check.
+
 - **CI took 63 minutes against its 30.** Clean-clone CI of 030acd5 on 8 cores. Cause: the AGC
   benches added about 9000 CPU-seconds, and signoff starts the runs in the order of the rows,
   the specification's first, so the agc bench's two-copy transient (1574 s at typical, one
