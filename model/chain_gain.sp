@@ -4,7 +4,8 @@
 * ============================================================================
 * benches/gain.sp's circuit and measure at the model bench's VC step. Run by
 * model/model_bench.py in the sign-off run folder, with the top's wiring
-* taken from ip/begal.spice.
+* taken from ip/begal.spice, the window in parts side by side (each
+* operating point is solved from scratch, so a part's points are its own).
 
 .include header.spice
 .include cells.spice
@@ -20,13 +21,16 @@ vsn    srcn  0  dc 1.4 ac -0.5
 rsp    srcp  inp  50
 rsn    srcn  inn  50
 
-* window and step, read back in the control section
-vwmin  wmin  0  {vc_min}
-vwmax  wmax  0  {vc_max}
+* this run's part of the window: chain_n points from chain_lo by vc_step,
+* the last at chain_hi; read back in the control section
+vwmin  wmin  0  {chain_lo}
+vwmax  wmax  0  {chain_hi}
 vwstep wstep 0  {vc_step}
+vwn    wn    0  {chain_n}
 rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
 rwstep wstep 0  1meg
+rwn    wn    0  1meg
 
 .control
 shell rm -f chain.txt
@@ -37,7 +41,7 @@ let vstep = v(wstep)
 set vnow = $&vlow
 set vend = $&vhigh
 set vstep = $&vstep
-let steps = floor((vhigh - vlow)/vstep + 0.5)
+let steps = floor(v(wn) - 0.5)
 set nsteps = $&steps
 repeat $nsteps
   alter vvc dc = $vnow

@@ -13,7 +13,9 @@ ngspice three times over: gain over the control window at 20 MHz
 (begal_rnm_ac_tb.sv, chain_ac.sp) and wake-up with the sequencer at VC_MAX
 (begal_rnm_wake_tb.sv, wake_chain.sp). The three transistor runs need no
 fitted parameter, so they run beside the block runs, one ngspice thread
-each, in folders of their own (chain_gain/, chain_ac/, wake_chain/). It
+each, in folders of their own (chain_gain_<i>/, the window in parts,
+chain_ac/, wake_chain/); the block runs go side by side where no block
+waits for another's figure. It
 prints model_error_db, the largest
 |model - chain| gain difference in dB, bw_error_pct and wake_error_pct, the
 model's -3 dB bandwidth and t_wake against the transistors' in percent. Any
@@ -40,6 +42,7 @@ import wake       # noqa: E402
 HERE = ROOT / "model"
 BLOCK_STEP = 0.005          # V, stage sweeps
 CHAIN_STEP = 0.004          # V, every other point of benches/gain.sp
+CHAIN_PARTS = 3             # chain_gain.sp runs side by side, each a part of the window
 SPICE_MINUTES = 20
 BIT_RATE = 1.244e9          # preamble of the wakeup bench
 VOS_IN = 0.01               # V, its input offset
@@ -134,31 +137,12 @@ class Run:
     def params_file_value(name):
         return window((name,))[0]
 
-    def spice(self, deck, minutes=SPICE_MINUTES, **params):
-        """Run model/DECK in the run folder with params.inc; its log's text."""
-        shutil.copyfile(HERE / deck, self.dir / deck)
-        return self.spice_here(deck, minutes, **params)
-
     def params_text(self, params):
         return (f".include {ROOT / 'benches' / 'begal_params.sp'}\n"
                 + "".join(f".param {name} = {value:.9g}\n" for name, value in params.items()))
 
     def environment(self):
         return dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2")
-
-    def spice_here(self, deck, minutes=SPICE_MINUTES, **params):
-        """Run DECK, already in the run folder, with params.inc; its log's text."""
-        self.params.update(params)
-        (self.dir / "params.inc").write_text(self.params_text(self.params))
-        log = self.dir / (Path(deck).stem + ".log")
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, env=self.environment(),
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                    timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck}: no end after {minutes} minutes") from None
-        log.write_text(result.stdout)
-        return checked(deck, log, result.returncode, result.stdout)
 
     SHARED = ("header.spice", "cells.spice", "begal_top.spice", "stdcell.inc", "seq_cosim_run.inc")
 
@@ -200,6 +184,16 @@ class Run:
             if started in self.running:
                 self.running.remove(started)
         return checked(started.deck, started.log, code, started.log.read_text(errors="replace"))
+
+    def take(self, started, *names):
+        """finish() a run, then copy its output files `names` up into the run folder."""
+        log = self.finish(started)
+        for name in names:
+            source = started.folder / name
+            if not source.is_file():
+                raise BenchError(f"{started.deck}: wrote no {name} (see {started.log})")
+            shutil.copyfile(source, self.dir / name)
+        return log
 
     def stop_all(self):
         """Kill the runs still going (a bench that fails leaves none behind)."""
@@ -249,7 +243,12 @@ def fit_blocks(run):
     f = modelfit.REFERENCE_HZ
     params, figures = {}, {}
 
-    log = run.spice("stage1_block.sp")
+    # each block in a folder of its own, side by side where nothing is
+    # handed on: the bias needs no other block's figure; stage 2 waits for
+    # stage 1's level-shifter CM, the offset loop, the release and the
+    # detector for stage 2's pin CM, the AGC loop for the detector's error CM
+    bias_run = run.start("bias_block.sp")
+    log = run.take(run.start("stage1_block.sp"), "stage1.txt", "stage1_ac.txt", "gm1.txt")
     ls_cm = run.printed(log, "ls_cm", "stage1_block.sp")
     c_stages = run.printed(log, "c_vc", "stage1_block.sp")
     a1 = run.printed_complex(log, "a1", "stage1_block.sp")
@@ -259,7 +258,8 @@ def fit_blocks(run):
     control, (gates,) = run.ac("gm1.txt", 1)
     params["gm1_range"], params["gm1_gain"] = modelfit.fit_steering(control, gates)
 
-    log = run.spice("stage2_block.sp", ls_cm=ls_cm)
+    run.params["ls_cm"] = ls_cm
+    log = run.take(run.start("stage2_block.sp"), "stage2.txt", "stage2_ac.txt", "gm2.txt")
     pin_cm = run.printed(log, "pin_cm", "stage2_block.sp")
     a2 = run.printed_complex(log, "a2", "stage2_block.sp")
     g2 = run.printed_complex(log, "g2", "stage2_block.sp")
@@ -294,7 +294,11 @@ def fit_blocks(run):
     stage1 = (rows1[:, 0], rows1[:, 1] - 20 * np.log10(losses["s1"]))
     stage2 = (rows2[:, 0], rows2[:, 1] - 20 * np.log10(losses["s2"]))
 
-    log = run.spice("loop_block.sp", pin_cm=pin_cm)
+    run.params["pin_cm"] = pin_cm
+    loop_run = run.start("loop_block.sp")
+    release_run = run.start("release_block.sp")
+    detector_run = start_detector(run)
+    log = run.take(loop_run, "loop_acq.txt", "loop_hold.txt")
     freq, (r_ctl,) = run.ac("loop_acq.txt", 1)
     params["tau_acq"] = modelfit.time_constant(freq, r_ctl)
     freq, (r_ctl,) = run.ac("loop_hold.txt", 1)
@@ -306,7 +310,7 @@ def fit_blocks(run):
         run.printed_complex(log, "f_hold", "loop_block.sp"))
     figures["acq_gain_db"] = 20 * np.log10(params["acq_gain"])
 
-    run.spice("release_block.sp")
+    run.take(release_run, "release.txt")
     time, (kick, level) = run.ac("release.txt", 2)
     try:
         fall = time[np.flatnonzero(level < level[0] / 2)[0]]
@@ -316,12 +320,12 @@ def fit_blocks(run):
     params.update({f"rel_{name}": value for name, value in release.items()})
     figures["rel_fit_mv"] = worst * 1e3
 
-    run.spice("bias_block.sp")
+    run.take(bias_run, "bias_wake.txt")
     time, (pins, enable) = run.ac("bias_wake.txt", 2)
     params["bias_delay"], params["tau_bias"] = modelfit.bias_settling(time, pins, enable, 2 / BIT_RATE)
     figures["bias_delay_ns"], figures["tau_bias_ns"] = params["bias_delay"] * 1e9, params["tau_bias"] * 1e9
 
-    params.update(fit_agc_blocks(run, pin_cm, c_stages, figures))
+    params.update(fit_agc_blocks(run, detector_run, c_stages, figures))
 
     for prefix, (vc, gain_db) in (("s1", stage1), ("s2", stage2)):
         try:
@@ -347,12 +351,20 @@ def write_detector_steps(path, steps=DETECTOR_STEPS, hold=DETECTOR_HOLD, edge=50
                     f"vstop  stop  0     {stop * 1e6:.6g}\n")
 
 
-def fit_agc_blocks(run, pin_cm, c_stages, figures):
-    """Detector and AGC loop runs and fits: their parameters (dict); figures gets theirs."""
+def start_detector(run):
+    """The detector's block run, at the pin CM in run.params, in its own folder."""
+    folder = run.dir / "detector_block"
+    folder.mkdir(exist_ok=True)
+    write_detector_steps(folder / "detector_steps.inc")
+    return run.start("detector_block.sp")
+
+
+def fit_agc_blocks(run, detector_run, c_stages, figures):
+    """Detector and AGC loop fits, the detector's run begun by start_detector:
+    their parameters (dict); figures gets theirs."""
     params = {}
     f = BIT_RATE / 2
-    write_detector_steps(run.dir / "detector_steps.inc")
-    log = run.spice("detector_block.sp", pin_cm=pin_cm)
+    log = run.take(detector_run, "detector_hp.txt", "detector.txt")
     err_cm = run.printed(log, "err_cm", "detector_block.sp")
     freq, (r_hp,) = run.ac("detector_hp.txt", 1)
     time, (amplitude, error) = run.ac("detector.txt", 2)
@@ -366,7 +378,9 @@ def fit_agc_blocks(run, pin_cm, c_stages, figures):
     params["det_n"], params["det_slew"], params["det_ref"] = detector["n"], detector["slew"], detector["ref"]
     figures["det_fit_mv"], figures["err_cm_v"] = worst * 1e3, err_cm
 
-    log = run.spice("agc_loop_block.sp", err_cm=err_cm, err_limit=ERR_LIMIT)
+    run.params.update(err_cm=err_cm, err_limit=ERR_LIMIT)
+    log = run.take(run.start("agc_loop_block.sp"), "agc_gm.txt", "agc_range.txt", "agc_range_down.txt",
+                   "agc_acq.txt", "agc_start.txt")
     try:
         error, (current,) = run.ac("agc_gm.txt", 1)
         params["agc_gm"], params["agc_ilim"], params["agc_eos"] = modelfit.fit_integrator(error, current)
@@ -405,6 +419,41 @@ def icarus(run, bench, sources, plusargs):
             raise BenchError(f"{command[0]} failed: {result.stdout.strip()[-500:]}")
     (build / f"{bench}.log").write_text(result.stdout)
     return build
+
+
+def chain_parts(vc_min, vc_max, step=CHAIN_STEP, parts=CHAIN_PARTS):
+    """The window's grid vc_min + k step (its last point vc_max) in `parts` runs of
+    consecutive points: a list of (first VC, last VC, points)."""
+    # the nearer whole number of steps, a half step going down (the last
+    # interval between one and one and a half steps)
+    steps = math.ceil((vc_max - vc_min) / step - 0.5 - 1e-9)
+    if steps < parts:
+        raise BenchError(f"{steps + 1} chain points for {parts} parts")
+    bounds = [round(i * (steps + 1) / parts) for i in range(parts + 1)]
+    grid = [vc_min + k * step if k < steps else vc_max for k in range(steps + 1)]
+    return [(grid[a], grid[b - 1], b - a) for a, b in zip(bounds, bounds[1:])]
+
+
+def start_chain_gain(run):
+    """chain_gain.sp in CHAIN_PARTS runs side by side, in folders chain_gain_<i>."""
+    return [(run.start("chain_gain.sp", folder=f"chain_gain_{i}", vc_step=CHAIN_STEP,
+                       chain_lo=lo, chain_hi=hi, chain_n=points), points)
+            for i, (lo, hi, points) in enumerate(chain_parts(run.vc_min, run.vc_max), 1)]
+
+
+def finish_chain_gain(run, started):
+    """The parts' chain.txt rows (VC, gain dB) in order, written whole to chain_gain.txt."""
+    tables = []
+    for one, points in started:
+        run.finish(one)
+        table = run.rows(one.folder / "chain.txt", 2)
+        if table.shape[0] != points:
+            raise BenchError(f"{one.folder / 'chain.txt'}: {table.shape[0]} points, expected {points}")
+        tables.append(table)
+    chain = np.concatenate(tables)
+    sweepfile.check_rising(chain[:, 0], "chain VC")
+    np.savetxt(run.dir / "chain_gain.txt", chain, fmt="%.9g")
+    return chain
 
 
 def run_model(run, params_path, vc):
@@ -466,15 +515,14 @@ def main():
         run = Run()
         # the transistor chain's three runs need no fitted parameter: they go
         # beside the block runs, each in a folder of its own
-        gain_run = run.start("chain_gain.sp", vc_step=CHAIN_STEP)
+        gain_runs = start_chain_gain(run)
         ac_run = run.start("chain_ac.sp")
         wake_run = run.start("wake_chain.sp")
         params, figures = fit_blocks(run)
         params_path = run.dir / "begal_rnm.params"
         write_params(params_path, params, run.corner)
 
-        run.finish(gain_run)
-        chain = run.rows(gain_run.folder / "chain.txt", 2)
+        chain = finish_chain_gain(run, gain_runs)
         model_vc, model_db = run_model(run, params_path, chain[:, 0])
         figures["model_error_db"] = modelfit.model_error(model_vc, model_db, chain[:, 0], chain[:, 1])
         figures["chain_points"] = chain.shape[0]

@@ -354,3 +354,67 @@ def test_garbled_release_run_fails(garble):
         time[100], time[101] = time[101], time[100]
     with pytest.raises(ValueError):
         modelfit.fit_release(time, kick, fall)
+
+
+# ---- the chain sweep's parts (model_bench.chain_parts) ----
+def test_chain_parts_cover_the_grid_once():
+    parts = model_bench.chain_parts(1.17, 1.62, step=0.004, parts=3)
+    assert [points for _, _, points in parts] == [38, 37, 38]
+    # 112 steps of 4 mV, the last interval 6 mV (a half step goes down), as one run had it
+    assert sum(points for _, _, points in parts) == 113
+    assert parts[0][0] == 1.17 and parts[-1][1] == 1.62
+    assert parts[0][1] == pytest.approx(1.17 + 37 * 0.004)
+    assert parts[1][0] == pytest.approx(parts[0][1] + 0.004)
+    assert parts[2][0] == pytest.approx(parts[1][1] + 0.004)
+    assert model_bench.chain_parts(1.0, 1.011, step=0.004, parts=1) == [(1.0, 1.011, 4)]
+
+
+def test_chain_parts_too_few_points_fail():
+    with pytest.raises(model_bench.BenchError, match="3 parts"):
+        model_bench.chain_parts(1.0, 1.004, step=0.004, parts=3)
+
+
+class _Part:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+class _Finished:
+    dir = None
+
+    def finish(self, started):
+        return ""
+
+    rows = staticmethod(model_bench.Run.rows)
+
+
+def _parts(tmp_path, tables):
+    started = []
+    for i, table in enumerate(tables, 1):
+        folder = tmp_path / f"chain_gain_{i}"
+        folder.mkdir()
+        (folder / "chain.txt").write_text("".join(f"{v} {g}\n" for v, g in table))
+        started.append((_Part(folder), len(table)))
+    run = _Finished()
+    run.dir = tmp_path
+    return run, started
+
+
+def test_chain_gain_parts_join_in_order(tmp_path):
+    run, started = _parts(tmp_path, [[(1.0, -5.0), (1.1, 0.0)], [(1.2, 4.0), (1.3, 7.5)]])
+    chain = model_bench.finish_chain_gain(run, started)
+    assert chain[:, 0].tolist() == [1.0, 1.1, 1.2, 1.3]
+    assert chain[:, 1].tolist() == [-5.0, 0.0, 4.0, 7.5]
+    assert (tmp_path / "chain_gain.txt").is_file()
+
+
+def test_chain_gain_parts_short_or_swapped_fail(tmp_path):
+    run, started = _parts(tmp_path, [[(1.0, -5.0)], [(1.2, 4.0), (1.3, 7.5)]])
+    started[0] = (started[0][0], 2)
+    with pytest.raises(model_bench.BenchError, match="1 points, expected 2"):
+        model_bench.finish_chain_gain(run, started)
+    swapped = tmp_path / "swapped"
+    swapped.mkdir()
+    run, started = _parts(swapped, [[(1.2, 4.0), (1.3, 7.5)], [(1.0, -5.0), (1.1, 0.0)]])
+    with pytest.raises(ValueError, match="chain VC"):
+        model_bench.finish_chain_gain(run, started)

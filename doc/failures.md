@@ -581,6 +581,14 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
     0.034 dB and 5.81 mV.
   - model: its three transistor runs beside its block runs, 353 s in place of 719 at typical,
     every figure as before.
+  - model (again, after the clean-clone CI of 3d476cd took 32 minutes, its last 395 s the
+    planted model fault's three model-bench runs on a machine otherwise idle): the block runs
+    side by side where no block waits for another's figure, and the chain's gain sweep in
+    three parts of the window side by side; at typical 194 s in place of 353, every figure as
+    before to the printed digit (model_error_db 0.10087, bw_error_pct 1.2821, rel_fit_mv
+    21.303, wake_error_pct 0.19668; `signoff sim signoff/begal.toml model --corner typical`).
+    A first cut started the release block before stage 2 had found the pins' CM and read
+    rel_fit_mv 23.04: the release now waits for it.
   - The own rows ordered longest runs first, and the tests beside the sign-off in `make
     check`.
   Tried and left: a tanh-edged preamble in place of the pulse's 50 ps ramps (303 against
