@@ -584,7 +584,7 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   - model (again, after the clean-clone CI of 3d476cd took 32 minutes, its last 395 s the
     planted model fault's three model-bench runs on a machine otherwise idle): the block runs
     side by side where no block waits for another's figure, and the chain's gain sweep in
-    three parts of the window side by side; at typical 194 s in place of 353, every figure as
+    three parts of the window side by side; at typical 152 s in place of 353, every figure as
     before to the printed digit (model_error_db 0.10087, bw_error_pct 1.2821, rel_fit_mv
     21.303, wake_error_pct 0.19668; `signoff sim signoff/begal.toml model --corner typical`).
     A first cut started the release block before stage 2 had found the pins' CM and read
