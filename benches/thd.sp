@@ -140,18 +140,8 @@ repeat 6
 end
 
 * THD of the last run: harmonics 2 to 9 against the fundamental, over the
-* five whole periods from 20 ns to 70 ns
-let h = 0
-let n = 2
-repeat 8
-  let cn = 2*mean(vout*cos(n*w))
-  let sn = 2*mean(vout*sin(n*w))
-  let h = h + cn^2 + sn^2
-  let n = n + 1
-end
-let c3 = 2*mean(vout*cos(3*w))
-let s3 = 2*mean(vout*sin(3*w))
-let hd3_dbc = 20*log10(sqrt(c3^2 + s3^2)/h1)
+* five whole periods from 20 ns to 70 ns (h1, hd3_dbc, thd)
+.include thd_harmonics.inc
 
 * HD3 at each stage's output, to name the stage that limits
 let v_load = vout
@@ -163,7 +153,6 @@ foreach node s1 ls s2 pa pins
   echo "hd3_dbc_$node = $&hd3"
   echo "mvppd_$node = $&mvppd"
 end
-let thd = 20*log10(sqrt(h)/h1)
 let vout_mvppd = 2000*h1
 let gmid_db = $gmid
 let vc_mid_v = $vmid

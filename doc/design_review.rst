@@ -258,8 +258,8 @@ are kept in ``doc/review_runs.md``.
    * - R34
      - The THD and loop-gain arithmetic in the decks has no known-answer test
      - Medium
-     - Not in this revision
-     - none yet
+     - The THD arithmetic in one include, benches/thd_harmonics.inc, which benches/thd.sp and a deck with known HD2, HD3 and HD5 share; the loop-gain arithmetic not yet
+     - tests/test_known_answers.py (tests/cases/thd_known.sp)
    * - R35
      - The datasheet's layout picture predated the drawn stage
      - Medium
