@@ -13,11 +13,12 @@ signoff sim in build/outside/PLAN/RUN.log.  --tabulate rewrites the record
 from the runs already there.
 
 Figures are the lines `name = number` that the deck (run.log) and its post
-script (post.log) printed.  A run whose summary line from signoff sim is not
-a list of figures did not run; neither did one whose log is missing, or whose
-figure is missing, garbled or printed twice with two values.  Each is written
-into the table as not run, and the exit status is then 1.  A figure outside
-its limit is marked missed, which does not change the exit status.
+script (post.log), or a command bench (command.log), printed.  A run whose
+summary line from signoff sim is not a list of figures did not run; neither
+did one whose log is missing, or whose figure is missing, garbled or printed
+twice with two values.  Each is written into the table as not run, and the
+exit status is then 1.  A figure outside its limit is marked missed, which
+does not change the exit status.
 """
 import argparse
 import dataclasses
@@ -305,13 +306,14 @@ def summary(text, run):
 
 
 def printed(folder, bench):
-    """{name: [value text, ...]} from the run's run.log and post.log, with the file each came from."""
+    """{name: [value text, ...]} from the run's run.log and post.log (a deck's) or command.log (a
+    command's), with the file each came from."""
     root = Path(folder) / "spec" / bench
     points = sorted(path for path in root.iterdir() if path.is_dir()) if root.is_dir() else []
     if len(points) != 1:
         raise NotRun(f"{root}: {len(points)} run folders, expected 1")
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = points[0] / log
         if not path.exists():
             continue

@@ -158,7 +158,7 @@ are kept in ``doc/review_runs.md``.
    * - T2
      - The stability bench's include was stale; regenerated, the OTA loop has 63 deg at slow_cold
      - Medium
-     - make_loops.py --check as the stability bench's post, so a stale include fails the run
+     - make_loops.py --check first in the stability bench (benches/stability.py), so a stale include fails the run
      - stability bench at every corner
    * - T3
      - VC_MIN = 1.17 V leaves stage 1's tail at 0.186 V at slow_cold, 58 mV out of saturation, -10% current

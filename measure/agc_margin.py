@@ -5,7 +5,8 @@
        python3 measure/agc_margin.py compose DIR
 
 The AGC loop closes through the pins' amplitude A, so its loop gain is the
-product of three pieces that benches/stability.sp measures apart:
+product of three pieces that the stability bench (benches/stability.py)
+measures apart:
 
   G_env = d ln(A) / d VC = ln(10)/20 x S      S (dB/V): the chain's gain
                                               slope at 622 MHz
@@ -36,8 +37,8 @@ pole's time constant is the worst over the level steps of the area under
 the normalised step residue of the error, averaged over one period, less
 the half period that the average itself adds (for one pole, exactly tau).
 
-settle writes DIR/agc_settled.raw (ngspice ASCII raw: vin, vc), from which
-the bench runs H; it prints nothing.  compose prints det_balance_mvpp,
+settle writes DIR/agc_settled.raw (ngspice ASCII raw: vin, vc), the VCs at
+which the bench runs H; it prints nothing.  compose prints det_balance_mvpp,
 det_slope_mv_np, det_pole_mhz and, per input, agc_vc_<in>_v,
 agc_slope_<in>_db_per_v, ugf_agc_<in>_mhz and pm_agc_<in>_deg, then
 pm_min_deg, the least of pm_circuit.txt's and the AGC margins.

@@ -101,6 +101,17 @@ def test_figures_read_exactly(tmp_path):
     assert result.figures == {"bw_mhz": 612.5, "gain_ref_db": 24.708}
 
 
+def test_figures_of_a_command_bench(tmp_path):
+    stability = runs.Run("stability", "slow_hot")
+    folder, log = make_run(tmp_path, stability, post=None)
+    point = folder / "spec" / "stability" / "slow_hot"
+    (point / "run.log").unlink()
+    (point / "command.log").write_text("ugf                 =  5.595254e+06\npm_min_deg = 68.4955\n")
+    values = runs.printed(folder, "stability")
+    assert runs.figure(values, "pm_min_deg") == 68.4955
+    assert values["pm_min_deg"][0][2] == "command.log"
+
+
 def test_meas_line_with_its_window():
     values = {"ia": [("-6.718770e-03", " from=  2.000000e-07 to=  3.000000e-07", "run.log")]}
     assert runs.figure(values, "ia") == pytest.approx(-6.71877e-3)

@@ -1,7 +1,9 @@
 * BEGAL loop stability: Tian's loop-gain probe in two copies of the top
 * ============================================================================
-* stability.sp : phase margins of the offset, OTA, CM servo and AGC loops
+* stability_loops.sp : phase margins of the offset, OTA and CM servo loops
 * ============================================================================
+* Part 1 of the stability bench (benches/stability.py), run in its own
+* folder with the run's header, cells and params.inc.
 * Copy a takes the probe's voltage injection and copy b its current
 * injection, so one AC run gives both halves of Tian's formula. A loop is
 * broken at a pin x, its load, cut from the net drv that drives it
@@ -19,35 +21,14 @@
 * time constant 1/(2 pi f) is printed with it.
 * Each loop's last 0 dB crossing, margin and peaking are printed; each measure is
 * cleared before it runs, and a loop without a crossing ends the run with
-* an error and no pm_min_circuit_deg.
-*
-* The AGC loop closes through the pins' amplitude, which an AC run at a
-* quiet operating point cannot see, so measure/agc_margin.py composes it
-* from three runs here (file names in brackets):
-*   chain       gain at 622 MHz, the 1010 preamble's fundamental, against
-*               VC in manual mode and ACQ [agc_gain.txt]
-*   detector    the detector alone on its own bias, loaded by an agc_loop,
-*               a 622 MHz sine whose amplitude steps around 400 mVppd at
-*               the pins' CM [agc_detector.txt]
-*   integrator  vci over a differential injection between the detector's
-*               outputs and agc_loop's inputs, in AGC mode and ACQ, at each
-*               input's settled VC [agc_h_<in>.txt, agc_h_vc.txt]
-* The settled VCs come from the first two (agc_margin.py settle, loaded
-* back as agc_settled.raw). In the third, the injection's DC cancels the
-* detector's no-signal error, so the error OTA stays linear, and vci's DC
-* is held at the settled VC from the VC source through 1 MH, open at every
-* frequency of the sweep. The post prints each input's margin and
-* pm_min_deg, the least of pm_min_circuit_deg and the AGC's.
+* an error and no pm_min_circuit_deg, which also goes to pm_circuit.txt for
+* measure/agc_margin.py. The AGC loop is composed by the bench's other parts.
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=3.3 vddl=1.2
-.include begal_params.sp
-.include ../ip/begal.spice
-.include begal_loops.inc
+.include header.spice
+.include cells.spice
+.include params.inc
+.include stdcell.inc
+.include benches/begal_loops.inc
 
 vdda   vdda  0  {vdd}
 vddl   vddl  0  {vddl}
@@ -65,23 +46,14 @@ vagcs  agc_start_s 0  0
 xbagm  agc_mode  agc_mode_s  vddl 0 sg13g2_buf_1
 xbags  agc_start agc_start_s vddl 0 sg13g2_buf_1
 
+* window and levels, read by the control section
 .param vc_agc_low = 1.25
-.param fpre = 622e6
-.param a_ref = 0.4
-.param t_lvl = 40n
-vwmin  wmin  0  {vc_min}
-vwmax  wmax  0  {vc_max}
-vwagc  wagc  0  {vc_agc_low}
-rwmin  wmin  0  1meg
-rwmax  wmax  0  1meg
-rwagc  wagc  0  1meg
-vwfp   wfp   0  {fpre}
-vwtr   wtr   0  {6*t_lvl}
-rwfp   wfp   0  1meg
-rwtr   wtr   0  1meg
+.csparam vcmin = {vc_min}
+.csparam vcmax = {vc_max}
+.csparam vcagc = {vc_agc_low}
+.csparam vhigh = {vddl}
 
-* vvc sets both copies' VC pins and, through lvci, their vci at DC: the
-* same voltage in manual mode, the settled VC in the AGC's runs
+* vvc sets both copies' VC pins and, through lvci, their vci at DC
 
 * copy a
 iref_a  0 iref_a 100u
@@ -141,50 +113,12 @@ vep_b   agp_b   errp_b  dc 0 ac 0
 ven_b   agn_b   errn_b  dc 0 ac 0 180
 lvci_b  vcs     vci_b   1e6
 
-* detector alone: its own bias, a 622 MHz sine through 50 ohm (about the
-* output buffer's impedance), the error OTA's pair as load through an
-* agc_loop in manual mode. vdcm is set to the pins' CM before the run.
-iref_d  0 iref_d 100u
-rref_d  iref_d 0 1meg
-vpd_d   pd_d    0  0
-vpdb_d  pdb_d   0  {vdd}
-vrst_d  rst_d   0  0
-xbias_d iref_d vbn_d vbp_d vbt_d vref_d pd_d pdb_d vdda 0  bias
-vdcm    dcm     0  1.2
-* amplitude steps as tanh edges (25 ps): the PWL's breakpoints stalled
-* the whole deck's transient at its third step
-bamp    damp    0  v = a_ref*(1.0 + (0.8 - 1.0)*(1 + tanh((time - 1*t_lvl)/25p))/2
-+                                + (0.9 - 0.8)*(1 + tanh((time - 2*t_lvl)/25p))/2
-+                                + (1.1 - 0.9)*(1 + tanh((time - 3*t_lvl)/25p))/2
-+                                + (1.25 - 1.1)*(1 + tanh((time - 4*t_lvl)/25p))/2
-+                                + (1.1 - 1.25)*(1 + tanh((time - 5*t_lvl)/25p))/2)
-bdp     dsrcp   0  v = v(dcm) + v(damp)*sin(2*pi*fpre*time)/4
-bdn     dsrcn   0  v = v(dcm) - v(damp)*sin(2*pi*fpre*time)/4
-rdp     dsrcp   dinp  50
-rdn     dsrcn   dinn  50
-xdet_d  dinp dinn derrp derrn vbn_d vbp_d rst_d vdda 0  detector
-vmh_d   modeh_d 0  0
-vmb_d   modeb_d 0  {vdd}
-vst_d   start_d 0  0
-vacq_d  acq_d   0  0
-vpin_d  pin_d   0  {vc_min}
-xagc_d  derrp derrn vci_d pin_d modeh_d modeb_d start_d acq_d pd_d vbn_d vbp_d vdda 0  agc_loop
-
 .control
-shell rm -f pm_circuit.txt agc_gain.txt agc_detector.txt agc_settled.raw agc_h_*.txt
-op
-let vlow = v(wmin)
-let vhigh = v(wmax)
-let vagc = v(wagc)
-let vhi = v(vddl)
-let fp = v(wfp)
-let ttr = v(wtr)
-set fpre = $&fp
-set tdet = $&ttr
-set vcmin = $&vlow
-set vcmax = $&vhigh
-set vcagc = $&vagc
-set high = $&vhi
+shell rm -f pm_circuit.txt
+set vcmin = $&vcmin
+set vcmax = $&vcmax
+set vcagc = $&vcagc
+set high = $&vhigh
 set worst = 360
 set missing = 0
 
@@ -293,99 +227,5 @@ if $missing = 1
 end
 echo "pm_min_circuit_deg = $worst"
 echo "$worst" > pm_circuit.txt
-
-* ---- AGC loop: the three runs for measure/agc_margin.py ----
-save v(outp_a) v(outn_a) v(derrp) v(derrn) v(damp) v(vci_a) v(errp_a) v(errn_a) v(agp_a) v(agn_a)
-
-* chain: gain at 622 MHz from vc_min - 50 mV to 1.8 V in manual mode, ACQ
-set vc_list = ( )
-let k = 0
-while k < floor((1.8 - ($vcmin - 0.05))/0.02 + 1.5)
-  let vset = $vcmin - 0.05 + 0.02*k
-  set vc_list = ( $vc_list $&vset )
-  let k = k + 1
-end
-alter vagcm dc = 0
-alter vacq dc = $high
-alter vsp_a ac = 0.5
-alter vsn_a ac = 0.5
-foreach vset $vc_list
-  alter vvc dc = $vset
-  ac lin 1 $fpre $fpre
-  let g = v(outp_a) - v(outn_a)
-  let gre = real(g)
-  let gim = imag(g)
-  echo "$vset $&gre $vset $&gim" >> agc_gain.txt
-end
-alter vsp_a ac = 0
-alter vsn_a ac = 0
-
-* detector at the pins' CM, mid-window
-let vmid = ($vcmin + $vcmax)/2
-alter vvc dc = $&vmid
-op
-let pins_cm = (v(outp_a) + v(outn_a))/2
-alter vdcm dc = $&pins_cm
-echo "detector CM $&pins_cm V"
-* 1 MH against 10 ps steps leaves the matrix singular: shorted for the
-* transient, where the copies only sit at their operating point
-alter lvci_a = 1e-6
-alter lvci_b = 1e-6
-tran 10p $tdet 0 20p
-alter lvci_a = 1e6
-alter lvci_b = 1e6
-linearize v(derrp) v(derrn) v(damp)
-let derr = v(derrp) - v(derrn)
-let damp_v = v(damp)
-wrdata agc_detector.txt derr damp_v
-
-* settled VC of each input, from the two runs above
-shell python3 $ROOT/measure/agc_margin.py settle .
-load agc_settled.raw
-set agc_vins = ( )
-set agc_vcs = ( )
-set agc_index = ( )
-let k = 0
-while k < length(vin)
-  let one = vin[k]
-  let two = vc[k]
-  let three = k + 1
-  set agc_vins = ( $agc_vins $&one )
-  set agc_vcs = ( $agc_vcs $&two )
-  set agc_index = ( $agc_index $&three )
-  let k = k + 1
-end
-
-* integrator: vci over the injection at each settled VC, AGC mode, ACQ
-alter vagcm dc = $high
-alter vacq dc = $high
-foreach k $agc_index
-  set vin = $agc_vins[$k]
-  set vset = $agc_vcs[$k]
-  alter vvc dc = $vset
-  alter vep_a dc = 0
-  alter ven_a dc = 0
-  alter vep_b dc = 0
-  alter ven_b dc = 0
-  op
-  let e0 = v(errp_a) - v(errn_a)
-  set err0 = $&e0
-  let e0_p = -e0/2
-  let e0_n = e0/2
-  alter vep_a dc = $&e0_p
-  alter ven_a dc = $&e0_n
-  alter vep_b dc = $&e0_p
-  alter ven_b dc = $&e0_n
-  alter vep_a ac = 0.5
-  alter ven_a ac = 0.5
-  ac dec 20 1e4 10e9
-  let h = v(vci_a)/(v(agp_a) - v(agn_a) - v(errp_a) + v(errn_a))
-  let hre = real(h)
-  let him = imag(h)
-  wrdata agc_h_{$vin}.txt hre him
-  echo "$vin $vset $err0" >> agc_h_vc.txt
-  alter vep_a ac = 0
-  alter ven_a ac = 0
-end
 .endc
 .end

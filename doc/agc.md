@@ -229,8 +229,10 @@ stability were run at typical only.
 ## 6. Loop margin
 
 The AGC loop closes through the amplitude at the pins, which an AC analysis at a quiet
-operating point cannot see. The stability bench (`benches/stability.sp`) therefore measures
-three pieces, and `measure/agc_margin.py` (the bench's post) composes the return ratio
+operating point cannot see. The stability bench (`benches/stability.py`) therefore measures
+three pieces, each a deck of its own run beside the circuit loops' (`stability_chain.sp`,
+`stability_detector.sp` with `stability_pins.sp` for its CM, `stability_integrator.sp`), and
+`measure/agc_margin.py` composes the return ratio
 
     T(f) = -G_env x D x P(f) x H(f),   G_env = ln(10)/20 x S
 
@@ -238,10 +240,10 @@ from them, as follows.
 
 | Piece | Run in the bench | Figure |
 |---|---|---|
-| S, the chain's gain slope | AC at 622 MHz (the 1010 preamble's fundamental) from VC_MIN - 50 mV to 1.8 V in 20 mV steps, manual mode, ACQ | agc_slope_<in>_db_per_v |
+| S, the chain's gain slope | AC of one copy of the top at 622 MHz (the 1010 preamble's fundamental) from VC_MIN - 50 mV to 1.8 V in 20 mV steps, manual mode, ACQ | agc_slope_<in>_db_per_v |
 | A_t, D, the detector's balance and slope | transient of the detector alone on its own bias, loaded by an agc_loop, a 622 MHz sine at the pins' CM stepping through 0.8 to 1.25 x 400 mVppd, 40 ns a level | det_balance_mvpp, det_slope_mv_np |
 | P, the detector's envelope pole | the same run: the area under each step's normalised residue, worst step | det_pole_mhz |
-| H = vci / v_inj | AC of a copy of the top in AGC mode and ACQ, broken between the detector's outputs and agc_loop's inputs (`make_loops.py`), the injection's DC cancelling the no-signal error, vci held at the settled VC through 1 MH | ugf_agc_<in>_mhz, pm_agc_<in>_deg |
+| H = vci / v_inj | AC of one copy of the top a run, the four side by side, in AGC mode and ACQ, broken between the detector's outputs and agc_loop's inputs (`make_loops.py`), the injection's DC cancelling the no-signal error, vci held at the settled VC through 1 MH | ugf_agc_<in>_mhz, pm_agc_<in>_deg |
 
 Each input (32, 100, 320 and 1000 mVppd) settles at the lowest VC where the chain's
 fundamental at the pins, G(VC) x 4/pi x V_in, equals A_t (agc_vc_<in>_v). H is run at exactly

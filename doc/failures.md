@@ -579,3 +579,17 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   Tried and left: a tanh-edged preamble in place of the pulse's 50 ps ramps (303 against
   389 s for chain a, but 3.4 mV on the pins' 100 ns means and up to 18% on a 5-period
   amplitude at the steps: another stimulus, not the bench's).
+- **The stability bench simulated the whole top twice in every run: 358 CPU-seconds at
+  typical.** One deck, one ngspice process, both copies of the top (for Tian's two
+  injections) solved through the chain's 35 AC points, the detector-alone transient and the
+  four integrator runs, which read copy a alone. Fix: a command bench (`benches/stability.py`)
+  whose parts run side by side in folders of their own: the loops on two copies, the chain
+  and each integrator run on one (`stability_one.inc`), the detector as its own small
+  circuit. CPU-seconds at typical, the old deck at 3d476cd (read between its parts) against
+  the new bench's parts (`stability_cpu.txt`, two runs): loops 52 against 32 and 46, chain
+  134 against 37 and 41, detector with the pins' operating point 135 against 12 and 15,
+  integrator 36 against 10 and 15; the whole `signoff sim signoff/begal.toml stability
+  --corner C` 378 against 93 and 119 CPU-s (6:17 against 0:41 and 0:49) at typical and 310
+  against 99 (5:09 against 0:45) at fast_hot. Every figure the same to its six printed
+  digits at both corners (pm_min_deg 68.4955 and 66.9023 deg), the detector's trace within
+  1e-11 V and the gain and H files within their last digit; slow_cold not run.
