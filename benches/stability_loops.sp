@@ -166,47 +166,43 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   end
   ac dec 20 1 10e9
   if $loop = 1
-    let t = -1/(1-1/(2*(i(vgm_a)*v(gmx_b) - v(gmx_a)*i(vgm_b)) + v(gmx_a) + i(vgm_b)))
+    let ti_a = i(vgm_a)
+    let tv_b = v(gmx_b)
+    let tv_a = v(gmx_a)
+    let ti_b = i(vgm_b)
     alter vgm_a ac = 0
     alter igm_b ac = 0
   end
   if $loop = 2
-    let t = -1/(1-1/(2*(i(vota_a)*v(ctl_b) - v(ctl_a)*i(vota_b)) + v(ctl_a) + i(vota_b)))
+    let ti_a = i(vota_a)
+    let tv_b = v(ctl_b)
+    let tv_a = v(ctl_a)
+    let ti_b = i(vota_b)
     alter vota_a ac = 0
     alter iota_b ac = 0
   end
   if $loop = 3
-    let t = -1/(1-1/(2*(i(vcp_a)*v(lsx_p_b) - v(lsx_p_a)*i(vcp_b)) + v(lsx_p_a) + i(vcp_b)))
+    let ti_a = i(vcp_a)
+    let tv_b = v(lsx_p_b)
+    let tv_a = v(lsx_p_a)
+    let ti_b = i(vcp_b)
     alter vcp_a ac = 0
     alter vcn_a ac = 0
     alter icp_b ac = 0
     alter icn_b ac = 0
   end
 
-  * last 0 dB crossing; cleared first, a failed meas keeps -1 and 1e9
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-
-  * peaking the loop gives a signal inside it, -20 log|1 + T| at its largest:
-  * beyond the phase crossover a loop with a wide margin at its 0 dB crossing
-  * can still raise the response (the offset loop in acquisition, R7)
-  let sdb = -db(1+t)
-  let speak = 1e9
-  meas ac speak max sdb
+  * Tian's loop gain, its last 0 dB crossing and margin (t, ugf, margin);
+  * the peaking the loop gives a signal inside it, -20 log|1 + T| at its
+  * largest (speak): beyond the phase crossover a loop with a wide margin at
+  * its 0 dB crossing can still raise the response (the offset loop in
+  * acquisition, R7)
+.include benches/loop_margin.inc
   echo "peak_db_$name = $&speak"
-  let ugf = -1
-  let phase = 1e9
-  meas ac ugf when tdb=0 cross=last
-  meas ac phase find tph when tdb=0 cross=last
-  if phase > 1e8
-    let ugf = -1
-  end
   if ugf < 0
     echo "stability: $name has no 0 dB crossing"
     set missing = 1
   else
-    let margin = 180 + phase
-    let margin = margin - 360*floor((margin + 180)/360)
     let crossing = ugf/$scale
     echo "pm_$name = $&margin"
     echo "$ugfname = $&crossing"

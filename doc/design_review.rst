@@ -258,8 +258,8 @@ are kept in ``doc/review_runs.md``.
    * - R34
      - The THD and loop-gain arithmetic in the decks has no known-answer test
      - Medium
-     - The THD arithmetic in one include, benches/thd_harmonics.inc, which benches/thd.sp and a deck with known HD2, HD3 and HD5 share; the loop-gain arithmetic not yet
-     - tests/test_known_answers.py (tests/cases/thd_known.sp)
+     - The THD arithmetic in one include, benches/thd_harmonics.inc, which benches/thd.sp and a deck with known HD2, HD3 and HD5 share; Tian's loop gain, the last crossing, the margin's wrap and the peaking in benches/loop_margin.inc, which benches/stability_loops.sp and a two-pole loop of known margin share
+     - tests/test_known_answers.py (tests/cases/thd_known.sp, tests/cases/loop_known.sp: margins of three loops, a positive-feedback loop 180 deg off, a loop with no crossing failing)
    * - R35
      - The datasheet's layout picture predated the drawn stage
      - Medium
