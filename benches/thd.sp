@@ -27,12 +27,16 @@ rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
 
 * the map and the amplitude step set these; at 0 and 0.4 the bench is the
-* specification's: mid-range VC, 400 mVppd
-.param thd_vc = 0 thd_vppd = 0.4
+* specification's: mid-range VC, 400 mVppd. thd_under (dB) moves the
+* searched gain that far under mid-range (row thd_loud: 15 dB, where the AGC
+* puts its loudest bursts)
+.param thd_vc = 0 thd_vppd = 0.4 thd_under = 0
 vfix   fixvc 0  {thd_vc}
 vppd   tvppd 0  {thd_vppd}
+vund   tunder 0 {thd_under}
 rfix   fixvc 0  1meg
 rppd   tvppd 0  1meg
+rund   tunder 0 1meg
 
 .control
 * gains at the window's ends, at 100 MHz
@@ -41,6 +45,8 @@ let vlow = v(wmin)
 let vhigh = v(wmax)
 let fix = v(fixvc)
 let half = v(tvppd)/2
+let under = v(tunder)
+set under = $&under
 set fixed = $&fix
 set target = $&half
 set lo = $&vlow
@@ -53,11 +59,11 @@ alter vvc dc = $hi
 ac lin 1 100e6 100e6
 let g = real(db(v(loadp) - v(loadn)))
 set ghigh = $&g
-let g = ($glow + $ghigh)/2
+let g = ($glow + $ghigh)/2 - $under
 set gmid = $&g
 
-* mid-range VC, halfway in dB between the ends, by regula falsi on the
-* bracket [lo, hi] (Illinois: the end kept twice is halved toward the
+* mid-range VC, halfway in dB between the ends (less thd_under), by
+* regula falsi on the bracket [lo, hi] (Illinois: the end kept twice is halved toward the
 * target); the gain is nearly linear in dB against VC, so a few steps come
 * within 0.002 dB, against 18 halvings of the window before
 set glo = $glow
