@@ -333,6 +333,14 @@
   (`signoff sim signoff/begal.toml agc --corner typical`, stage 1 extracted, the rest
   schematic).
 
+- **thd_loud's first runs read mid-range (signoff sim of the thd bench, thd_under = 15).** The
+  deck read v(tunder) after the first AC run, where a DC source's node reads its AC value, 0:
+  the gain target stayed at mid-range and the row read -44.3 dBc. Fix: the offset is read
+  with the window's ends, right after the operating point.
+- **The loop known-answer deck read no loop (tests/cases/loop_known.sp).** Its sign parameter
+  was named sgn, which ngspice's expressions take as the sign function: the transconductor
+  {sgn*1e-3} came out 0 and Tian's formula divided by zero. Fix: the parameter is fb.
+
 ## Layout
 
 Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
