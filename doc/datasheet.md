@@ -423,7 +423,8 @@ worst |VGS| is 3.84 V for about 0.4 ns, settling to 3.60 V (shifter_cross bench)
 the pull-downs' channel charge: as the input falls, xmn1's charge lands on the latch node x,
 which nothing holds low at that moment, and takes it 0.24 V below ground (0.17 V on y as inb
 falls). Halving the pull-downs' width left 0.175 V, a quarter of it 0.116 V; gate resistors and
-cancelling capacitors from the opposite input left 0.13 to 0.24 V (hand runs of the
+cancelling capacitors from the opposite input left 0.13 to 0.24 V, and an hv cascode with its
+gate on VDDL above each pull-down 0.11 V with the static current up from 0.1 to 10 nA (hand runs of the
 shifter_cross deck at slow_cold, VDDA 3.6 V). The overshoot is not cut yet; it stays open
 (signoff/pending, ratings_latch).
 
