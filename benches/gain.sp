@@ -41,6 +41,9 @@ repeat $nsteps
   ac lin 1 20e6 20e6
   let g = real(db(v(loadp) - v(loadn)))
   echo "$vnow $&g" >> gain.txt
+  * each AC run keeps a plot of every node: without this the run grew to
+  * 4.7 GB over the window's 226 points
+  destroy
   let next = $vnow + 0.002
   set vnow = $&next
 end

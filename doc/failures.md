@@ -341,6 +341,13 @@
   was named sgn, which ngspice's expressions take as the sign function: the transconductor
   {sgn*1e-3} came out 0 and Tian's formula divided by zero. Fix: the parameter is fb.
 
+- **The gain bench grew to 4.7 GB (a hand run of four gain runs side by side, 2026-12-24).**
+  Each of its 226 AC runs kept a plot of every node; three corners side by side took 14 GB of
+  the machine's 24, and four more at other input CMs would have run it out of memory. Fix: the
+  sweep destroys each point's plot once its gain is written: 111 MB, every figure as before at
+  typical (range 39.5216 dB, gain error 0.750655 dB; `signoff sim signoff/begal.toml gain
+  --corner typical`, 4 min 26 s).
+
 ## Layout
 
 Stage 1 (`layout/gain_stage.py`, `signoff/gain_stage.toml`).
