@@ -125,7 +125,7 @@ comma := ,
 THD_POINTS = $(shell echo $$(( $(words $(subst $(comma), ,$(THD_VC))) * $(words $(subst $(comma), ,$(THD_CORNERS))) )))
 thd-vc: cosim layout
 	rm -rf $(THD_RUN)
-	-signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --samples 0 --out $(THD_RUN) --at thd_vc=$(THD_VC)
+	-signoff sim signoff/begal.toml thd --corner $(THD_CORNERS) -j 2 --samples 0 --out $(THD_RUN) --at thd_under=0 --at thd_vc=$(THD_VC)
 	test $$(grep -l '^thd_dbc = ' $(THD_RUN)/spec/thd/*/run.log | wc -l) -eq $(THD_POINTS)
 
 # simulations at a time for the mismatch records
