@@ -5,7 +5,7 @@
 COSIM  := build/cosim
 PYTHON ?= python3
 
-.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots layout-picture thd-vc vc-step-hold agc-samples clean
+.PHONY: all cosim layout install test signoff check demo model loops thd-map thd-step crossings review-runs block-benches seq-rtl flow acq-cycles plots layout-picture thd-vc vc-step-hold agc-samples gain-map clean
 
 all: cosim
 
@@ -150,3 +150,15 @@ agc-samples: install cosim layout
 	  --title "AGC settling over 10 mismatch samples at typical" \
 	  --command "make agc-samples" \
 	  --about "benches/agc.sp through measure/agc.py: two chains of bursts (32, 320, 32 and 100, 1000, 100 mVppd, 1010 preamble, 20 mV input offset, REACQ at each burst, ACQ_CYCLES 64). Stage 1 extracted from its layout (capacitance only), every other block schematic."
+
+# the gain map: each stage alone at the chain's common modes and the whole
+# chain against VC at the three corners, schematic (device parameters need
+# the schematic's names), two corners at a time, one ngspice thread each
+# (about 7 minutes a corner); doc/gain_map.py writes its tables into
+# doc/gain_map.md
+GAIN_MAP_RUN ?= build/gain_map
+GAIN_MAP_NAME ?= make gain-map at $(shell git rev-parse --short HEAD) (signoff sim of the gain_map bench, schematic)
+gain-map: install
+	rm -rf $(GAIN_MAP_RUN)
+	signoff sim signoff/begal.toml gain_map --corner typical,slow_cold,fast_hot --schematic -j 2 --samples 0 --out $(GAIN_MAP_RUN)
+	$(PYTHON) doc/gain_map.py --run $(GAIN_MAP_RUN) --name "$(GAIN_MAP_NAME)"
