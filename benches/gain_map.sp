@@ -1,7 +1,8 @@
 * BEGAL gain map: each stage alone and the whole chain against VC, with stage 1's and stage 2's bias points
 * ============================================================================
 * gain_map.sp : stage and chain gains at 20 MHz, tail, pair and cascode Vds
-*               and Vdsat, tail currents, over the control window in 5 mV steps
+*               and Vdsat, tail currents, from 120 mV under the control
+*               window to 130 mV over it (the AGC's reach), in 5 mV steps
 * ============================================================================
 * Three circuits side by side, each with its own VC source through 1 k so
 * that no signal crosses between them on VC:
@@ -14,9 +15,12 @@
 *          at b1's level-shifter CM at each VC (op, then alter); stage 2's
 *          output against its input
 * Each VC point: op (b1's CM), alter b2's sources to it, op (bias points),
-* ac at 20 MHz. One line of gain_map.txt a point; the columns are named in
-* the gain_map_columns line of the log. Read by doc/gain_map.py. Device
-* parameters need `signoff sim ... --schematic` (names as in the schematic).
+* ac at 20 MHz. The sweep runs past the control window so that the map shows
+* what bends each curve beyond it; the control window's ends are printed
+* (gain_map_vc_min, gain_map_vc_max). One line of gain_map.txt a point;
+* the columns are named in the gain_map_columns line of the log. Read by
+* doc/gain_map.py. Device parameters need `signoff sim ... --schematic`
+* (names as in the schematic).
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -83,9 +87,13 @@ rb2ln   b2loadn 0  1k
 cb2lp   b2loadp 0  100f
 cb2ln   b2loadn 0  100f
 
-* window ends, read back in the control section
-vwmin  wmin  0  {vc_min}
-vwmax  wmax  0  {vc_max}
+* sweep's ends, read back in the control section
+vwmin  wmin  0  {vc_min - 0.12}
+vwmax  wmax  0  {vc_max + 0.13}
+vwlo   wlo   0  {vc_min}
+vwhi   whi   0  {vc_max}
+rwlo   wlo   0  1meg
+rwhi   whi   0  1meg
 rwmin  wmin  0  1meg
 rwmax  wmax  0  1meg
 
@@ -93,6 +101,10 @@ rwmax  wmax  0  1meg
 shell rm -f gain_map.txt
 echo "gain_map_columns: vc g_chain g_s1 g_s2 s1_tail_vds s1_tail_vdsat s1_pair_vds s1_pair_vdsat s1_casc_vds s1_casc_vdsat s2_tail_vds s2_tail_vdsat s2_pair_vds s2_pair_vdsat s2_casc_vds s2_casc_vdsat ls_cm s1_tail_ua s2_tail_ua"
 op
+let vcmin = v(wlo)
+let vcmax = v(whi)
+echo "gain_map_vc_min = $&vcmin"
+echo "gain_map_vc_max = $&vcmax"
 let vlow = v(wmin)
 let vhigh = v(wmax)
 set vnow = $&vlow
