@@ -22,10 +22,13 @@ For each corner:
   region               a pair in triode while its Vds is under its Vdsat;
   the ends             at each end of the chain's window, the stage whose
                        error just outside the window is the larger, and why:
-                       tail headroom (its tail's Vds - Vdsat under
-                       HEADROOM_V), the pair's saturation (its pair in
-                       saturation there) or the stage's curvature; an end on
-                       the control window's own end is named so.
+                       tail headroom at the low end (its tail's Vds - Vdsat
+                       under HEADROOM_V), the pair's saturation at the top
+                       (its pair's Vds over NEAR_SAT x its Vdsat: a triode
+                       device's gm stops following its Vds well before the
+                       edge) or else the stage's curvature; an end on the
+                       control window's own end is named so, with the
+                       figures of the point there.
 Then a VC stagger between the stages read off the same sweeps: the chain's
 gain with stage 2's curve moved by d, chain(VC) - s2(VC) + s2(VC + d), and
 its range within +-1.0 dB at each corner.
@@ -47,7 +50,9 @@ COLUMNS = ("vc", "g_chain", "g_s1", "g_s2", "s1_tail_vds", "s1_tail_vdsat", "s1_
            "s1_casc_vds", "s1_casc_vdsat", "s2_tail_vds", "s2_tail_vdsat", "s2_pair_vds", "s2_pair_vdsat",
            "s2_casc_vds", "s2_casc_vdsat", "ls_cm", "s1_tail_ua", "s2_tail_ua")
 ERROR_DB = 1.0          # the chain's dB-linear bound
+STAGE_ERROR_DB = 0.5    # a stage's own bound: two such stages in step stay within ERROR_DB
 HEADROOM_V = 0.1        # tail Vds - Vdsat under this: the tail's output resistance is falling
+NEAR_SAT = 0.8          # pair Vds / Vdsat over this: its gm flattens toward its saturation value
 FEWEST = 9
 EVERY_V = 0.02          # table rows
 STAGGERS_V = np.round(np.arange(-0.10, 0.1001, 0.005), 3)
@@ -57,7 +62,8 @@ END = "<!-- end of generated gain map -->"
 
 
 def read(path):
-    """{column: array} of one corner's gain_map.txt, VC rising; the log's point count must match."""
+    """{column: array} of one corner's gain_map.txt, VC rising, with "vc_min" and "vc_max"
+    (the control window, floats) from its run.log; the log's point count must match."""
     path = Path(path)
     try:
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -76,15 +82,24 @@ def read(path):
         raise ValueError(f"{path}: NaN or inf in the sweep")
     log = path.parent / "run.log"
     try:
-        found = re.findall(r"^gain_map_points = (\d+)\s*$", log.read_text(errors="replace"), re.M)
+        text = log.read_text(errors="replace")
     except OSError as error:
         raise ValueError(f"{log}: cannot read: {error.strerror}") from None
-    if not found:
-        raise ValueError(f"{log}: no gain_map_points")
-    if int(found[-1]) != len(lines):
-        raise ValueError(f"{path}: {len(lines)} points, the run printed {found[-1]}")
+    printed = {}
+    for name in ("gain_map_points", "gain_map_vc_min", "gain_map_vc_max"):
+        found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.M)
+        if not found:
+            raise ValueError(f"{log}: no {name}")
+        printed[name] = float(found[-1])
+    if printed["gain_map_points"] != len(lines):
+        raise ValueError(f"{path}: {len(lines)} points, the run printed {printed['gain_map_points']:g}")
     gainfit.sweepfile.check_rising(table[:, 0], "VC")
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    data = {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    data["vc_min"], data["vc_max"] = printed["gain_map_vc_min"], printed["gain_map_vc_max"]
+    inside = (data["vc"] >= data["vc_min"] - 1e-6) & (data["vc"] <= data["vc_max"] + 1e-6)
+    if inside.sum() < FEWEST:
+        raise ValueError(f"{path}: {inside.sum()} points in the control window, at least {FEWEST} needed")
+    return data
 
 
 def widest_window(vc, gain, bound=ERROR_DB):
@@ -114,39 +129,53 @@ def region(vds, vdsat):
     return "triode" if vds < vdsat else "saturation"
 
 
-def end_cause(data, errors, index, side, last_index):
+def end_cause(data, errors, index, side, window_end, edge="the control window's end"):
     """Words for what ends the chain's window on `side` ('low' or 'top'): index is the
-    first point outside it (None when the window reaches the sweep's end)."""
-    if index is None:
-        end = "VC_MIN" if side == "low" else "VC_MAX"
-        return f"the control window's end ({end}); the chain is still within +-{ERROR_DB:.1f} dB there"
-    vc = data["vc"][index]
-    stage = "s1" if abs(errors["s1"][index]) >= abs(errors["s2"][index]) else "s2"
+    first point outside it, None when the window reaches the end of the VC range searched
+    (`edge`; then the figures are those of window_end, the window's own end point)."""
+    at = window_end if index is None else index
+    vc = data["vc"][at]
+    stage = "s1" if abs(errors["s1"][at]) >= abs(errors["s2"][at]) else "s2"
     other = "s2" if stage == "s1" else "s1"
-    headroom = data[f"{stage}_tail_vds"][index] - data[f"{stage}_tail_vdsat"][index]
-    pair = region(data[f"{stage}_pair_vds"][index], data[f"{stage}_pair_vdsat"][index])
+    headroom = data[f"{stage}_tail_vds"][at] - data[f"{stage}_tail_vdsat"][at]
+    ratio = data[f"{stage}_pair_vds"][at] / data[f"{stage}_pair_vdsat"][at]
     name = {"s1": "stage 1", "s2": "stage 2"}[stage]
-    figures = (f"at {vc:.3f} V the chain is {errors['chain'][index]:+.2f} dB off its line, {name} "
-               f"{errors[stage][index]:+.2f} dB and the other stage {errors[other][index]:+.2f} dB; "
-               f"{name}'s tail Vds - Vdsat {1e3 * headroom:.0f} mV, its pair in {pair} "
-               f"(Vds {1e3 * data[f'{stage}_pair_vds'][index]:.0f} mV, Vdsat "
-               f"{1e3 * data[f'{stage}_pair_vdsat'][index]:.0f} mV)")
+    current = data[f"{stage}_tail_ua"]
+    figures = (f"at {vc:.3f} V the chain is {errors['chain'][at]:+.2f} dB off its line, {name} "
+               f"{errors[stage][at]:+.2f} dB and the other stage {errors[other][at]:+.2f} dB; "
+               f"{name}'s tail Vds - Vdsat {1e3 * headroom:.0f} mV, its tail current {current[at]:.0f} uA "
+               f"({current.min():.0f} to {current.max():.0f} uA over the sweep), its pair's Vds "
+               f"{1e3 * data[f'{stage}_pair_vds'][at]:.0f} mV = {ratio:.2f} x Vdsat")
+    if index is None:
+        return f"{edge} ({'VC_MIN' if side == 'low' else 'VC_MAX'}): {figures}" if "control" in edge \
+            else f"{edge}: {figures}"
     if side == "low" and headroom < HEADROOM_V:
         cause = f"{name}'s tail headroom"
-    elif side == "top" and pair == "saturation":
-        cause = f"{name}'s pair leaving triode"
+    elif side == "top" and ratio > NEAR_SAT:
+        cause = f"{name}'s pair nearing saturation"
     else:
         cause = f"{name}'s curvature"
     return f"{cause}: {figures}"
 
 
+def window_ends(data, errors, first, last, lowest, highest, edge="the control window's end"):
+    """(low end words, top end words) of a window first..last found among lowest..highest."""
+    below = first - 1 if first > lowest else None
+    above = last + 1 if last < highest else None
+    return (end_cause(data, errors, below, "low", first, edge),
+            end_cause(data, errors, above, "top", last, edge))
+
+
 def corner_map(data):
-    """The figures of one corner (dict)."""
+    """The figures of one corner (dict).  The chain's window is its widest within +-1.0 dB
+    inside the control window; "sweep" is the same over the whole sweep."""
     vc = data["vc"]
-    found = widest_window(vc, data["g_chain"])
+    inside = np.flatnonzero((vc >= data["vc_min"] - 1e-6) & (vc <= data["vc_max"] + 1e-6))
+    lowest, highest = int(inside[0]), int(inside[-1])
+    found = widest_window(vc[lowest:highest + 1], data["g_chain"][lowest:highest + 1])
     if found is None:
         raise ValueError(f"no rising window within +-{ERROR_DB:.1f} dB in the chain's sweep")
-    first, last = found
+    first, last = found[0] + lowest, found[1] + lowest
     result = {"first": first, "last": last, "errors": {}, "slopes": {}, "fit_slopes": {}, "worst": {}}
     for key, column in (("chain", "g_chain"), ("s1", "g_s1"), ("s2", "g_s2")):
         fit, error = line_error(vc, data[column], first, last)
@@ -154,12 +183,27 @@ def corner_map(data):
         result["errors"][key] = error
         result["slopes"][key] = local_slope(vc, data[column])
         result["worst"][key] = float(np.abs(error[first:last + 1]).max())
+    result["own"] = {}
+    for key, column in (("s1", "g_s1"), ("s2", "g_s2")):
+        own = widest_window(vc, data[column], STAGE_ERROR_DB)
+        if own is None:
+            raise ValueError(f"no rising window within +-{STAGE_ERROR_DB:.1f} dB in {key}'s sweep")
+        gain = data[column][own[0]:own[1] + 1]
+        result["own"][key] = (float(vc[own[0]]), float(vc[own[1]]), float(gain.max() - gain.min()),
+                              line_error(vc, data[column], own[0], own[1])[0])
     result["span"] = float(data["g_chain"][first:last + 1].max() - data["g_chain"][first:last + 1].min())
     result["top_gain"] = float(data["g_chain"][first:last + 1].max())
-    below = first - 1 if first > 0 else None
-    above = last + 1 if last < vc.size - 1 else None
-    result["low_end"] = end_cause(data, result["errors"], below, "low", vc.size - 1)
-    result["top_end"] = end_cause(data, result["errors"], above, "top", vc.size - 1)
+    result["low_end"], result["top_end"] = window_ends(data, result["errors"], first, last, lowest, highest)
+
+    # the same over the whole sweep, each gain against the line of that window
+    whole = widest_window(vc, data["g_chain"])
+    errors = {key: line_error(vc, data[column], whole[0], whole[1])[1]
+              for key, column in (("chain", "g_chain"), ("s1", "g_s1"), ("s2", "g_s2"))}
+    gain = data["g_chain"][whole[0]:whole[1] + 1]
+    result["sweep"] = {"first": whole[0], "last": whole[1], "span": float(gain.max() - gain.min()),
+                       "slope": line_error(vc, data["g_chain"], whole[0], whole[1])[0]}
+    result["sweep"]["low_end"], result["sweep"]["top_end"] = window_ends(
+        data, errors, whole[0], whole[1], 0, vc.size - 1, "the sweep's end")
     return result
 
 
@@ -172,45 +216,71 @@ def staggered(data, stagger):
 
 
 def stagger_ranges(maps):
-    """{stagger: {corner: range dB within +-1.0 dB}} over STAGGERS_V."""
+    """{stagger: {corner: (range dB within +-1.0 dB, window's low VC, high VC)}} over
+    STAGGERS_V, the whole sweep."""
     result = {}
     for stagger in STAGGERS_V:
         result[float(stagger)] = {}
         for corner, data in maps.items():
             vc, gain = staggered(data, stagger)
             found = widest_window(vc, gain) if vc.size >= 5 else None
-            result[float(stagger)][corner] = 0.0 if found is None else float(
-                gain[found[0]:found[1] + 1].max() - gain[found[0]:found[1] + 1].min())
+            if found is None:
+                result[float(stagger)][corner] = (0.0, float("nan"), float("nan"))
+                continue
+            part = gain[found[0]:found[1] + 1]
+            result[float(stagger)][corner] = (float(part.max() - part.min()), float(vc[found[0]]),
+                                              float(vc[found[1]]))
     return result
+
+
+def common_span(curves, windows):
+    """(low, high, least rise of a corner's curve across low..high) of the window common to
+    windows {corner: (low, high)}, curves {corner: (vc, gain)}; None when they share none."""
+    low = max(value[0] for value in windows.values())
+    high = min(value[1] for value in windows.values())
+    if not high > low:
+        return None
+    return low, high, min(float(np.interp(high, *curves[c]) - np.interp(low, *curves[c])) for c in windows)
 
 
 def rows(data, found):
     """Indices of the table's rows: every EVERY_V from the sweep's start, and the window's ends."""
     vc = data["vc"]
     grid = np.flatnonzero(np.abs((vc - vc[0]) / EVERY_V - np.round((vc - vc[0]) / EVERY_V)) < 1e-6)
-    return sorted(set(grid.tolist()) | {found["first"], found["last"], vc.size - 1})
+    inside = np.flatnonzero((vc >= data["vc_min"] - 1e-6) & (vc <= data["vc_max"] + 1e-6))
+    return sorted(set(grid.tolist()) | {found["first"], found["last"], found["sweep"]["first"],
+                                        found["sweep"]["last"], int(inside[0]), int(inside[-1]), vc.size - 1})
 
 
 def corner_table(corner, data, found):
+    vc = data["vc"]
+    sweep = found["sweep"]
     lines = [f"### {corner}", "",
-             f"Chain's window {data['vc'][found['first']]:.3f} V to {data['vc'][found['last']]:.3f} V: "
+             f"Chain's window in the control window: {vc[found['first']]:.3f} V to {vc[found['last']]:.3f} V, "
              f"{found['span']:.1f} dB at {found['fit_slopes']['chain']:.1f} dB/V, top {found['top_gain']:.1f} dB; "
              f"straight-line error there at most {found['worst']['chain']:.2f} dB (chain), "
              f"{found['worst']['s1']:.2f} dB (stage 1, {found['fit_slopes']['s1']:.1f} dB/V), "
              f"{found['worst']['s2']:.2f} dB (stage 2, {found['fit_slopes']['s2']:.1f} dB/V).", "",
              f"- Low end: {found['low_end']}.",
              f"- Top end: {found['top_end']}.", "",
+             f"Over the whole sweep the chain's widest window is {vc[sweep['first']]:.3f} V to "
+             f"{vc[sweep['last']]:.3f} V, {sweep['span']:.1f} dB at {sweep['slope']:.1f} dB/V.", "",
+             f"- Low end: {sweep['low_end']}.",
+             f"- Top end: {sweep['top_end']}.", "",
+             "Errors are against each gain's own line over the chain's window in the control window "
+             "(marked w); slopes are local.", "",
              "| VC (V) | chain (dB) | chain (dB/V) | chain err (dB) | s1 (dB) | s1 (dB/V) | s1 err (dB) "
-             "| s2 (dB) | s2 (dB/V) | s2 err (dB) | s1 tail Vds (V) | s1 tail Vdsat (V) | s1 pair Vds / Vdsat (V) "
-             "| s1 pair | s2 tail Vds - Vdsat (V) | s2 pair Vds / Vdsat (V) | s2 pair |",
-             "|" + "---|" * 17]
+             "| s2 (dB) | s2 (dB/V) | s2 err (dB) | s1 tail Vds (V) | s1 tail Vdsat (V) | s1 tail (uA) "
+             "| s1 pair Vds / Vdsat (V) | s1 pair | s2 tail Vds - Vdsat (V) | s2 pair Vds / Vdsat (V) | s2 pair |",
+             "|" + "---|" * 18]
     for index in rows(data, found):
-        mark = " (window)" if found["first"] <= index <= found["last"] else ""
-        cells = [f"{data['vc'][index]:.3f}{mark}"]
+        mark = " w" if found["first"] <= index <= found["last"] else ""
+        cells = [f"{vc[index]:.3f}{mark}"]
         for key, column in (("chain", "g_chain"), ("s1", "g_s1"), ("s2", "g_s2")):
             cells += [f"{data[column][index]:.2f}", f"{found['slopes'][key][index]:.1f}",
                       f"{found['errors'][key][index]:+.2f}"]
         cells += [f"{data['s1_tail_vds'][index]:.3f}", f"{data['s1_tail_vdsat'][index]:.3f}",
+                  f"{data['s1_tail_ua'][index]:.0f}",
                   f"{data['s1_pair_vds'][index]:.3f} / {data['s1_pair_vdsat'][index]:.3f}",
                   region(data["s1_pair_vds"][index], data["s1_pair_vdsat"][index]),
                   f"{data['s2_tail_vds'][index] - data['s2_tail_vdsat'][index]:.3f}",
@@ -220,34 +290,72 @@ def corner_table(corner, data, found):
     return lines
 
 
+def cause(words):
+    return words.split(":")[0]
+
+
 def block(name, maps, found):
-    lines = [BEGIN.format(name=name), ""]
-    low = max(maps[c]["vc"][found[c]["first"]] for c in CORNERS)
-    high = min(maps[c]["vc"][found[c]["last"]] for c in CORNERS)
-    lines += ["| Corner | Chain's window | Range within +-1.0 dB | Top gain | Low end | Top end |", "|---|---|---|---|---|---|"]
+    vc_min, vc_max = maps[CORNERS[0]]["vc_min"], maps[CORNERS[0]]["vc_max"]
+    if any((maps[c]["vc_min"], maps[c]["vc_max"]) != (vc_min, vc_max) for c in CORNERS):
+        raise ValueError("the corners' runs print different control windows")
+    sweep_low, sweep_high = maps[CORNERS[0]]["vc"][0], maps[CORNERS[0]]["vc"][-1]
+    lines = [BEGIN.format(name=name), "",
+             f"Control window {vc_min:.3f} V to {vc_max:.3f} V, swept from {sweep_low:.3f} V to "
+             f"{sweep_high:.3f} V; gains at 20 MHz. The chain's window is its widest run of points within "
+             f"+-{ERROR_DB:.1f} dB of its least-squares line.", "",
+             "| Corner | Chain's window | Range | Slope | Top gain | Low end | Top end "
+             "| Whole sweep: window | Range | Low end | Top end |", "|" + "---|" * 11]
     for corner in CORNERS:
-        one, data = found[corner], maps[corner]
-        lines.append(f"| {corner} | {data['vc'][one['first']]:.3f} to {data['vc'][one['last']]:.3f} V "
-                     f"| {one['span']:.1f} dB | {one['top_gain']:.1f} dB | {one['low_end'].split(':')[0]} "
-                     f"| {one['top_end'].split(':')[0]} |")
-    if high > low:
-        spans = {c: float(np.interp(high, maps[c]["vc"], maps[c]["g_chain"])
-                          - np.interp(low, maps[c]["vc"], maps[c]["g_chain"])) for c in CORNERS}
-        lines += ["", f"Window common to the three corners: {low:.3f} V to {high:.3f} V; the chain's gain rises "
-                  + ", ".join(f"{spans[c]:.1f} dB at {c}" for c in CORNERS) + " across it."]
+        one, vc = found[corner], maps[corner]["vc"]
+        sweep = one["sweep"]
+        lines.append(f"| {corner} | {vc[one['first']]:.3f} to {vc[one['last']]:.3f} V | {one['span']:.1f} dB "
+                     f"| {one['fit_slopes']['chain']:.1f} dB/V | {one['top_gain']:.1f} dB | {cause(one['low_end'])} "
+                     f"| {cause(one['top_end'])} | {vc[sweep['first']]:.3f} to {vc[sweep['last']]:.3f} V "
+                     f"| {sweep['span']:.1f} dB | {cause(sweep['low_end'])} | {cause(sweep['top_end'])} |")
+    chains = {c: (maps[c]["vc"], maps[c]["g_chain"]) for c in CORNERS}
+    shared = common_span(chains, {c: (maps[c]["vc"][found[c]["first"]], maps[c]["vc"][found[c]["last"]])
+                                  for c in CORNERS})
+    if shared:
+        low, high, _ = shared
+        rises = ", ".join(f"{np.interp(high, *chains[c]) - np.interp(low, *chains[c]):.1f} dB at {c}"
+                          for c in CORNERS)
+        lines += ["", f"Window common to the three corners: {low:.3f} V to {high:.3f} V; the chain's gain "
+                  f"rises {rises} across it."]
     else:
-        lines += ["", f"No window common to the three corners ({low:.3f} V to {high:.3f} V)."]
+        lines += ["", "The corners' windows share no VC."]
+    lines += ["", f"Each stage's own widest window within +-{STAGE_ERROR_DB:.1f} dB of its line, over the "
+              "whole sweep (two stages in step, each within +-0.5 dB, keep the chain within +-1.0 dB):", "",
+              "| Corner | Stage 1 window | Span | Slope | Stage 2 window | Span | Slope | Sum of spans |",
+              "|" + "---|" * 8]
+    for corner in CORNERS:
+        s1, s2 = found[corner]["own"]["s1"], found[corner]["own"]["s2"]
+        lines.append(f"| {corner} | {s1[0]:.3f} to {s1[1]:.3f} V | {s1[2]:.1f} dB | {s1[3]:.1f} dB/V "
+                     f"| {s2[0]:.3f} to {s2[1]:.3f} V | {s2[2]:.1f} dB | {s2[3]:.1f} dB/V | {s1[2] + s2[2]:.1f} dB |")
     ranges = stagger_ranges(maps)
-    best = max(ranges, key=lambda s: (min(ranges[s].values()), -abs(s)))
-    lines += ["", "Stage 2's curve moved by a VC stagger d (stage 2 at VC + d), the chain's range within "
-              "+-1.0 dB from the same sweeps, chain(VC) - s2(VC) + s2(VC + d), over the swept window:", "",
-              "| d (mV) | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
+    lines += ["", "Stage 2 driven at VC + d (a stagger d between the stages), from the same sweeps: the chain's "
+              "gain chain(VC) - s2(VC) + s2(VC + d), its widest window within +-1.0 dB over the part of the "
+              "sweep where s2(VC + d) is known, and the window common to the three corners:", "",
+              "| d (mV) | " + " | ".join(CORNERS) + " | Common window | Least rise across it |",
+              "|" + "---|" * (len(CORNERS) + 3)]
+    best, best_rise = None, -1.0
     for stagger in sorted(ranges):
-        if abs(round(stagger * 1e3)) % 20 == 0 or stagger == best:
-            lines.append(f"| {stagger * 1e3:+.0f} | " + " | ".join(f"{ranges[stagger][c]:.1f} dB" for c in CORNERS)
-                         + " |")
-    lines += ["", f"Best common stagger over the swept window: {best * 1e3:+.0f} mV, "
-              + ", ".join(f"{ranges[best][c]:.1f} dB at {c}" for c in CORNERS) + ".", ""]
+        curves = {c: staggered(maps[c], stagger) for c in CORNERS}
+        windows = {c: ranges[stagger][c][1:] for c in CORNERS}
+        shared = None if any(np.isnan(w).any() for w in windows.values()) else common_span(curves, windows)
+        if shared and shared[2] > best_rise:
+            best, best_rise = stagger, shared[2]
+        if abs(round(stagger * 1e3)) % 20:
+            continue
+        common = f"{shared[0]:.3f} to {shared[1]:.3f} V | {shared[2]:.1f} dB" if shared else "none | -"
+        lines.append(f"| {stagger * 1e3:+.0f} | "
+                     + " | ".join(f"{ranges[stagger][c][0]:.1f} dB ({ranges[stagger][c][1]:.3f} to "
+                                  f"{ranges[stagger][c][2]:.3f} V)" for c in CORNERS)
+                     + f" | {common} |")
+    if best is not None:
+        lines += ["", f"Widest common window over the staggers tried ({STAGGERS_V[0] * 1e3:+.0f} to "
+                  f"{STAGGERS_V[-1] * 1e3:+.0f} mV in 5 mV steps): d = {best * 1e3:+.0f} mV, the chain's "
+                  f"gain rising at least {best_rise:.1f} dB across it."]
+    lines.append("")
     for corner in CORNERS:
         lines += corner_table(corner, maps[corner], found[corner]) + [""]
     return "\n".join(lines + [END])

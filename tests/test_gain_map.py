@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 import gain_map  # noqa: E402
 
-VC = np.round(1.17 + 0.005 * np.arange(91), 6)       # the control window in 5 mV steps
+VC = np.round(1.05 + 0.005 * np.arange(141), 6)      # 1.05 to 1.75 V in 5 mV steps
+VC_MIN, VC_MAX = 1.17, 1.62                           # the control window
 LOW, HIGH = 1.25, 1.55                                # the made-up chain's straight part
 
 
@@ -25,6 +26,7 @@ def sweep(s1_slope=40.0, s2_slope=60.0):
     """A corner's columns: stage 1 and stage 2 straight, the chain their sum plus bend()."""
     data = {name: np.zeros(VC.size) for name in gain_map.COLUMNS}
     data["vc"] = VC
+    data["vc_min"], data["vc_max"] = VC_MIN, VC_MAX
     data["g_s1"] = -9 + s1_slope * (VC - 1.17)
     data["g_s2"] = -11 + s2_slope * (VC - 1.17)
     data["g_s2"] = data["g_s2"] + bend(VC)      # stage 2 bends, stage 1 does not
@@ -35,7 +37,7 @@ def sweep(s1_slope=40.0, s2_slope=60.0):
     data["s2_tail_vdsat"] = np.full(VC.size, 0.185)
     data["s1_pair_vds"] = 0.05 + 0.3 * (VC - 1.17)
     data["s1_pair_vdsat"] = np.full(VC.size, 0.3)
-    data["s2_pair_vds"] = 0.02 + 0.5 * (VC - 1.17)      # over 0.2 V from 1.53 V up: saturation
+    data["s2_pair_vds"] = 0.02 + 0.5 * (VC - 1.17)      # over 0.8 x 0.2 V from 1.45 V up
     data["s2_pair_vdsat"] = np.full(VC.size, 0.2)
     data["s1_tail_ua"] = np.full(VC.size, 640.0)
     data["s2_tail_ua"] = np.full(VC.size, 1440.0)
@@ -49,7 +51,8 @@ def write_run(root, corners=gain_map.CORNERS, data=None, points=None):
         folder = root / "spec" / "gain_map" / corner
         folder.mkdir(parents=True)
         np.savetxt(folder / "gain_map.txt", table, fmt="%.9g")
-        (folder / "run.log").write_text(f"gain_map_points = {points or VC.size}\n")
+        (folder / "run.log").write_text(f"gain_map_vc_min = {VC_MIN}\ngain_map_vc_max = {VC_MAX}\n"
+                                        f"gain_map_points = {points or VC.size}\n")
     return root
 
 
@@ -87,7 +90,7 @@ def test_corner_map_window_and_ends():
     assert found["worst"]["s1"] < 1e-9
     assert found["worst"]["chain"] <= 1.0
     assert found["low_end"].startswith("stage 2's tail headroom")
-    assert found["top_end"].startswith("stage 2's pair leaving triode")
+    assert found["top_end"].startswith("stage 2's pair nearing saturation")
     # the chain's own error below the window: negative (the curve falls away)
     assert found["errors"]["chain"][found["first"] - 1] < -1
 
@@ -106,8 +109,12 @@ def test_window_on_the_control_window_end():
     data["g_s2"] = -11 + 60 * (VC - 1.17)
     data["g_chain"] = data["g_s1"] + data["g_s2"]
     found = gain_map.corner_map(data)
-    assert (found["first"], found["last"]) == (0, VC.size - 1)
+    assert (VC[found["first"]], VC[found["last"]]) == pytest.approx((VC_MIN, VC_MAX))
     assert found["low_end"].startswith("the control window's end (VC_MIN)")
+    assert found["top_end"].startswith("the control window's end (VC_MAX)")
+    assert (found["sweep"]["first"], found["sweep"]["last"]) == (0, VC.size - 1)
+    assert found["sweep"]["span"] == pytest.approx(70)
+    assert found["sweep"]["low_end"].startswith("the sweep's end:")
 
 
 def test_stagger_of_a_straight_chain():
@@ -115,7 +122,7 @@ def test_stagger_of_a_straight_chain():
     data["g_s2"] = -11 + 60 * (VC - 1.17)
     data["g_chain"] = data["g_s1"] + data["g_s2"]
     vc, gain = gain_map.staggered(data, 0.05)
-    assert vc[-1] == pytest.approx(1.57)
+    assert vc[-1] == pytest.approx(1.70)
     assert gain == pytest.approx(data["g_chain"][:vc.size] + 3.0)   # 60 dB/V x 50 mV
 
 
@@ -154,3 +161,10 @@ def test_bad_input_fails_and_keeps_the_doc(tmp_path, capsys, spoil):
     assert gain_map.main(["--run", str(run), "--name", "x", "--doc", str(path)]) == 1
     assert "gain_map.py: failed" in capsys.readouterr().err
     assert path.read_text() == before
+
+
+def test_common_window_of_two_corners():
+    line = (VC, 100 * VC)
+    shared = gain_map.common_span({"a": line, "b": (VC, 120 * VC)}, {"a": (1.2, 1.5), "b": (1.25, 1.6)})
+    assert shared == pytest.approx((1.25, 1.5, 25.0))
+    assert gain_map.common_span({"a": line, "b": line}, {"a": (1.2, 1.3), "b": (1.3, 1.6)}) is None

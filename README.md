@@ -64,6 +64,7 @@ Two commands, from the project's root, and the targets for the records outside C
 | `make plots RUN=FOLDER` | draws the datasheet's plots in `doc/plots/` from a whole sign-off run's folder (THD_RUN: a fixed-VC thd run; MODEL: the model's gain sweep) |
 | `make acq-cycles` | searches the shortest ACQ_CYCLES meeting the wake-up and the offset at each corner, two wakeup runs at a time, and records it in `doc/acq_cycles.md` |
 | `make thd-vc`, `make vc-step-hold`, `make agc-samples` | THD against VC at three corners; the offset after a VC step in HOLD over 30 mismatch samples at slow_cold; the AGC's settling over 10 mismatch samples at typical; each recorded in `doc/` |
+| `make gain-map` | each gain stage alone at the chain's common modes and the whole chain against VC at the three corners (schematic, two corners at a time, about half an hour): gains, local slopes, straight-line errors and the stages' bias points, with what ends the dB-linear window at each end; recorded in `doc/gain_map.md` |
 | `make layout-picture` | redraws the datasheet's picture of stage 1 from its GDS |
 
 `signoff` is a tool the project needs: the sign-off command of this workplace, installed on
