@@ -157,7 +157,9 @@ agc-samples: install cosim layout
 # (about 14 minutes a corner); doc/gain_map.py writes its tables into
 # doc/gain_map.md
 GAIN_MAP_RUN ?= build/gain_map
-GAIN_MAP_NAME ?= make gain-map at $(shell git rev-parse --short HEAD) (signoff sim of the gain_map bench, schematic)
+# the commit as make starts (a -dirty one names a run of uncommitted sources)
+GAIN_MAP_COMMIT := $(shell git describe --always --dirty --abbrev=7 2>/dev/null)
+GAIN_MAP_NAME ?= make gain-map at $(GAIN_MAP_COMMIT) (signoff sim of the gain_map bench, schematic)
 gain-map: install
 	rm -rf $(GAIN_MAP_RUN)
 	signoff sim signoff/begal.toml gain_map --corner typical,slow_cold,fast_hot --schematic -j 2 --samples 0 --out $(GAIN_MAP_RUN)

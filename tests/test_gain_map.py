@@ -104,6 +104,17 @@ def test_curvature_when_bias_is_fine():
     assert found["top_end"].startswith("stage 2's curvature")
 
 
+def test_no_tail_headroom_when_the_gain_is_over_its_line():
+    # the same bend upward: a tail short of headroom would pull the gain down, not up
+    data = sweep()
+    data["g_s2"] = data["g_s2"] - 2 * bend(VC)
+    data["g_chain"] = data["g_s1"] + data["g_s2"] + 5
+    found = gain_map.corner_map(data)
+    assert found["errors"]["s2"][found["first"] - 1] > 0
+    assert found["low_end"].startswith("stage 2's curvature")
+    assert found["top_end"].startswith("stage 2's curvature")
+
+
 def test_window_on_the_control_window_end():
     data = sweep()
     data["g_s2"] = -11 + 60 * (VC - 1.17)
