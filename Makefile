@@ -154,7 +154,7 @@ agc-samples: install cosim layout
 # the gain map: each stage alone at the chain's common modes and the whole
 # chain against VC at the three corners, schematic (device parameters need
 # the schematic's names), two corners at a time, one ngspice thread each
-# (about 14 minutes a corner); doc/gain_map.py writes its tables into
+# (about 16 minutes a corner); doc/gain_map.py writes its tables into
 # doc/gain_map.md
 GAIN_MAP_RUN ?= build/gain_map
 # the commit as make starts (a -dirty one names a run of uncommitted sources)

@@ -1,7 +1,7 @@
 * BEGAL gain map: each stage alone and the whole chain against VC, with stage 1's and stage 2's bias points
 * ============================================================================
 * gain_map.sp : stage and chain gains at 20 MHz, tail, pair and cascode Vds
-*               and Vdsat, tail currents, from 120 mV under the control
+*               and Vdsat, tail currents, from 220 mV under the control
 *               window to 130 mV over it (the AGC's reach), in 5 mV steps
 * ============================================================================
 * Three circuits side by side, each with its own VC source through 1 k so
@@ -88,7 +88,7 @@ cb2lp   b2loadp 0  100f
 cb2ln   b2loadn 0  100f
 
 * sweep's ends, read back in the control section
-vwmin  wmin  0  {vc_min - 0.12}
+vwmin  wmin  0  {vc_min - 0.22}
 vwmax  wmax  0  {vc_max + 0.13}
 vwlo   wlo   0  {vc_min}
 vwhi   whi   0  {vc_max}
