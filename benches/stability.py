@@ -10,8 +10,9 @@ header and cells (model/model_bench.py's Run), one ngspice thread each, in
 folders of their own under $SIGNOFF_DIR, at most four at a time:
 
   loops/       stability_loops.sp, two copies of the top: the offset, OTA
-               and CM servo loops' margins, crossings and peaking, printed
-               by the deck, and pm_circuit.txt
+               and CM servo loops' and agc_loop's two followers' margins,
+               crossings and peaking, printed by the deck, and
+               pm_circuit.txt
   chain/       stability_chain.sp, one copy: the gain at 622 MHz against VC
                in ACQ (agc_gain.txt)
   pins/        stability_pins.sp, one copy: the pins' CM mid-window

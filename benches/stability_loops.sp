@@ -1,6 +1,6 @@
 * BEGAL loop stability: Tian's loop-gain probe in two copies of the top
 * ============================================================================
-* stability_loops.sp : phase margins of the offset, OTA and CM servo loops
+* stability_loops.sp : margins of the offset, OTA, servo and follower loops
 * ============================================================================
 * Part 1 of the stability bench (benches/stability.py), run in its own
 * folder with the run's header, cells and params.inc.
@@ -16,6 +16,13 @@
 *   CM servo     its level-shifter senses, common mode (equal both sides);
 *                the servo closes no differential loop (an inverted n-side
 *                injection reads -66 to -94 dB, hand run at typical)
+*   guard        agc_loop's guard follower (g, on the switches' wells and
+*                middle nodes), at xg1's gate: manual mode at VC_MAX and
+*                VC_MIN, and AGC mode with AGC_START high
+*   start value  agc_loop's start-value follower (vst), at xv1's gate:
+*                manual mode (AGC_START low, vst unloaded) and AGC mode
+*                with AGC_START high (vst on vci through the start switch)
+* With AGC_START high in hold, vst sets vci: rvci opens lvci's DC path.
 * The offset loop in acquisition is also read at VC = 1.25 V, the lowest VC
 * at which the AGC settles, where offset_gm2's share sets its crossing; its
 * time constant 1/(2 pi f) is printed with it.
@@ -71,7 +78,8 @@ clp_a   loadp_a 0 100f
 cln_a   loadn_a 0 100f
 xa  inp_a inn_a outp_a outn_a vc_a iref_a pd_n int_rst acq agc_mode agc_start vdda vddl 0
 +    ctl_a gmx_a otad_a lsp_a lsn_a lsx_p_a lsx_n_a
-+    errp_a errn_a agp_a agn_a vci_a  begal_loops
++    errp_a errn_a agp_a agn_a vci_a
++    g_a gx_a vst_a vstx_a  begal_loops
 vgm_a   gmx_a   ctl_a   dc 0 ac 0
 igm_a   0 gmx_a   dc 0 ac 0
 vota_a  ctl_a   otad_a  dc 0 ac 0
@@ -82,7 +90,12 @@ icp_a   0 lsx_p_a dc 0 ac 0
 icn_a   0 lsx_n_a dc 0 ac 0
 vep_a   agp_a   errp_a  dc 0 ac 0
 ven_a   agn_a   errn_a  dc 0 ac 0 180
-lvci_a  vcs     vci_a   1e6
+vfg_a   gx_a    g_a     dc 0 ac 0
+vfs_a   vstx_a  vst_a   dc 0 ac 0
+ifg_a   0 gx_a    dc 0 ac 0
+ifs_a   0 vstx_a  dc 0 ac 0
+rvci_a  vcs     vcl_a   1m
+lvci_a  vcl_a   vci_a   1e6
 
 * copy b
 iref_b  0 iref_b 100u
@@ -100,7 +113,8 @@ clp_b   loadp_b 0 100f
 cln_b   loadn_b 0 100f
 xb  inp_b inn_b outp_b outn_b vc_b iref_b pd_n int_rst acq agc_mode agc_start vdda vddl 0
 +    ctl_b gmx_b otad_b lsp_b lsn_b lsx_p_b lsx_n_b
-+    errp_b errn_b agp_b agn_b vci_b  begal_loops
++    errp_b errn_b agp_b agn_b vci_b
++    g_b gx_b vst_b vstx_b  begal_loops
 vgm_b   gmx_b   ctl_b   dc 0 ac 0
 igm_b   0 gmx_b   dc 0 ac 0
 vota_b  ctl_b   otad_b  dc 0 ac 0
@@ -111,7 +125,12 @@ icp_b   0 lsx_p_b dc 0 ac 0
 icn_b   0 lsx_n_b dc 0 ac 0
 vep_b   agp_b   errp_b  dc 0 ac 0
 ven_b   agn_b   errn_b  dc 0 ac 0 180
-lvci_b  vcs     vci_b   1e6
+vfg_b   gx_b    g_b     dc 0 ac 0
+vfs_b   vstx_b  vst_b   dc 0 ac 0
+ifg_b   0 gx_b    dc 0 ac 0
+ifs_b   0 vstx_b  dc 0 ac 0
+rvci_b  vcs     vcl_b   1m
+lvci_b  vcl_b   vci_b   1e6
 
 .control
 shell rm -f pm_circuit.txt
@@ -122,19 +141,23 @@ set high = $&vhigh
 set worst = 360
 set missing = 0
 
-* loops: 1 offset, 2 OTA, 3 CM servo; ACQ 1 acquisition, 0 hold;
-* VC 1 VC_MAX, 0 VC_MIN, 2 vc_agc_low; the crossing printed in MHz or kHz
-set names = ( offset_acq_max offset_acq_min offset_hold_max offset_hold_min ota_acq_max ota_acq_min ota_hold_max ota_hold_min servo_max servo_min offset_acq_agc )
-set loops = ( 1 1 1 1 2 2 2 2 3 3 1 )
-set acqs  = ( 1 1 0 0 1 1 0 0 0 0 1 )
-set vcs   = ( 1 0 1 0 1 0 1 0 1 0 2 )
-set ugfs  = ( ugf_offset_acq_max_mhz ugf_offset_acq_min_mhz ugf_offset_hold_max_khz ugf_offset_hold_min_khz ugf_ota_acq_max_mhz ugf_ota_acq_min_mhz ugf_ota_hold_max_mhz ugf_ota_hold_min_mhz ugf_servo_max_mhz ugf_servo_min_mhz ugf_offset_acq_agc_mhz )
-set scales = ( 1e6 1e6 1e3 1e3 1e6 1e6 1e6 1e6 1e6 1e6 1e6 )
-foreach k 1 2 3 4 5 6 7 8 9 10 11
+* loops: 1 offset, 2 OTA, 3 CM servo, 4 guard follower, 5 start-value
+* follower; ACQ 1 acquisition, 0 hold; VC 1 VC_MAX, 0 VC_MIN, 2 vc_agc_low;
+* start 1: AGC mode with AGC_START high (vst on vci), 0: manual mode; the
+* crossing printed in MHz or kHz
+set names = ( offset_acq_max offset_acq_min offset_hold_max offset_hold_min ota_acq_max ota_acq_min ota_hold_max ota_hold_min servo_max servo_min offset_acq_agc guard_manual_max guard_manual_min guard_start start_idle start_drive )
+set loops = ( 1 1 1 1 2 2 2 2 3 3 1 4 4 4 5 5 )
+set acqs  = ( 1 1 0 0 1 1 0 0 0 0 1 0 0 0 0 0 )
+set vcs   = ( 1 0 1 0 1 0 1 0 1 0 2 1 0 1 1 1 )
+set starts = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 )
+set ugfs  = ( ugf_offset_acq_max_mhz ugf_offset_acq_min_mhz ugf_offset_hold_max_khz ugf_offset_hold_min_khz ugf_ota_acq_max_mhz ugf_ota_acq_min_mhz ugf_ota_hold_max_mhz ugf_ota_hold_min_mhz ugf_servo_max_mhz ugf_servo_min_mhz ugf_offset_acq_agc_mhz ugf_guard_manual_max_mhz ugf_guard_manual_min_mhz ugf_guard_start_mhz ugf_start_idle_mhz ugf_start_drive_mhz )
+set scales = ( 1e6 1e6 1e3 1e3 1e6 1e6 1e6 1e6 1e6 1e6 1e6 1e6 1e6 1e6 1e6 1e6 )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   set name = $names[$k]
   set loop = $loops[$k]
   set acqon = $acqs[$k]
   set vcon = $vcs[$k]
+  set starton = $starts[$k]
   set ugfname = $ugfs[$k]
   set scale = $scales[$k]
   alter vacq dc = 0
@@ -147,6 +170,18 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   end
   if $vcon = 2
     alter vvc dc = $vcagc
+  end
+
+  * the start value on vci: lvci's path opened, so that vst alone sets vci
+  alter vagcm dc = 0
+  alter vagcs dc = 0
+  alter rvci_a = 1m
+  alter rvci_b = 1m
+  if $starton = 1
+    alter vagcm dc = $high
+    alter vagcs dc = $high
+    alter rvci_a = 1e15
+    alter rvci_b = 1e15
   end
 
   * injections on, one AC run, injections off
@@ -163,6 +198,14 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
     alter vcn_a ac = 1
     alter icp_b ac = 1
     alter icn_b ac = 1
+  end
+  if $loop = 4
+    alter vfg_a ac = 1
+    alter ifg_b ac = 1
+  end
+  if $loop = 5
+    alter vfs_a ac = 1
+    alter ifs_b ac = 1
   end
   ac dec 20 1 10e9
   if $loop = 1
@@ -190,6 +233,22 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
     alter vcn_a ac = 0
     alter icp_b ac = 0
     alter icn_b ac = 0
+  end
+  if $loop = 4
+    let ti_a = i(vfg_a)
+    let tv_b = v(gx_b)
+    let tv_a = v(gx_a)
+    let ti_b = i(vfg_b)
+    alter vfg_a ac = 0
+    alter ifg_b ac = 0
+  end
+  if $loop = 5
+    let ti_a = i(vfs_a)
+    let tv_b = v(vstx_b)
+    let tv_a = v(vstx_a)
+    let ti_b = i(vfs_b)
+    alter vfs_a ac = 0
+    alter ifs_b ac = 0
   end
 
   * Tian's loop gain, its last 0 dB crossing and margin (t, ugf, margin);

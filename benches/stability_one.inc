@@ -42,9 +42,10 @@ clp    loadp 0     100f
 cln    loadn 0     100f
 xdut   inp inn outp outn vc iref pd_n int_rst acq agc_mode agc_start vdda vddl 0
 +      ctl gmx otad lsp lsn lsx_p lsx_n
-+      errp errn agp agn vci  begal_loops
++      errp errn agp agn vci
++      guard guardx start startx  begal_loops
 
-* probes: offset loop, OTA loop, CM servo shut; the AGC loop's injection
+* probes: offset loop, OTA loop, CM servo, followers shut; the AGC loop's injection
 * between the detector's outputs (errp, errn) and agc_loop's inputs (agp, agn)
 vgm    gmx    ctl    dc 0
 vota   ctl    otad   dc 0
@@ -52,4 +53,6 @@ vcp    lsx_p  lsp    dc 0
 vcn    lsx_n  lsn    dc 0
 vep    agp    errp   dc 0 ac 0
 ven    agn    errn   dc 0 ac 0 180
+vfg    guardx guard  dc 0
+vfs    startx start  dc 0
 lvci   vcs    vci    1e6
