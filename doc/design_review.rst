@@ -14,8 +14,9 @@ review of its own (T1 to T5), and the second offset injection that came out of i
 (offset_gm2) another (U1 onwards). A review of the release, with op points and short runs at
 slow_cold and fast_hot, gave R22 to R38; the plan's revision 3 (the AGC mode) was read once
 more (R39 to R43), and the AGC's detector and loop had one reading review of their cell plan
-before they were built (V1 to V5). The runs that cover each case, and what they show now,
-are kept in ``doc/review_runs.md``.
+before they were built (V1 to V5). Faults found later in the project's own benches, model
+and documents are F1 onwards. The runs that cover each case, and what they show now, are
+kept in ``doc/review_runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +331,8 @@ are kept in ``doc/review_runs.md``.
      - Medium
      - Every device on the VC node small (about 4u/0.6u), guard follower offset <= 3 mV by size
      - row agc_hold (fast_hot)
+   * - F1
+     - Guard and start-value followers left out of the stability bench: 29 and 28 deg at fast_hot
+     - High
+     - Second stages at 60 and 120 uA; start follower 2 pF with a degenerated 40 uA tail
+     - stability bench

@@ -80,8 +80,11 @@ xg1   gd    g     gt    vss   sg13_hv_nmos w=40u  l=2u    ng=4
 xg2   gx    vci   gt    vss   sg13_hv_nmos w=40u  l=2u    ng=4
 xg3   gd    gd    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1
 xg4   gx    gd    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1
-xg5   g     gx    vdda  vdda  sg13_hv_pmos w=16u  l=2u    ng=2
-xg6   g     vbn   vss   vss   sg13_hv_nmos w=4u   l=1u    ng=1
+* 60 uA: g carries the wells and middle nodes of every switch on vci; at
+* 20 uA its pole sat at the crossing (29 deg at fast_hot, 74 deg now)
+xg5   g     gx    vdda  vdda  sg13_hv_pmos w=48u  l=2u    ng=6
+xg6   g     vbn   vss   vss   sg13_hv_nmos w=12u  l=1u    ng=1
+* 1.0 pF: the tail's 10 uA slews g at 10 mV/ns as it wakes from VDDA
 xgrz  gx    gz    vss   rppd w=0.5u l=14u
 xgcc  gz    g     cap_cmim w=25.8u l=25.8u
 
@@ -97,17 +100,26 @@ xsr2  sr    vss   vss   rppd w=0.5u l=168u
 xssi  sr    vbp   vdda  vdda  sg13_hv_pmos w=5u   l=1u    ng=1
 xscs  sr    vss   cap_cmim w=10u l=10u
 
-* follower as the guard's; its PMOS output lifts vci toward vst within the
-* clock, and its 40 uA sink pulls 0.12 V off vci's 1.9 pF in 6 ns
-xvt   vt    vbn   vss   vss   sg13_hv_nmos w=4u   l=2u    ng=1
-xv1   vd    vst   vt    vss   sg13_hv_nmos w=40u  l=2u    ng=4
-xv2   vx    sr    vt    vss   sg13_hv_nmos w=40u  l=2u    ng=4
-xv3   vd    vd    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1
-xv4   vx    vd    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1
-xv5   vst   vx    vdda  vdda  sg13_hv_pmos w=32u  l=2u    ng=4
-xv6   vst   vbn   vss   vss   sg13_hv_nmos w=8u   l=1u    ng=1
+* follower: two-stage as the guard's, its pair degenerated; its PMOS
+* output lifts vci toward vst within the clock, and its 120 uA sink pulls
+* 0.12 V off vci's 5.8 pF in 6 ns
+* 40 uA tail, 5 k in each source: the pair's gm stays near its 10 uA value
+* while the tail slews the 2 pF at 20 mV/ns as vst wakes
+xvt   vt    vbn   vss   vss   sg13_hv_nmos w=16u  l=2u    ng=2
+xv1   vd    vst   vs1   vss   sg13_hv_nmos w=40u  l=2u    ng=4
+xv2   vx    sr    vs2   vss   sg13_hv_nmos w=40u  l=2u    ng=4
+xvd1  vs1   vt    vss   rppd w=0.5u l=9u
+xvd2  vs2   vt    vss   rppd w=0.5u l=9u
+xv3   vd    vd    vdda  vdda  sg13_hv_pmos w=16u  l=2u    ng=2
+xv4   vx    vd    vdda  vdda  sg13_hv_pmos w=16u  l=2u    ng=2
+* 120 uA: with AGC_START high vst drives vci's 5.8 pF through the switch's
+* on-resistance, and that load sets the follower's second pole
+xv5   vst   vx    vdda  vdda  sg13_hv_pmos w=96u  l=2u    ng=12
+xv6   vst   vbn   vss   vss   sg13_hv_nmos w=24u  l=1u    ng=2
+* 2.0 pF: crossing 6 to 7 MHz on vci, 71 deg at fast_hot; unloaded
+* (AGC_START low) 7 to 9 MHz, 99 deg and 11 dB of gain margin
 xvrz  vx    vz    vss   rppd w=0.5u l=14u
-xvcc  vz    vst   cap_cmim w=18.3u l=18.3u
+xvcc  vz    vst   cap_cmim w=36.6u l=36.6u
 
 * wire estimates
 cw_io   io    vss  10f

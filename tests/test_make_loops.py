@@ -47,7 +47,7 @@ def test_top_uses_the_copy_with_the_followers_brought_out():
 
 @pytest.mark.parametrize("old, new, words", [
     ("xg1   gd    g     gt", "xg1   gd    vci   gt", "xg1's gate is on vci"),
-    ("xv1   vd    vst   vt", "xv9   vd    vst   vt", "no xv1"),
+    ("xv1   vd    vst   vs1", "xv9   vd    vst   vs1", "no xv1"),
     ("xg1   gd    g     gt    vss   sg13_hv_nmos", "xg1   gd    g     gt    vss   sg13_hv_pmos", "xg1 is sg13_hv_pmos"),
 ])
 def test_moved_or_missing_follower_fails(tmp_path, old, new, words):

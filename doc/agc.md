@@ -248,7 +248,11 @@ from them, as follows.
 Each input (32, 100, 320 and 1000 mVppd) settles at the lowest VC where the chain's
 fundamental at the pins, G(VC) x 4/pi x V_in, equals A_t (agc_vc_<in>_v). H is run at exactly
 that VC. pm_min_deg is the least of the circuit loops' margins (pm_min_circuit_deg) and the
-four AGC margins.
+four AGC margins. The circuit loops, each broken by Tian's probe in `stability_loops.sp`, are
+the offset loop, the offset OTA with its capacitor, the CM servo and agc_loop's two followers,
+each follower at its feedback gate: the guard follower (g) in manual mode at VC_MIN and VC_MAX
+and in AGC mode with AGC_START high, and the start-value follower (vst) with AGC_START low and
+with AGC_START high, when it drives vci.
 
 The figures below were read on the schematic (stage 1 extracted), with
 `signoff sim signoff/begal.toml stability --corner C` into build/stab_t4 (typical),

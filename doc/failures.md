@@ -556,6 +556,31 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   error OTA pair's drain poles, raised to about five times a 15 MHz crossing, would give the
   speed of attempt 1 with the margin of attempt 2.
 
+- **agc_loop's two followers: 28 to 50 deg of phase margin, and the stability bench read
+  neither.** The guard follower (g) and the start-value follower (vst) are two-stage Miller
+  amplifiers in unity feedback. Broken at their feedback gates in the stability bench's loops
+  deck (Tian's probe), the guard read 39.8 / 50.2 / 29.2 deg at typical / slow_cold / fast_hot
+  and the start-value follower driving vci (AGC_START high) 34.5 / 42.3 / 28.3 deg. Cause: the
+  second stages ran 20 and 40 uA into what they drive (g carries the wells and middle nodes of
+  every switch on vci, vst the 5.8 pF of vci through the start switch), so the output pole sat
+  at the crossing; the start follower had been sized for the 1.5 pF hold capacitor. Attempts,
+  hand runs of the loops deck at the three corners: (1) both second stages doubled at the
+  mirror's density: guard 63.3 and start-value follower 36.9 deg at fast_hot; (2) with the
+  start follower's Miller capacitor at 2 pF: 61.7 deg; (3) its second stage at 120 uA with
+  2 pF: 69.9 deg, and the guard's capacitor at 1.3 pF: 70.0 deg, but the 10 uA tails then
+  slewed the capacitors at 5 and 7.7 mV/ns: vst, which wakes from VDDA, was still at 3.1 V
+  at the first AGC_START, 150 ns after the enable, and at 2.36 V after 300 ns (mode_change
+  deck, typical; 1.42 V after about 200 ns before). Fix: the
+  guard's second stage at 60 uA with its 1.0 pF kept (the wake's slew as before); the
+  start-value follower's second stage at 120 uA with 2.0 pF, and a 40 uA tail with 5 k in each
+  source of its pair, so the pair's gm stays near its 10 uA value while the tail slews the
+  2 pF at 20 mV/ns; at the first AGC_START vst is now 0.1 V under its value (0.4 to 0.55 V
+  over it before, mode_change deck, typical). Stability
+  bench (`signoff sim signoff/begal.toml stability`, schematic): guard 82.6 / 90.4 / 74.4 deg,
+  start-value follower 78.9 / 86.0 / 71.3 deg driving vci and 105 / 111 / 99 deg unloaded;
+  the row's least margin is the OTA loop's again (66.87 deg at slow_cold). The guard's slow
+  wake from VDDA still moves vci in the mode_change row (1.83 mV at slow_cold, 1.55 before).
+
 ## CI time
 
 - **The section fit chose a mirrored solution (clean-clone CI of 3d476cd, pytest).** With NumPy
