@@ -336,3 +336,8 @@ kept in ``doc/review_runs.md``.
      - High
      - Second stages at 60 and 120 uA; start follower 2 pF with a degenerated 40 uA tail
      - stability bench
+   * - F2
+     - Datasheet's crossings table from the release circuit; section 8's load common mode contradicted section 4's row
+     - Low
+     - Table withdrawn; section 8 points to row wake_load_cm and its quiet input
+     - doc/datasheet.md sections 3, 8

@@ -106,20 +106,9 @@ shortest bench is run there by `make crossings`.
 
 `make crossings` ran each block's shortest bench (gain, thd, bandwidth, ratings, stability,
 pdown, shifter_cross) at every case on the release circuit, before the AGC mode and its repairs
-(`doc/crossings.md`, generated, stage 1 extracted and the rest schematic). No row of the
-specification was missed at any case. The least room is listed below, from that record; the
-crossings have not been run again on the present circuit.
-
-| Figure | Worst over the crossings | Case | Limit |
-|---|---|---|---|
-| dB-linear range | 37.9 dB | ff_wcs | at least 36 dB |
-| Maximum gain | 21.3 dB | fast_hot_low | at least 16 dB |
-| Gain error | 0.82 dB | ff_wcs | at most 1 dB |
-| THD at 400 mVppd, mid-range gain | -41.5 dBc | fast_hot_low | at most -35 dBc |
-| -3 dB bandwidth at VC_MAX | 744 MHz | slow_hot | at least 600 MHz |
-| Least phase margin | 66.3 deg | fast_cold_high | at least 60 deg |
-| Power-down current | 0.27 uA | ff_wcs | at most 2 uA |
-| Logic shifter rise delay, VDDL 1.08 V | 4.0 ns | slow_hot | at most 8 ns |
+(`doc/crossings.md`, generated, stage 1 extracted and the rest schematic). On the release
+circuit no row of the specification was missed at any case, and the crossings have not been run
+on the present circuit.
 
 The wake-up, burst, offset, reacquisition, noise and power benches were not run at the
 crossings. The logic shifter's delay at VDDL 1.08 V with VDDA 3.6 V is a row of its own and is
@@ -356,10 +345,11 @@ The pins are high-impedance in power-down and through SETTLE. Switches between t
 followers and the pins open while INT_RST is high. From the start of ACQ they begin to conduct
 after about 40 ns and are within 10% of their final resistance after about 150 ns, so the 100 pF couplings of the load keep the charge that the enabled pins gave them and
 a wake-up finds the pins where they were left. The sleep_wake bench (`benches/sleep_wake.sp`)
-sleeps for 10 us between two wake-ups. The load's common mode after the second wake-up is the
-row wake_load_cm (at most 50 mV), 2.8 to 4.1 mV over the three corners, and the pins' common
-mode drifts by at most 1.8e-5 mV/us during the sleep (fast_hot), so a sleep would have to
-last about 3 s to use the 50 mV. That drift is mostly the simulator's 1e12 ohm shunt, and the devices' leakage
+sleeps for 10 us between two wake-ups with a quiet input. The load's common mode after the
+second wake-up is the row "Load common mode" of section 4 (wake_load_cm), whose condition is
+that quiet input. A preamble at the input during the wake-up moves the load's common mode
+further, and no bench of the sign-off runs that case. The pins' common mode drifts by at most
+1.8e-5 mV/us during the sleep (fast_hot). That drift is mostly the simulator's 1e12 ohm shunt, and the devices' leakage
 in the kit's models is below it. At sleep entry the switches' channel charge pulls the load's
 common mode down by about 0.1 V for about a nanosecond (figure sleep_cm_mv). The first
 power-up after the supply comes up charges the couplings early in ACQ, so the load's common
