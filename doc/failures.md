@@ -580,6 +580,13 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   start-value follower 78.9 / 86.0 / 71.3 deg driving vci and 105 / 111 / 99 deg unloaded;
   the row's least margin is the OTA loop's again (66.87 deg at slow_cold). The guard's slow
   wake from VDDA still moves vci in the mode_change row (1.83 mV at slow_cold, 1.55 before).
+  The pending row wakeup_agc (32 mVppd, whose settled VC is near the top of the window) moved
+  from 1515 / 1603 / 394 ns to 1314 / 1595 / 703 ns at typical / slow_cold / fast_hot
+  (`signoff sim signoff/begal.toml wakeup_agc`): its fast_hot figure had come from the start
+  value standing far above its mid-window value at the first AGC_START. With the start
+  reference itself made four times faster (divider and IREF share scaled, a hand trial) vst
+  stood 50 mV under its value there and fast_hot read 799 ns, so a start value that is ready
+  at wake-up does not by itself bring that corner under 600 ns.
 
 ## CI time
 
