@@ -59,11 +59,14 @@ def rows(text, source="table.md"):
 
 # figures of a bench that mixes the chain's and the model's: the model's, by name
 MODEL_FIGURES = {"agc.agc_error_pct"}
+# figures that set the model against something other than the chain
+FIGURE_SOURCES = {"model.builtin_param_pct": "model's built-in set against the block fits (stage 1 extracted, rest schematic)"}
 
 
 def source_of(spec):
     bench = spec["figure"].split(".")[0]
     words = SOURCES["model"] if spec["figure"] in MODEL_FIGURES else SOURCES.get(bench, CHAIN)
+    words = FIGURE_SOURCES.get(spec["figure"], words)
     if spec.get("samples"):
         words += f", {spec['samples']} mismatch samples"
     return words

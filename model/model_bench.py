@@ -18,7 +18,10 @@ chain_ac/, wake_chain/); the block runs go side by side where no block
 waits for another's figure. It
 prints model_error_db, the largest
 |model - chain| gain difference in dB, bw_error_pct and wake_error_pct, the
-model's -3 dB bandwidth and t_wake against the transistors' in percent. Any
+model's -3 dB bandwidth and t_wake against the transistors' in percent. At
+typical it also prints builtin_param_pct, the largest relative difference
+between the set built into begal_rnm.sv and this fit, and builtin_error_db,
+the gain difference from the chain of the model run with that set. Any
 failed simulation or fit exits non-zero.
 """
 import math
@@ -39,6 +42,9 @@ import modelfit   # noqa: E402
 import sweepfile  # noqa: E402
 import wake       # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+import builtin_params  # noqa: E402
+
 HERE = ROOT / "model"
 BLOCK_STEP = 0.005          # V, stage sweeps
 CHAIN_STEP = 0.004          # V, every other point of benches/gain.sp
@@ -49,6 +55,7 @@ VOS_IN = 0.01               # V, its input offset
 BAND_TOP = 1.5              # sections fitted up to this times the blocks' own -3 dB
 MODEL_TOP_HZ = 3e9          # model's response computed up to here
 WAKE_STOP_NS = 1300
+BUILTIN_CORNER = "typical"  # the corner whose fit model/begal_rnm.sv carries built in
 BLOCKS = ("s1", "ls", "s2", "pa", "buf")
 DETECTOR_STEPS = (0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)   # Vppd
 DETECTOR_HOLD = 80e-9       # s, each amplitude
@@ -456,14 +463,16 @@ def finish_chain_gain(run, started):
     return chain
 
 
-def run_model(run, params_path, vc):
+def run_model(run, params_path, vc, out="model.txt"):
+    """The model's gain (dB) at each VC, with the parameter file params_path
+    or, where it is None, with the set built into begal_rnm.sv."""
     build = run.dir / "rnm"
     build.mkdir(exist_ok=True)
     (build / "vc.txt").write_text("".join(f"{v:.6f}\n" for v in vc))
     icarus(run, "begal_rnm_gain_tb", [HERE / "begal_rnm.sv"],
-           [f"+begal_params={params_path}", f"+vc_file={build / 'vc.txt'}",
-            f"+out_file={build / 'model.txt'}"])
-    rows = Run.rows(build / "model.txt", 2)
+           ([f"+begal_params={params_path}"] if params_path is not None else [])
+           + [f"+vc_file={build / 'vc.txt'}", f"+out_file={build / out}"])
+    rows = Run.rows(build / out, 2)
     if rows.shape[0] != len(vc):
         raise BenchError(f"model gave {rows.shape[0]} of {len(vc)} points")
     return rows[:, 0], rows[:, 1]
@@ -509,6 +518,20 @@ def model_wake(run, params_path):
     return wake_figures(build / "model_wake.txt")
 
 
+def builtin_figures(run, params, chain):
+    """The built-in set's largest difference from this run's fit (percent) and
+    the model's gain error against the chain when it runs with that set."""
+    try:
+        shipped = builtin_params.builtin((HERE / "begal_rnm.sv").read_text())
+        name, percent = builtin_params.worst_difference(shipped, params)
+    except ValueError as error:
+        raise BenchError(f"built-in set: {error}") from None
+    print(f"builtin_param_worst: {name} ({shipped[name]:.7g} built in, {params[name]:.7g} fitted)")
+    vc, gain_db = run_model(run, None, chain[:, 0], out="model_builtin.txt")
+    return {"builtin_param_pct": percent,
+            "builtin_error_db": modelfit.model_error(vc, gain_db, chain[:, 0], chain[:, 1])}
+
+
 def main():
     run = None
     try:
@@ -529,6 +552,10 @@ def main():
         with open(run.dir / "model_vs_chain.txt", "w") as file:
             for v, m, c in zip(chain[:, 0], model_db, chain[:, 1]):
                 file.write(f"{v:.6f} {m:.6f} {c:.6f}\n")
+
+        # the set built into the model, against this fit and the chain
+        if run.corner == BUILTIN_CORNER:
+            figures.update(builtin_figures(run, params, chain))
 
         # bandwidth at VC_MAX, both on the chain's frequency points
         run.finish(ac_run)

@@ -75,3 +75,5 @@ def test_every_locked_row_is_known():
 def test_model_figure_of_the_agc_bench_reads_model():
     assert datasheet_table.source_of({"figure": "agc.agc_error_pct"}).startswith("model against the chain")
     assert datasheet_table.source_of({"figure": "agc.agc_settle_ns"}) == datasheet_table.CHAIN
+    assert datasheet_table.source_of({"figure": "model.builtin_param_pct"}).startswith("model's built-in set")
+    assert datasheet_table.source_of({"figure": "model.builtin_error_db"}).startswith("model against the chain")

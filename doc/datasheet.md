@@ -474,8 +474,9 @@ simulations. It runs in Icarus Verilog 13 with `-g2012`. Its ports are listed be
 | vout | output real | V, differential voltage across the loads (1 kohm and 100 fF a side, after 100 pF) |
 
 The model's gain at 20 MHz in hold is the gain that the gain bench measures, so the curves of
-section 4 apply to it. It runs with the typical corner's parameters when nothing else is given,
-and takes another corner's parameters from the file that the model bench writes. The sequencer
+section 4 apply to it. It runs with the typical corner's parameters when nothing else is given
+(the set that the model bench fitted in the run named in the model's source), and takes another
+corner's parameters from the file that the model bench writes. The sequencer
 is not part of the model. A system bench places `rtl/begal_seq.sv` and `begal_rnm` side by
 side and connects the sequencer's five controls to the model's, as below.
 
@@ -490,6 +491,8 @@ begal_rnm vga (.vin(vin), .vc(vc), .pd_n(pd_n), .int_rst(int_rst), .acq(acq),
 The parameters, the corner files and the model's accuracy are described in `doc/model.md`.
 The model's agreement with the transistors is held by four rows of section 4 at every corner:
 the gain against control voltage, the -3 dB bandwidth and the wake-up time (model bench), and
-the AGC's settling time (agc bench). The model bench which fits the parameters to block
-simulations at that corner and writes them to `begal_rnm.params` in its run folder; a system
-simulation takes them with `+begal_params=FILE`.
+the AGC's settling time (agc bench). Two more rows hold the set built into the model at
+typical: its largest difference from the model bench's own fit there (model_builtin), and the
+gain of the model as shipped against the typical chain (model_builtin_gain). The model bench
+fits the parameters to block simulations at its corner and writes them to `begal_rnm.params`
+in its run folder; a system simulation takes them with `+begal_params=FILE`.
