@@ -341,3 +341,8 @@ kept in ``doc/review_runs.md``.
      - Low
      - Table withdrawn; section 8 points to row wake_load_cm and its quiet input
      - doc/datasheet.md sections 3, 8
+   * - F3
+     - The model's built-in set came from its first fits: 0.56 dB from the typical chain, and no check compared it with the model bench's fit
+     - Medium
+     - One generated block, regenerated from the model bench at typical
+     - rows model_builtin, model_builtin_gain

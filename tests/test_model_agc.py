@@ -255,11 +255,12 @@ def test_pass_device_limits_the_sink(agc_binary, tmp_path):
 
 
 def test_closed_loop_settles_in_its_expected_time(agc_binary, tmp_path):
-    # a slow loop (agc_gm / 20), started about 30 mV under its settled VC: vci
-    # ends its approach as exp(-t/tau), tau = C / (gm |d err / d vci|), with
-    # d err / d vci from the detector law at the settled amplitude and the
-    # stage laws there
-    params = model_params(agc_gm=defaults()["agc_gm"] / 20)
+    # a slow loop (agc_gm / 20 on 1.86 pF, so that it settles within the
+    # run whatever the built-in set's capacitor), started about 30 mV under
+    # its settled VC: vci ends its approach as exp(-t/tau), tau = C / (gm
+    # |d err / d vci|), with d err / d vci from the detector law at the
+    # settled amplitude and the stage laws there
+    params = model_params(agc_gm=defaults()["agc_gm"] / 20, agc_c=1.86e-12)
     time, vci, _ = run_agc(agc_binary, tmp_path, params, "+vc=1.40", "+amplitude=0.12")
     final = vci[-1]
     assert abs(vci[-1] - vci[-20]) < 1e-4

@@ -506,6 +506,17 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   time constant at its settled point (11.6%), since the detector's and the stages' slopes
   change over the step. Fix: the test fits the approach's time constant where the step is
   under 30% of its size, which is the linear loop's.
+- **The model as shipped ran an earlier circuit.** Its built-in set, which a system
+  simulation runs without +begal_params, was typed in from the first fits and never
+  refreshed: bias_delay 0 and tau_bias 20 ns against the fitted 82 and 11 ns, agc_c 1.86 pF
+  against 5.77, the start follower's sink 42 uA against 120. Run with it against the typical
+  chain the model's gain was 0.56 dB off (builtin_error_db; the row allows 0.5), while the
+  model bench's 0.10 dB held for the set it fits in its own run. No check compared the two.
+  Fix: the set is one generated block (`model/builtin_params.py`) and the model bench sets it
+  against its own fit at typical (rows model_builtin, model_builtin_gain); regenerated from
+  the run at commit 6bff4b5: 4e-5 % and 0.101 dB (`signoff sim signoff/begal.toml model
+  --corner typical`). A closed-loop test of the model's AGC had used the built-in capacitor
+  and no longer settled within its run on 5.77 pF; it now sets its own.
 
 ## Datasheet records
 

@@ -106,7 +106,14 @@ The ports are fixed; the sequencer bench and the datasheet use them.
 
 ## 3. Parameters
 
-The model starts with the typical corner's set written in its source. Another corner's set is
+The model starts with the typical corner's set written in its source, one block that
+`model/builtin_params.py` writes from the `begal_rnm.params` of a model bench run at typical;
+the block's first line names that run, now `signoff sim signoff/begal.toml model --corner
+typical` at commit 6bff4b5 (stage 1 extracted, the rest schematic). At typical the model bench
+also sets that block against its own fit (builtin_param_pct, the largest relative difference
+of any parameter) and runs the model with it against the chain (builtin_error_db); the rows
+model_builtin and model_builtin_gain (datasheet, section 4) hold them, so the set that ships
+is the one that the present circuit gives. Another corner's set is
 read at time 0 from the file named by `+begal_params=FILE`: one `name value` a line, `#`
 starting a comment, every name of the set exactly once (the model stops with a fatal error
 otherwise). Offsets for a system simulation are plusargs too: `+begal_vos_in=V` (input
