@@ -107,8 +107,9 @@ shortest bench is run there by `make crossings`.
 `make crossings` ran each block's shortest bench (gain, thd, bandwidth, ratings, stability,
 pdown, shifter_cross) at every case on the release circuit, before the AGC mode and its repairs
 (`doc/crossings.md`, generated, stage 1 extracted and the rest schematic). On the release
-circuit no row of the specification was missed at any case, and the crossings have not been run
-on the present circuit.
+circuit no row of the specification was missed at any case. On the present circuit only the
+stability bench has been run at the crossings, at slow_hot, fast_hot_low and fast_cold_high,
+and one loop misses the stability row at fast_cold_high (`signoff/pending`).
 
 The wake-up, burst, offset, reacquisition, noise and power benches were not run at the
 crossings. The logic shifter's delay at VDDL 1.08 V with VDDA 3.6 V is a row of its own and is

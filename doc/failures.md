@@ -589,7 +589,10 @@ Hand runs of benches/agc.sp's chain b (100, 1000 mVppd) and chain a (32, 320 mVp
   over it before, mode_change deck, typical). Stability
   bench (`signoff sim signoff/begal.toml stability`, schematic): guard 82.6 / 90.4 / 74.4 deg,
   start-value follower 78.9 / 86.0 / 71.3 deg driving vci and 105 / 111 / 99 deg unloaded;
-  the row's least margin is the OTA loop's again (66.87 deg at slow_cold). The guard's slow
+  the row's least margin is the OTA loop's again (66.87 deg at slow_cold). At the crossings
+  fast_hot_low, slow_hot and fast_cold_high (`signoff sim crossings/crossings.toml stability`)
+  the guard reads 74.3 / 84.6 / 79.2 deg and the start-value follower 72.9 / 81.8 / 75.4 deg
+  driving vci. The guard's slow
   wake from VDDA still moves vci in the mode_change row (1.83 mV at slow_cold, 1.55 before).
   The pending row wakeup_agc (32 mVppd, whose settled VC is near the top of the window) moved
   from 1515 / 1603 / 394 ns to 1314 / 1595 / 703 ns at typical / slow_cold / fast_hot
