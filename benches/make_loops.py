@@ -143,11 +143,9 @@ def subckt_span(body, name, path):
     return start, end, ports
 
 
-def follower_copy(path):
-    """agc_loop_loops: subcircuit agc_loop of path with its followers' gates broken."""
-    body = logical(open(path).read())
-    start, end, ports = subckt_span(body, CELL, path)
-    nets, broken, out = set(p.lower() for p in ports), {}, []
+def walk(body, start, end, nets, out):
+    """The instance lines of body[start + 1:end], as (lines, code, comment, name,
+    pins, type); every other line goes to out as it is, and every net seen into nets."""
     for lines, code, comment in body[start + 1:end]:
         words = code.split()
         if not words or words[0][0].lower() != "x":
@@ -156,6 +154,15 @@ def follower_copy(path):
             continue
         name, pins, kind = instance(code)
         nets.update(p.lower() for p in pins)
+        yield lines, code, comment, name, pins, kind
+
+
+def follower_copy(path):
+    """agc_loop_loops: subcircuit agc_loop of path with its followers' gates broken."""
+    body = logical(open(path).read())
+    start, end, ports = subckt_span(body, CELL, path)
+    nets, broken, out = set(p.lower() for p in ports), {}, []
+    for lines, code, comment, name, pins, kind in walk(body, start, end, nets, out):
         if name.lower() not in FOLLOWERS:
             out += lines
             continue
@@ -186,14 +193,7 @@ def loops(source=SOURCE):
     start, end, top_ports = subckt_span(body, TOP, source)
     nets, found, out = set(p.lower() for p in top_ports), {kind: [] for kind in BREAKS}, []
     read = {kind: [] for kind in READ}
-    for lines, code, comment in body[start + 1:end]:
-        words = code.split()
-        if not words or words[0][0].lower() != "x":
-            nets.update(w.lower() for w in words[1:])
-            out += lines
-            continue
-        name, pins, kind = instance(code)
-        nets.update(p.lower() for p in pins)
+    for lines, code, comment, name, pins, kind in walk(body, start, end, nets, out):
         if kind in READ:
             if kind not in ports_of:
                 raise Fault(f"{source}: {name}: no .subckt {kind} in its includes")
