@@ -117,7 +117,7 @@ repair: post_amp and offset_gm2; two more with the AGC mode: detector and agc_lo
 | `rtl/` | `begal_seq.sv`, the wake-up sequencer; `tb/begal_seq_tb.sv`, its testbench, reset test and system checks with the model |
 | `flow/` | the sequencer through the stock ORFS flow on sg13g2_stdcell, and its timing at the slow and fast corners |
 | `benches/` | plain ngspice decks, one a bench; `seq_cosim.inc` runs the sequencer through d_cosim; `burst_pattern.inc` and `begal_loops.inc` are written by the scripts beside them |
-| `model/` | `begal_rnm.sv`, the real-number model, and its bench (`doc/model.md`) |
+| `model/` | `begal_rnm.sv`, the real-number model, its bench and `builtin_params.py`, which writes the model's built-in typical set from a run of that bench (`doc/model.md`) |
 | `measure/` | the gain fit, bandwidth, wake-up, eye, device-voltage and model-parameter measures, product code with tests in `tests/` |
 | `signoff/` | `begal.toml`, the locked `begal.limits.toml`, and `pending` |
 | `doc/` | `datasheet.md`, `failures.md` (design failures, cause and fix), `design_review.rst` (the review table), `review_runs.md` (the runs that cover it), `plots/` |
