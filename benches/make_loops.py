@@ -193,6 +193,7 @@ def loops(source=SOURCE):
     start, end, top_ports = subckt_span(body, TOP, source)
     nets, found, out = set(p.lower() for p in top_ports), {kind: [] for kind in BREAKS}, []
     read = {kind: [] for kind in READ}
+    outer = [net for _, _, guard, broken in FOLLOWERS.values() for net in (guard, broken)]
     for lines, code, comment, name, pins, kind in walk(body, start, end, nets, out):
         if kind in READ:
             if kind not in ports_of:
@@ -222,7 +223,7 @@ def loops(source=SOURCE):
         found[kind].append(driver)
         rest = code.split()[len(pins) + 1:]
         if kind == CELL:
-            pins += [net for _, _, outer, broken in FOLLOWERS.values() for net in (outer, broken)]
+            pins += outer
             rest[0] = COPY
         out.append(" ".join([name] + pins + rest) + comment)
     for kind, hits in found.items():
@@ -231,7 +232,6 @@ def loops(source=SOURCE):
     for kind, hits in read.items():
         if len(hits) != 1:
             raise Fault(f"{source}: {len(hits)} {kind} instances in {TOP}, expected 1")
-    outer = [net for _, _, guard, broken in FOLLOWERS.values() for net in (guard, broken)]
     own = {net for ports in BREAKS.values() for net in ports.values()} | set(outer)
     taken = own & nets
     if taken:

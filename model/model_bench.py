@@ -41,9 +41,7 @@ import bandwidth  # noqa: E402
 import modelfit   # noqa: E402
 import sweepfile  # noqa: E402
 import wake       # noqa: E402
-
-sys.path.insert(0, str(ROOT / "model"))
-import builtin_params  # noqa: E402
+import builtin_params  # noqa: E402  (beside this file)
 
 HERE = ROOT / "model"
 BLOCK_STEP = 0.005          # V, stage sweeps
