@@ -254,15 +254,10 @@ each follower at its feedback gate: the guard follower (g) in manual mode at VC_
 and in AGC mode with AGC_START high, and the start-value follower (vst) with AGC_START low and
 with AGC_START high, when it drives vci.
 
-The followers' margins and crossings in the whole sign-off run that the datasheet names
-(commit b2d9ddc, schematic) are listed below; the guard's three conditions agree within 0.5
-deg, and its least is given.
-
-| Loop | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| guard follower, manual mode and AGC_START high (deg, MHz) | 82.6, 14.6 | 90.4, 14.8 | 74.4, 14.8 |
-| start-value follower, AGC_START low (deg, MHz) | 105.2, 8.1 | 110.6, 7.4 | 98.6, 8.9 |
-| start-value follower, AGC_START high, on vci (deg, MHz) | 78.9, 6.3 | 86.0, 5.7 | 71.3, 6.7 |
+The stability bench prints each follower's margin, crossing and peaking under its own name
+(pm_guard_manual_max, pm_guard_manual_min, pm_guard_start, pm_start_idle, pm_start_drive and
+their ugf_ and peak_db_ lines) in the command log of the sign-off run that the datasheet
+names; the stability row of the datasheet's section 4 gives the least over every loop.
 
 The figures below were read on the schematic (stage 1 extracted), with
 `signoff sim signoff/begal.toml stability --corner C` into build/stab_t4 (typical),
